@@ -2,8 +2,12 @@
 
 from pathlib import Path
 
+import gdstk
+
 from tcam import netlist
+from tcam.layout import cell as layout_cell
 from tcam.layout import devices, tile
+from tcam.layout import tile as layout_tile
 
 
 def cell_spice(sizes, dummy=False):
@@ -33,5 +37,21 @@ def write_netlists(sizes, folder):
     for name, text in files.items():
         path = folder / f"{name}.spice"
         path.write_text(text)
+        paths.append(path)
+    return paths
+
+
+def write_layouts(sizes, folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    cell, plan = layout_cell.draw_cell(sizes, tile.CELL)
+    dummy, _ = layout_cell.draw_cell(sizes, "tcam_dummy", dummy=True)
+    tile_cell = layout_tile.draw_tile(sizes, cell, plan)
+    paths = []
+    for top in (cell, dummy, tile_cell):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(top, *top.dependencies(True))
+        path = folder / f"{top.name}.gds"
+        library.write_gds(path)
         paths.append(path)
     return paths

@@ -1,5 +1,7 @@
 """Drawing primitives on the SG13G2 grid."""
 
+import math
+
 import gdstk
 
 from tcam.layout import rules as r
@@ -7,6 +9,11 @@ from tcam.layout import rules as r
 
 def snap(value):
     return round(round(value / r.GRID) * r.GRID, 4)
+
+
+def snap_up(value):
+    """Next grid point at or above the value, for sizes set by an area rule."""
+    return round(math.ceil(round(value / r.GRID, 6)) * r.GRID, 4)
 
 
 class Canvas:
@@ -44,23 +51,32 @@ class Canvas:
         self.box(r.GATPOLY, x, y, pad, pad)
         self.cont(x, y, m1_horizontal)
 
-    def via1(self, x, y, m1_horizontal=True, m2_horizontal=False):
+    def via1(self, x, y, m1_horizontal=True, m2_pad=True, lone=True):
         size = r.via_size
         self.box(r.VIA1, x, y, size, size)
-        long1 = size + 2 * r.m1_endcap_via1
         short1 = size + 2 * r.m1_enclose_via1
+        long1 = size + 2 * r.m1_endcap_via1
+        if lone:
+            # a pad on no wire must also meet M1.d
+            long1 = max(long1, snap_up(r.m1_area / short1))
         self.box(r.METAL1, x, y, *((long1, short1) if m1_horizontal else (short1, long1)))
-        self._upper_pad(r.METAL2, x, y, m2_horizontal)
+        if m2_pad:
+            self._upper_pad(r.METAL2, x, y, False)
 
-    def via2(self, x, y, m2_horizontal=False, m3_horizontal=True):
+    def via2(self, x, y, m2_pad=True, m3_pad=True, m2_horizontal=True):
+        """Via2; a pad is left out where a track already encloses the via."""
         self.box(r.VIA2, x, y, r.via_size, r.via_size)
-        self._upper_pad(r.METAL2, x, y, m2_horizontal)
-        self._upper_pad(r.METAL3, x, y, m3_horizontal)
+        if m2_pad:
+            self._upper_pad(r.METAL2, x, y, m2_horizontal)
+        if m3_pad:
+            self._upper_pad(r.METAL3, x, y, True)
 
-    def via3(self, x, y, m3_horizontal=True, m4_horizontal=False):
+    def via3(self, x, y, m3_pad=True, m4_pad=True):
         self.box(r.VIA3, x, y, r.via_size, r.via_size)
-        self._upper_pad(r.METAL3, x, y, m3_horizontal)
-        self._upper_pad(r.METAL4, x, y, m4_horizontal)
+        if m3_pad:
+            self._upper_pad(r.METAL3, x, y, True)
+        if m4_pad:
+            self._upper_pad(r.METAL4, x, y, False)
 
     def _upper_pad(self, layer, x, y, horizontal):
         long = r.via_size + 2 * r.mx_endcap_via

@@ -50,6 +50,7 @@ psd_space = 0.31  # pSD.b
 psd_enclose_pactiv_nwell = 0.18  # pSD.c
 psd_enclose_pactiv_pwell = 0.03  # pSD.c1
 psd_space_nactiv = 0.18  # pSD.d
+psd_space_nactiv_nwell = 0.03  # pSD.d1
 psd_enclose_pgate = 0.30  # pSD.i
 psd_space_ngate = 0.30  # pSD.j
 psd_area = 0.25  # pSD.k
@@ -86,6 +87,10 @@ via_space = 0.22  # V1.b, Vn.b
 m1_enclose_via1 = 0.01  # V1.c
 m1_endcap_via1 = 0.05  # V1.c1
 # Vn.c and Vn.c1 on the lower metal equal Mn.c and Mn.c1 on the upper one.
+
+# Magic reads cuts spaced at exactly Cnt.b or Vn.b as one contact array, which
+# joins their metals, so cuts on different nets keep one grid step more.
+cut_merge_margin = 0.005
 
 # LATCH-UP (section 7.2.2)
 latchup_tie_distance = 20.0  # LU.a and LU.b

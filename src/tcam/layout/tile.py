@@ -1,6 +1,13 @@
 """Tile of mirrored cells with a tap column, signed off before the array."""
 
+import math
+
+import gdstk
+
+from tcam.layout import rules as r
+from tcam.layout.cell import CONTACT_REGION
 from tcam.layout.devices import CELL_PORTS
+from tcam.layout.draw import Canvas
 from tcam.netlist import Instance
 
 CELL = "tcam_cell"
@@ -25,3 +32,114 @@ def cell_nets(word, bit):
 def tile_instances(words, bits):
     return [Instance(f"c{word}_{bit}", CELL, cell_nets(word, bit))
             for word in range(words) for bit in range(bits)]
+
+
+# LAYOUT
+def _unlabelled(cell):
+    """Copy of the cell without its labels, so the tile's nets take the tile's names."""
+    copy = cell.copy(cell.name)
+    copy.remove(*copy.labels)
+    return copy
+
+
+def _place(tile_cell, cell, plan, word, bit):
+    width, height = plan.width, 2 * plan.half
+    flip_x, flip_y = bit % 2 == 1, word % 2 == 1
+    x = (bit + 1) * width if flip_x else bit * width
+    y = word * height
+    if flip_x and flip_y:
+        tile_cell.add(gdstk.Reference(cell, (x, y), rotation=math.pi))
+    elif flip_x:
+        tile_cell.add(gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True))
+    elif flip_y:
+        tile_cell.add(gdstk.Reference(cell, (x, y), x_reflection=True))
+    else:
+        tile_cell.add(gdstk.Reference(cell, (x, y)))
+
+
+def _column_x(plan, bit, x):
+    """A cell's x coordinate in the tile, for a column that is mirrored on odd bits."""
+    return (bit + 1) * plan.width - x if bit % 2 else bit * plan.width + x
+
+
+def draw_tile(sizes, cell, plan):
+    words, bits = sizes.tile.words, sizes.tile.bits
+    canvas = Canvas(TILE)
+    core = _unlabelled(cell)
+    for word in range(words):
+        for bit in range(bits):
+            _place(canvas.cell, core, plan, word, bit)
+
+    half = plan.half
+    bottom, top = -half, (2 * words - 1) * half
+    rails = [bottom + 2 * half * index for index in range(words + 1)]
+    track_end = r.via_size / 2 + r.mx_endcap_via
+
+    # TAP COLUMN
+    # substrate tie strip, clear of the cells' left-edge tie and wordline stacks
+    psd_right = -(CONTACT_REGION / 2 + r.psd_enclose_pactiv_pwell + r.psd_space)
+    ptap_right = psd_right - r.psd_enclose_pactiv_pwell
+    ptap_x = ptap_right - CONTACT_REGION / 2
+    ptap_left = ptap_right - CONTACT_REGION
+    strip_end = CONTACT_REGION / 2
+    canvas.rect(r.ACTIV, ptap_left, bottom - strip_end, ptap_right, top + strip_end)
+    psd_end = strip_end + max(r.psd_enclose_pactiv_pwell, r.psd_enclose_pcont - r.activ_enclose_cont)
+    canvas.rect(r.PSD, ptap_left - r.psd_enclose_pactiv_pwell, bottom - psd_end, psd_right, top + psd_end)
+    # NWell tie strip in a well of its own
+    nwell_right = ptap_left - r.nwell_space_ptie
+    ntap_right = nwell_right - r.nwell_enclose_ntie
+    ntap_x = ntap_right - CONTACT_REGION / 2
+    ntap_left = ntap_right - CONTACT_REGION
+    nwell_left = min(ntap_left - r.nwell_enclose_ntie, nwell_right - r.nwell_width)
+    canvas.rect(r.ACTIV, ntap_left, bottom - strip_end, ntap_right, top + strip_end)
+    well_end = strip_end + r.nwell_enclose_ntie
+    canvas.rect(r.NWELL, nwell_left, bottom - well_end, nwell_right, top + well_end)
+
+    # ties to VSS on every Metal3 rail, to VDD on a Metal2 track
+    m3_left = ptap_x - r.mx_area / r.mx_width / 2
+    for y in rails:
+        canvas.cont(ptap_x, y)
+        # a horizontal pad keeps clear of the VDD bar and track
+        canvas.via1(ptap_x, y, m2_pad=False)
+        canvas.via2(ptap_x, y, m3_pad=False)
+        canvas.rect(r.METAL3, m3_left, y - r.mx_width / 2, 0, y + r.mx_width / 2)
+    ntap_rows = sorted(set(rails + [2 * half * word for word in range(words)]))
+    for y in ntap_rows:
+        canvas.cont(ntap_x, y)
+        canvas.via1(ntap_x, y, m2_pad=False)
+    canvas.rect(r.METAL1, ntap_x - r.m1_width / 2, bottom, ntap_x + r.m1_width / 2, top)
+    canvas.rect(r.METAL1, ptap_x - r.m1_width / 2, bottom, ptap_x + r.m1_width / 2, top)
+
+    # VDD bar above the top word, joining every column's VDD track
+    bar_y = top + track_end + r.mx_space + r.mx_width / 2
+    vdd_x = [ntap_x] + [_column_x(plan, bit, plan.ntap_left / 2 + plan.ntap_right / 2)
+                        for bit in range(bits)]
+    canvas.rect(r.METAL2, ntap_x - r.mx_width / 2, bottom - track_end, ntap_x + r.mx_width / 2,
+                bar_y + r.mx_width / 2)
+    for x in vdd_x[1:]:
+        canvas.rect(r.METAL2, x - r.mx_width / 2, top, x + r.mx_width / 2, bar_y + r.mx_width / 2)
+    canvas.rect(r.METAL2, min(vdd_x) - r.mx_width / 2, bar_y - r.mx_width / 2,
+                max(vdd_x) + r.mx_width / 2, bar_y + r.mx_width / 2)
+
+    # PINS
+    size = r.via_size
+    cell_tracks = {"BL": plan.l_contact, "BLB": plan.r_contact, "SL": plan.sl_pad, "SLB": plan.slb_track}
+    for bit in range(bits):
+        for name, x in cell_tracks.items():
+            x = _column_x(plan, bit, x)
+            canvas.pin(r.METAL2, f"{name}{bit}", x - r.mx_width / 2, plan.pitch - size / 2,
+                       x + r.mx_width / 2, plan.pitch + size / 2)
+    wordline = cell.labels and {label.text: label.origin[1] for label in cell.labels}
+    for word in range(words):
+        sign = -1 if word % 2 else 1
+        centre = 2 * half * word
+        for name in ("WLX", "WLY", "ML"):
+            y = centre + sign * wordline[name]
+            x = plan.width / 2
+            canvas.pin(r.METAL3, f"{name}{word}", x - size / 2, y - r.mx_width / 2, x + size / 2,
+                       y + r.mx_width / 2)
+    canvas.pin(r.METAL2, "VDD", ntap_x - r.mx_width / 2, bar_y - r.mx_width / 2,
+               ntap_x + r.mx_width / 2, bar_y + r.mx_width / 2)
+    canvas.pin(r.METAL3, "VSS", m3_left + 0.01, bottom - r.mx_width / 2 + 0.005,
+               m3_left + 0.01 + size, bottom + r.mx_width / 2 - 0.005)
+    return canvas.cell

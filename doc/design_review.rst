@@ -1,0 +1,106 @@
+Design review
+=============
+
+The ternary CAM is a 16 by 16 NOR array whose match lines race on a current into clocked comparators, strobed when a storage-free dummy word crosses its detector (the architecture plan, section "Match-line sensing"). The table below is the project's review table. It holds the failing cases found by reading the plan, R1 to R10 in the design review, round 1, and R11 to R14 in round 2 after the match line was reworked, together with three further cases S1 to S3 from a second reading of the plan. Each row gives the case, its severity, the fix now in the plan or the reason none is needed, and the test or run in this repository that covers it.
+
+The figures in the failing-case column are quoted from the design review and from the plan's probe results. They came from schematic decks outside this repository and were not rerun here. No test or simulation was run to write this table. A cover marked pending is not built yet, and the named row of signoff/pending keeps the case open until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 13 28 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by (test or run)
+   * - R1
+     - The dummy word stores don't care in every cell, so with the storage-gated device on the match line it carried no inner nodes and was the lightest line (24.1 fF against 34.7 fF). A matching all-care word was still low when the dummy tripped and latched as a mismatch.
+     - Breaks function and the margin and errors rows.
+     - The search-gated device sits on the match-line side, so the load depends on the search word and mask only. The dummy shares the real search lines and carries a designed lead (the architecture plan, section "The array").
+     - Exists: tests/test_netlist.py checks that the search-gated device is on the match-line side. Pending: lead_mv at every mc sample and an all-care matching word in the search bench (``tcam:spec:search_errors_mc*``, ``project:array``).
+   * - R2
+     - Below about 0.3 um the kit's narrow-width behaviour keeps a two-device stack near 13 to 15 uA at 0.1 V, so halving a 0.3 um pull-down moved the tt margin only from 258 to 239 mV and the planted fault passed.
+     - Breaks the planted-fault requirement.
+     - Compare devices are at least 0.4 um wide, where halving lowers the stack current by a factor of 1.7 (1.9 at 0.5 um), as in the architecture plan, section "The array". This departs from the round-1 fix, see "Compare width" below.
+     - Exists, partly: tests/test_sizes.py refuses a compare width under 0.4 um (rule MIN_COMPARE_W). Pending: the ratio I(W)/I(W/2) at every corner in the device table (``project:device_table``) and the [[fault]] entry (``tcam:faults:*``, ``project:fault_halved_pulldown``).
+   * - R3
+     - With a dummy that tracks a matching word, that word sits at its own trip point when the dummy trips. The word-to-dummy spread is about 37 mV, so 640 decisions over 40 samples need about 110 mV of lead, yet the margin row reads about 260 mV and passes without it.
+     - Breaks the errors row, likely also delay.
+     - A lead designed from the predicted sigma within the delay budget. The benches print the match-side lead and the mismatch-side margin beside the margin row (the architecture plan, section "Sense margin").
+     - Pending: lead_mv at every sample and zero errors over 40 samples in the mc bench (``tcam:spec:search_errors_mc*``), and the predicted yield printed before any simulation (``project:equations``). The 1,000-sample score asked for in round 1 has no pending row yet.
+   * - R4
+     - The sense trip point fell from 0.378 V at ff -40 C to 0.238 V at ff 125 C while the single-mismatch level stayed near 167 mV, which left 109 mV of margin at ff 125 C and 1.08 V. The locked corners paired fast only with cold.
+     - Breaks the margin row at a corner that was not locked.
+     - V_ref and I_ML come from one bias cell on a replica stack, so both track the stack resistance rather than the threshold (the architecture plan, section "Match-line sensing"). Fast and hot is now a locked corner.
+     - Exists: the ff_hot corner (ff, 1.08 V, 125 C) in signoff/tcam.limits.toml. Pending: the margin row measured at that corner (``tcam:spec:sense_margin*``).
+   * - R5
+     - The plan's own figures (100 s per 3 ns, 49 to 55 runs of 7.5 ns or more, extraction two to three times slower) came to 3.4 to 5.1 hours on two cores. The trimmed-array fallback could not serve rows bound to the full array.
+     - Breaks CI.
+     - A print step of 10 to 20 ps, a short mc bench of its own, the pattern test on the trimmed array through its own cell variable and measured bench times (the architecture plan, section "CI time").
+     - Exists: the write_read_errors row holds the $pattern_array cell in signoff/tcam.limits.toml. Pending: doc/ci_time.md with the measured CPU seconds of every bench, written by the first array issue (``project:array``), and the CI wall time in each closing note.
+   * - R6
+     - Every charger, the dummy's included, runs until the dummy trips plus the latch latency. That is 17 x 20 uA x 1.08 V x 0.54 ns = 198 fJ rather than 152 fJ, and 3.5 fJ per bit when every pair toggles.
+     - Puts the energy row at risk.
+     - The budget charges 17 lines at VDD up to the strobe and prints the every-pair figure as it is (the architecture plan, section "Budget").
+     - Pending: energy_fj_per_bit and energy_worst_fj_per_bit from the search bench (``tcam:spec:search_energy*``) and a hand-calculation test of the energy equation (``project:equations``).
+   * - R7
+     - With only READ and ROW_SEL, raising WLX and WLY on a stored 0 pulls both bitlines low and ties X and Y together. Raising one of them leaves half the word unread.
+     - Breaks the pattern test.
+     - SEL_X and SEL_Y choose the storage cell in read cycles as well as in write cycles (the architecture plan, section "Write path and read-back").
+     - Pending: the writeread bench reading X and Y apart for every word of the trimmed array (``tcam:spec:write_read_errors*``).
+   * - R8
+     - A (1,1) cell pulls down only while SL or SLB is high, so an invalid word matches under a mask.
+     - Minor. Affects the model and the datasheet's claim.
+     - The behaviour is stated as a mismatch on every unmasked search of that column in the plan, the datasheet and the Verilog model, and the search sequence holds an invalid word under a mask (the architecture plan, section "The array").
+     - Exists: tests/test_truth_table.py with benches/tile_truth.sp runs every stored state, the invalid one under a mask included. Pending: the model bench vectors (``project:verilog_model``) and the datasheet wording (``project:datasheet``).
+   * - R9
+     - A dummy with storage and no row select powers up in a random state. Any cared bit makes it mismatch, so the race never ends and MATCH never updates. A bench started from .ic cannot show this.
+     - Breaks function.
+     - The dummy has no storage and its storage-side gates are tied to VSS (the architecture plan, section "Match-line sensing").
+     - Exists: tests/test_netlist.py checks the dummy variant with its storage-side gates on VSS. Pending: LVS of the dummy word inside the array (``project:array``).
+   * - R10
+     - The wire estimates assumed a 3.6 by 5.4 um cell (19.44 um2) while the area line claimed 14 to 18 um2.
+     - Minor.
+     - One assumed cell behind every budget, now 4.9 by 2.2 um (10.8 um2) after the rework (the architecture plan, section "Budget").
+     - Exists: signoff DRC, LVS and extraction of tcam_cell and tcam_tile, and the cell_area row measured by signoff on the drawn cell.
+   * - R11
+     - Halving the pull-down width also lowers C_ML from about 38 to 20 fF, and the strobe lands a detector delay after the dummy crossing while the lines still charge. The faulted margin at tt rose from 133 mV at 0 ps to 211 mV at 100 ps (unfaulted 202 mV), and a fixed 16 fF lead gave 165 mV even at 0 ps.
+     - Breaks the planted-fault requirement.
+     - The dummy and its lead are cell columns, so they scale with the cell. The detector fires early by its own latency, k is near 0.7, and the tool predicts the faulted margin at the real strobe time with C_ML(W). If the catch still rests on latency, the miss is listed and the design is not weakened (the architecture plan, section "Sense margin").
+     - Pending: the [[fault]] entry (``tcam:faults:*``, ``project:fault_halved_pulldown``), the faulted-margin table of the prediction report (``project:prediction_report``) and a test of C_ML(W) against a second simulation (``project:equations``).
+   * - R12
+     - Each of the 17 pMOS-input latches kicks about 0.67 fC into V_ref per strobe. Through 5 kOhm and 8 fF, V_ref climbs from 0.25 V to 0.45 to 0.48 V and every matching word reads as a mismatch. With 0.7 pF and a bias gated to the race, about 30 searches after power-up are wrong.
+     - Breaks function and the errors rows.
+     - V_ref is held on at least 0.7 pF and driven by a small always-on replica buffer whose static current is counted in the energy (the architecture plan, section "Match-line sensing").
+     - Pending: the power-up case of the search bench, which prints how many searches pass before the outputs are right, and the errors rows (``project:array``, ``tcam:spec:search_errors_mc*``).
+   * - R13
+     - Match lines charged up to the strobe draw 307 fJ. With 224 fJ of search lines and the probes' comparator (196 fJ) and control (122 fJ) figures, a search takes 849 fJ, or 3.32 fJ per bit.
+     - Breaks the energy row.
+     - The budget shows both the target terms (2.6 fJ per bit) and the probe-based total (3.3 fJ per bit). The equations derive the comparator and control terms from decks and report every term at every corner (the architecture plan, section "Budget").
+     - Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``) and the hand-calculation test of the energy equation (``project:equations``).
+   * - R14
+     - The plan came to 140 CPU minutes, 70 on two cores. The locked 0.9 V rows ran at all four corners and the locked mc row fixed its cases, so neither fallback was open.
+     - Breaks CI.
+     - The 0.9 V stretch rows run at tt and ss_hot with a written reason, and the mc bench fits its three searches into about 4.5 ns (the architecture plan, section "CI time").
+     - Exists: the corners list and reason on every 0.9 V row of signoff/tcam.limits.toml. Pending: doc/ci_time.md (``project:array``).
+   * - S1
+     - The claim that the 40-sample mc row runs at each of four corners, which would make 160 runs and over two hours of CI on two cores.
+     - None, the claim does not hold.
+     - No fix is needed. The sign-off tool's own help (``signoff help spec``, section on [[spec]]) runs samples at the typical corner unless the row lists its own corners. The search_errors_mc row lists none, so it runs 40 samples at tt and the plan's budget of 40 runs stands.
+     - Pending: the measured time of the mc bench in doc/ci_time.md, written by the first array issue (``project:array``).
+   * - S2
+     - Read stability and write margin of the 512 storage cells are never checked under mismatch.
+     - Can upset stored words, which the benches set with .ic and so cannot show.
+     - A Monte Carlo study of read stability and write margin at every locked corner and at fs and sf, written up in doc/storage_stability.md. Result: see doc/storage_stability.md.
+     - Exists: tests/test_stability.py with benches/storage_stability.sp.
+   * - S3
+     - The block is specified from 1.08 to 1.32 V but nothing is simulated above 1.08 V. The detector's latency shrinks at high supply, so the strobe comes early and the lead shrinks.
+     - Can break the margin and errors rows and the datasheet's supply range.
+     - The case holds for the plan. The crossing runs add search, mc and writeread runs at 1.2 V and 1.32 V, ff at -40 C and 125 C included, and the datasheet states the supply range only after they show zero errors.
+     - Pending: not built, since there is no search bench yet (``project:crossings``, ``project:array``).
+
+Compare width
+-------------
+
+The design review, round 1, set the compare devices at 0.5 um or more and asked for a device-table check that I(W)/I(W/2) is at least 1.8 at the chosen width. The architecture plan, section "The array", later chose at least 0.4 um, where the factor is 1.7 (1.9 at 0.5 um). We follow the plan's 0.4 um, which tests/test_sizes.py enforces. This is a standing difference from the round-1 fix. It will be settled by the device table, which gives the factor at every corner for the chosen width and is still to be built (``project:device_table``).

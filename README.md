@@ -1,0 +1,56 @@
+# Ternary CAM on IHP SG13G2
+
+We size a NOR-type ternary content-addressable memory on the 1.2 V devices of IHP SG13G2, draw it with gdstk under the logic design rules, and sign off an array of 16 words by 16 bits. Every netlist and layout is generated from the device sizes in `design/sizes.toml`, so a change of size reaches all views through one file.
+
+## Tools
+
+The following must be installed and on `PATH`:
+
+- ngspice, Magic, netgen and KLayout
+- the IHP SG13G2 PDK, in the folder `ihp-sg13g2` under `$PDK_ROOT`
+- Python 3.11 or newer with the `venv` module
+- `signoff`, the sign-off command of the project
+
+The last line that `signoff` prints is the verdict. Only `SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that every item that failed is listed on `signoff/pending`, and nothing else failed.
+
+Every package of the specification (gdstk, klayout, numpy, scipy, optuna, spicelib, pytest, tqdm) is served by PyPI at the version pinned in `pyproject.toml`, so no substitute is used.
+
+## Getting started
+
+`PDK_ROOT` must be exported before any target that reads the kit. The Makefile sets `PDK=ihp-sg13g2` itself.
+
+```
+make
+make test
+```
+
+`make` runs the main job on the default 16x16 specification. For now it builds every layout and netlist and then runs `signoff run signoff/tcam.toml`. `make test` runs the unit tests, which must all pass. Both create the Python environment in `.venv` on first use.
+
+| Target | Action |
+| --- | --- |
+| `all` | `build`, then `signoff` (default) |
+| `venv` | creates `.venv` and installs the package into it, once |
+| `build` | `tcam build --sizes design/sizes.toml --out build`, netlists to `build/spice` and layouts to `build/gds` |
+| `signoff` | `signoff run signoff/tcam.toml`, then prints `signoff/pending` |
+| `test` | `python -m pytest -q` in `.venv` |
+| `clean` | removes `build` |
+
+The Makefile picks the first Python 3.11 or newer that can create a virtual environment, starting with `PYTHON` (default `python3`). CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`, `make build` and the whole sign-off. The sign-off decides the result of CI.
+
+## Repository
+
+| Folder | Contents |
+| --- | --- |
+| `src/tcam` | Python package: sizes file, netlists, layout generators and the `tcam` command |
+| `design` | `sizes.toml`, the device sizes that every generator reads |
+| `benches` | ngspice testbenches |
+| `signoff` | sign-off configuration, specification limits and the pending list |
+| `rules` | our own measurement scripts for design rules |
+| `verilog` | behavioural Verilog model of the array |
+| `views` | LEF, symbol and other views of the array |
+| `tests/cases` | small input files for the unit tests |
+| `tests/fixtures` | reference files the tests compare against |
+| `tests/faults` | planted faults that the checks must catch |
+| `doc` | design notes |
+
+Some of these folders are not filled in yet. The work that is still open is listed on `signoff/pending`.
