@@ -30,6 +30,7 @@ def test_missing_file(tmp_path):
     ("sizes_offgrid.toml", ["pull_down_w", "0.402", "grid"]),
     ("sizes_ratio_wrong.toml", ["cell_ratio", "does not agree"]),
     ("sizes_nokit.toml", ["nokit", "not supported"]),
+    ("sizes_lengths_unequal.toml", ["gate length", "0.15"]),
 ])
 def test_refused(case, words):
     with pytest.raises(SizesError) as caught:

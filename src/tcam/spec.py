@@ -133,6 +133,14 @@ def load_sizes(path="design/sizes.toml"):
                 f"{path}: [compare] {key} = {getattr(compare, key)} um is under {MIN_COMPARE_W} um; "
                 "narrower compare devices neither scale with width nor show the halved-width fault")
 
+    # The cell is drawn on shared poly rows, so every gate takes one length.
+    lengths = {"storage": (storage.pull_down_l, storage.access_l, storage.pull_up_l),
+               "compare": (compare.search_l, compare.data_l)}
+    if len({value for values in lengths.values() for value in values}) > 1:
+        raise SizesError(
+            f"{path}: every gate length must be equal, since the cell's gates share poly rows "
+            f"(storage {lengths['storage']}, compare {lengths['compare']} um)")
+
     table = _table(data, "tile", path)
     tile = Tile(_whole(table, "tile", "words", path), _whole(table, "tile", "bits", path))
     return Sizes(data["kit"], storage, compare, tile)

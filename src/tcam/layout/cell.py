@@ -9,6 +9,7 @@ CONTACT_REGION = r.cont_size + 2 * r.activ_enclose_cont
 POLY_PAD = r.cont_size + 2 * r.poly_enclose_cont
 VIA_PAD_SHORT = r.via_size + 2 * r.m1_enclose_via1
 VIA_PAD_LONG = r.via_size + 2 * r.m1_endcap_via1
+VIA_PAD_LONE = snap_up(r.m1_area / VIA_PAD_SHORT)  # a via pad on no wire, long enough for M1.d
 M2_PITCH = r.mx_width + r.mx_space
 
 
@@ -53,7 +54,7 @@ class Plan:
 
 def plan_cell(sizes):
     s, c = sizes.storage, sizes.compare
-    gate = max(s.pull_down_l, s.access_l, s.pull_up_l, c.search_l, c.data_l)
+    gate = s.pull_down_l
     half_gate = gate / 2
     half_cont = r.cont_size / 2
     half_pad = POLY_PAD / 2
@@ -61,7 +62,9 @@ def plan_cell(sizes):
     # A poly contact on a gate row stays clear of a strip ending one row below.
     pitch = half_cont + r.activ_enclose_cont + r.poly_cont_activ_space + half_cont
     pitch = max(pitch, half_cont + r.cont_gate_space + half_gate,
-                r.cont_size + r.m1_space, half_cont + r.m1_space + VIA_PAD_SHORT / 2)
+                r.cont_size + r.m1_space, half_cont + r.m1_space + VIA_PAD_SHORT / 2,
+                # compare gates of unequal widths: a width step and a full extension between them
+                gate + (r.poly_space + r.poly_activ_space + r.activ_extension) / 2)
     row_b, mid, row_a, half = pitch, 2 * pitch, 3 * pitch, 4 * pitch
     row_search = row_b + gate + r.poly_space
 
@@ -110,7 +113,9 @@ def plan_cell(sizes):
 
     c_left = max(r_left + r_wide + r.activ_space,
                  r_left + r_wide + r.poly_activ_space + r.poly_endcap,
-                 r_left + s.access_w + r.poly_endcap + r.poly_activ_space)
+                 r_left + s.access_w + r.poly_endcap + r.poly_activ_space,
+                 # lone via pads of BLB and ML on the centre row
+                 r_left + CONTACT_REGION / 2 + VIA_PAD_LONE + r.m1_space - c_wide / 2)
     c_centre = c_left + c_wide / 2
     sl_pad = max(c_left + c_wide + r.poly_cont_activ_space + half_cont, c_centre + M2_PITCH)
     slb_track = sl_pad + M2_PITCH
@@ -126,7 +131,8 @@ def plan_cell(sizes):
                   nwell_right=nwell_right, r_left=r_left, r_contact=r_contact, c_left=c_left,
                   c_centre=c_centre, sl_pad=sl_pad, slb_track=slb_track, l_wide=l_wide,
                   p_wide=p_wide, r_wide=r_wide, c_wide=c_wide)
-    return Plan(**{key: snap(value) for key, value in values.items()})
+    # every position is a lower bound, so it rounds up onto the grid
+    return Plan(**{key: snap_up(value) for key, value in values.items()})
 
 
 class CellDrawing:
@@ -137,8 +143,7 @@ class CellDrawing:
         self.s, self.c = sizes.storage, sizes.compare
         self.p = plan
         self.dummy = dummy
-        self.gate = max(self.s.pull_down_l, self.s.access_l, self.s.pull_up_l,
-                        self.c.search_l, self.c.data_l)
+        self.length = self.s.pull_down_l  # one gate length, which the sizes file keeps
 
     # helpers taking upper-half coordinates and a side (+1 upper, -1 lower)
     def rect(self, layer, x0, y0, x1, y1, side):
@@ -156,7 +161,7 @@ class CellDrawing:
             self.rect(r.ACTIV, x0, y0, x1, y1, side)
 
     def gate_line(self, x0, x1, y, side):
-        half = self.gate / 2
+        half = self.length / 2
         self.rect(r.GATPOLY, x0, y - half, x1, y + half, side)
 
     def poly_contact(self, x, y, side):
@@ -221,7 +226,7 @@ class CellDrawing:
 
     def connect_storage_poly(self, side):
         p, s = self.p, self.s
-        half = self.gate / 2
+        half = self.length / 2
         # wordline of the left access device, contacted on the cell edge
         self.gate_line(0, p.l_right + r.poly_endcap, p.row_a, side)
         self.poly_contact(0, p.row_a, side)
@@ -268,7 +273,13 @@ class CellDrawing:
     def place_compare(self, side):
         p, c = self.p, self.c
         cr = CONTACT_REGION / 2
-        split = (p.row_search + p.row_a) / 2
+        # the width steps next to the narrower gate, so the wider gate keeps Act.c
+        if c.data_w > c.search_w:
+            split = p.row_search + c.search_l / 2 + r.poly_activ_space
+        elif c.search_w > c.data_w:
+            split = p.row_a - c.data_l / 2 - r.poly_activ_space
+        else:
+            split = (p.row_search + p.row_a) / 2
         self.strip(p.c_centre, "centre", [
             (0, cr, max(CONTACT_REGION, c.search_w)),
             (0, split, c.search_w),
@@ -299,7 +310,7 @@ class CellDrawing:
         p, s = self.p, self.s
         self.canvas.rect(r.NWELL, p.nwell_left, -p.half, p.nwell_right, p.half)
         top = p.mid + CONTACT_REGION / 2 + r.psd_enclose_pactiv_nwell
-        top = max(top, p.row_b + self.gate / 2 + r.psd_enclose_pgate)
+        top = max(top, p.row_b + s.pull_up_l / 2 + r.psd_enclose_pgate)
         psd_half = max(s.pull_up_w / 2 + r.psd_enclose_pgate, p.p_wide / 2 + r.psd_enclose_pactiv_nwell)
         for x in (p.p1, p.p2):
             self.canvas.rect(r.PSD, x - psd_half, -top, x + psd_half, top)
