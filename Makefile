@@ -7,11 +7,11 @@ CONFIG := signoff/tcam.toml
 export PDK := ihp-sg13g2
 
 .DEFAULT_GOAL := all
-.PHONY: all venv build signoff test clean
+.PHONY: all venv build signoff test stability clean
 
 # KIT
 # Fail at parse time, before any step runs, when a goal that reads the kit has none.
-ifneq ($(filter all build signoff test,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all build signoff test stability,$(or $(MAKECMDGOALS),all)),)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds the $(PDK) kit)
 endif
@@ -58,6 +58,10 @@ signoff: build
 
 test: $(INSTALLED)
 	$(VENV)/bin/python -m pytest -q
+
+# Storage-cell margins under mismatch, 200 samples at eight corners (outside CI)
+stability: $(INSTALLED)
+	$(VENV)/bin/python -m tcam.stability --samples 200
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ Design review
 
 The ternary CAM is a 16 by 16 NOR array whose match lines race on a current into clocked comparators, strobed when a storage-free dummy word crosses its detector (the architecture plan, section "Match-line sensing"). The table below is the project's review table. It holds the failing cases found by reading the plan, R1 to R10 in the design review, round 1, and R11 to R14 in round 2 after the match line was reworked, together with three further cases S1 to S3 from a second reading of the plan. Each row gives the case, its severity, the fix now in the plan or the reason none is needed, and the test or run in this repository that covers it.
 
-The figures in the failing-case column are quoted from the design review and from the plan's probe results. They came from schematic decks outside this repository and were not rerun here. No test or simulation was run to write this table. A cover marked pending is not built yet, and the named row of signoff/pending keeps the case open until it is.
+The figures in the failing-case column are quoted from the design review and from the plan's probe results. They came from schematic decks outside this repository and were not rerun here. Only S1 and S2 were checked by runs of our own, named in their rows. A cover marked pending is not built yet, and the named row of signoff/pending keeps the case open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -23,12 +23,12 @@ The figures in the failing-case column are quoted from the design review and fro
      - Below about 0.3 um the kit's narrow-width behaviour keeps a two-device stack near 13 to 15 uA at 0.1 V, so halving a 0.3 um pull-down moved the tt margin only from 258 to 239 mV and the planted fault passed.
      - Breaks the planted-fault requirement.
      - Compare devices are at least 0.4 um wide, where halving lowers the stack current by a factor of 1.7 (1.9 at 0.5 um), as in the architecture plan, section "The array". This departs from the round-1 fix, see "Compare width" below.
-     - Exists, partly: tests/test_sizes.py refuses a compare width under 0.4 um (rule MIN_COMPARE_W). Pending: the ratio I(W)/I(W/2) at every corner in the device table (``project:device_table``) and the [[fault]] entry (``tcam:faults:*``, ``project:fault_halved_pulldown``).
+     - Exists, partly: tests/test_sizes.py refuses a compare width under 0.4 um (rule MIN_COMPARE_W). Pending: the ratio I(W)/I(W/2) at every corner in the device table (``project:device_table``) and the [[fault]] entry (``project:fault_halved_pulldown``).
    * - R3
      - With a dummy that tracks a matching word, that word sits at its own trip point when the dummy trips. The word-to-dummy spread is about 37 mV, so 640 decisions over 40 samples need about 110 mV of lead, yet the margin row reads about 260 mV and passes without it.
      - Breaks the errors row, likely also delay.
      - A lead designed from the predicted sigma within the delay budget. The benches print the match-side lead and the mismatch-side margin beside the margin row (the architecture plan, section "Sense margin").
-     - Pending: lead_mv at every sample and zero errors over 40 samples in the mc bench (``tcam:spec:search_errors_mc*``), and the predicted yield printed before any simulation (``project:equations``). The 1,000-sample score asked for in round 1 has no pending row yet.
+     - Pending: lead_mv at every sample and zero errors over 40 samples in the mc bench (``tcam:spec:search_errors_mc*``), and the predicted yield printed before any simulation (``project:equations``). The 1,000-sample score asked for in round 1 is the predicted yield over 1,000 samples that the equations print (``project:equations``).
    * - R4
      - The sense trip point fell from 0.378 V at ff -40 C to 0.238 V at ff 125 C while the single-mismatch level stayed near 167 mV, which left 109 mV of margin at ff 125 C and 1.08 V. The locked corners paired fast only with cold.
      - Breaks the margin row at a corner that was not locked.
@@ -53,7 +53,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - A (1,1) cell pulls down only while SL or SLB is high, so an invalid word matches under a mask.
      - Minor. Affects the model and the datasheet's claim.
      - The behaviour is stated as a mismatch on every unmasked search of that column in the plan, the datasheet and the Verilog model, and the search sequence holds an invalid word under a mask (the architecture plan, section "The array").
-     - Exists: tests/test_truth_table.py with benches/tile_truth.sp runs every stored state, the invalid one under a mask included. Pending: the model bench vectors (``project:verilog_model``) and the datasheet wording (``project:datasheet``).
+     - Exists: benches/tile_truth.sp runs every stored state against search 0, search 1 and a mask, the invalid word under a mask included, on the schematic tile in tests/test_truth_table.py and on the extracted tile in signoff's own rows tile_truth_errors (four corners) and tile_truth_errors_mc (10 mismatch samples). Pending: the model bench vectors (``project:verilog_model``) and the datasheet wording (``project:datasheet``).
    * - R9
      - A dummy with storage and no row select powers up in a random state. Any cared bit makes it mismatch, so the race never ends and MATCH never updates. A bench started from .ic cannot show this.
      - Breaks function.
@@ -63,12 +63,12 @@ The figures in the failing-case column are quoted from the design review and fro
      - The wire estimates assumed a 3.6 by 5.4 um cell (19.44 um2) while the area line claimed 14 to 18 um2.
      - Minor.
      - One assumed cell behind every budget, now 4.9 by 2.2 um (10.8 um2) after the rework (the architecture plan, section "Budget").
-     - Exists: signoff DRC, LVS and extraction of tcam_cell and tcam_tile, and the cell_area row measured by signoff on the drawn cell.
+     - Exists: signoff DRC, LVS and extraction of tcam_cell and tcam_tile, and the cell_area row measured by signoff on the drawn cell (19.17 um2 in ``signoff run signoff/tcam.toml``, against the budget's 10.8 um2, see doc/cell.md).
    * - R11
      - Halving the pull-down width also lowers C_ML from about 38 to 20 fF, and the strobe lands a detector delay after the dummy crossing while the lines still charge. The faulted margin at tt rose from 133 mV at 0 ps to 211 mV at 100 ps (unfaulted 202 mV), and a fixed 16 fF lead gave 165 mV even at 0 ps.
      - Breaks the planted-fault requirement.
      - The dummy and its lead are cell columns, so they scale with the cell. The detector fires early by its own latency, k is near 0.7, and the tool predicts the faulted margin at the real strobe time with C_ML(W). If the catch still rests on latency, the miss is listed and the design is not weakened (the architecture plan, section "Sense margin").
-     - Pending: the [[fault]] entry (``tcam:faults:*``, ``project:fault_halved_pulldown``), the faulted-margin table of the prediction report (``project:prediction_report``) and a test of C_ML(W) against a second simulation (``project:equations``).
+     - Pending: the [[fault]] entry (``project:fault_halved_pulldown``), the faulted-margin table of the prediction report (``project:prediction_report``) and a test of C_ML(W) against a second simulation (``project:equations``).
    * - R12
      - Each of the 17 pMOS-input latches kicks about 0.67 fC into V_ref per strobe. Through 5 kOhm and 8 fF, V_ref climbs from 0.25 V to 0.45 to 0.48 V and every matching word reads as a mismatch. With 0.7 pF and a bias gated to the race, about 30 searches after power-up are wrong.
      - Breaks function and the errors rows.
@@ -88,12 +88,12 @@ The figures in the failing-case column are quoted from the design review and fro
      - The claim that the 40-sample mc row runs at each of four corners, which would make 160 runs and over two hours of CI on two cores.
      - None, the claim does not hold.
      - No fix is needed. The sign-off tool's own help (``signoff help spec``, section on [[spec]]) runs samples at the typical corner unless the row lists its own corners. The search_errors_mc row lists none, so it runs 40 samples at tt and the plan's budget of 40 runs stands.
-     - Pending: the measured time of the mc bench in doc/ci_time.md, written by the first array issue (``project:array``).
+     - Exists: the own row tile_truth_errors_mc (samples = 10, no corners key) in ``signoff run signoff/tcam.toml`` ran ten sample runs, all at tt (build/signoff/tcam/spec/truth/tt_sample_1 to tt_sample_10), beside one run at each of the four corners for tile_truth_errors. Pending: the measured time of the mc bench in doc/ci_time.md, written by the first array issue (``project:array``).
    * - S2
      - Read stability and write margin of the 512 storage cells are never checked under mismatch.
      - Can upset stored words, which the benches set with .ic and so cannot show.
-     - A Monte Carlo study of read stability and write margin at every locked corner and at fs and sf, written up in doc/storage_stability.md. Result: see doc/storage_stability.md.
-     - Exists: tests/test_stability.py with benches/storage_stability.sp.
+     - A Monte Carlo study of read stability and write margin at every locked corner and at fs and sf (27 C and 125 C), held against 4.11 sigma, which keeps at most 1% of arrays with a failing cell. In ``make stability`` (200 samples per corner) the least margin was 12.3 sigma (write, sf at 27 C) and the least read margin 15.1 sigma (fs at 125 C), so the first-cut sizes stand (doc/storage_stability.md).
+     - Exists: benches/storage_stability.sp, ``make stability`` (outside CI, about 7 minutes on two cores) and tests/test_stability.py, which also checks the read SNM against the butterfly curves and the write margin against a transient write.
    * - S3
      - The block is specified from 1.08 to 1.32 V but nothing is simulated above 1.08 V. The detector's latency shrinks at high supply, so the strobe comes early and the lead shrinks.
      - Can break the margin and errors rows and the datasheet's supply range.

@@ -33,6 +33,7 @@ make test
 | `build` | `tcam build --sizes design/sizes.toml --out build`, netlists to `build/spice` and layouts to `build/gds` |
 | `signoff` | `signoff run signoff/tcam.toml`, then prints `signoff/pending` |
 | `test` | `python -m pytest -q` in `.venv` |
+| `stability` | read and write margins of the storage cell under mismatch at eight corners (doc/storage_stability.md), about 7 minutes on two cores, outside CI |
 | `clean` | removes `build` |
 
 The Makefile picks the first Python 3.11 or newer that can create a virtual environment, starting with `PYTHON` (default `python3`). CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`, `make build` and the whole sign-off. The sign-off decides the result of CI.
@@ -51,6 +52,6 @@ The Makefile picks the first Python 3.11 or newer that can create a virtual envi
 | `tests/cases` | small input files for the unit tests |
 | `tests/fixtures` | reference files the tests compare against |
 | `tests/faults` | planted faults that the checks must catch |
-| `doc` | design notes |
+| `doc` | design notes: the cell (cell.md), the review table (design_review.rst), the storage-cell study (storage_stability.md) |
 
 Some of these folders are not filled in yet. The work that is still open is listed on `signoff/pending`.
