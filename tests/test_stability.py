@@ -1,11 +1,10 @@
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from tcam import kit, netlist, spec, stability
+from tcam import kit, netlist, simulate, spec, stability
 from tcam.layout import devices as layout_devices
 from tcam.stability import Margin, StabilityError
 
@@ -29,7 +28,7 @@ def test_parse_good_log():
 
 
 @pytest.mark.parametrize("case, message", [
-    ("stability_garbled.out", "no number"),
+    ("stability_garbled.out", "not a number"),
     ("stability_missing.out", "0 'write_margin_mv' lines"),
     ("stability_no_flip.out", "ngspice reported"),
     ("stability_doubled.out", "2 'read_snm_mv' lines"),
@@ -202,11 +201,10 @@ def hold_after_write(tmp_path, name, bitline_mv):
         "meas tran x_final find v(X) at=5n", "echo \"x_final = $&x_final\"", ".endc", ".end", ""])
     folder = kit.prepare_run_folder(tmp_path / name)
     (folder / "check.sp").write_text(deck)
-    run = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, env=kit.ngspice_env(),
-                         capture_output=True, text=True, timeout=120)
-    found = re.search(r"^x_final = (\S+)$", run.stdout, re.MULTILINE)
-    assert run.returncode == 0 and found, run.stdout[-2000:] + run.stderr[-2000:]
-    return float(found.group(1))
+    output = simulate.run_ngspice(folder, "check.sp", "check.log", StabilityError)
+    found = re.findall(r"^x_final = (\S+)$", output, re.MULTILINE)
+    assert len(found) == 1, output[-2000:]
+    return float(found[0])
 
 
 @pytest.mark.spice

@@ -2,8 +2,6 @@
 
 from dataclasses import dataclass
 
-from tcam import kit
-
 
 @dataclass(frozen=True)
 class Device:

@@ -2,9 +2,7 @@
 
 import argparse
 import dataclasses
-import math
 import re
-import subprocess
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -15,7 +13,7 @@ import numpy as np
 from scipy.stats import norm
 from tqdm import tqdm
 
-from tcam import kit, spec
+from tcam import kit, simulate, spec
 
 ARRAY_CELLS = 16 * 16 * 2
 ARRAY_LOSS = 0.01  # fraction of arrays allowed to hold one failing cell
@@ -23,7 +21,6 @@ CELL_LOSS = ARRAY_LOSS / ARRAY_CELLS
 REQUIRED_SIGMA = float(norm.isf(CELL_LOSS))
 
 MAX_WORKERS = 2
-RUN_TIMEOUT = 300  # seconds, a guard against a hung run
 SNM_AGREEMENT_MV = 5.0
 
 METRICS = ("read_snm_mv", "write_margin_mv")
@@ -132,14 +129,7 @@ def parse_margins(text):
         found = re.findall(rf"^\s*{name}\s*=(.*)$", text, flags=re.MULTILINE)
         if len(found) != 1:
             raise StabilityError(f"the run printed {len(found)} '{name}' lines, expected exactly one")
-        field = found[0].strip()
-        try:
-            value = float(field)
-        except ValueError:
-            raise StabilityError(f"'{name}' has no number: {field!r}") from None
-        if not math.isfinite(value):
-            raise StabilityError(f"'{name}' is not finite: {field!r}")
-        values[name] = value
+        values[name] = simulate.finite_number(name, found[0].strip(), StabilityError, "the run")
     return values
 
 
@@ -221,20 +211,7 @@ def worst_corner(results, metric=None):
 def run_sample(deck_text, folder, check_curves=True):
     folder = kit.prepare_run_folder(folder)
     (folder / "deck.sp").write_text(deck_text)
-    env = kit.ngspice_env()
-    env["OMP_NUM_THREADS"] = "1"
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-            capture_output=True, text=True, timeout=RUN_TIMEOUT)
-    except FileNotFoundError:
-        raise StabilityError("ngspice is not on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise StabilityError(f"ngspice did not finish within {RUN_TIMEOUT} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / "deck.log").write_text(log)
-    if result.returncode != 0:
-        raise StabilityError(f"ngspice exited with {result.returncode} in {folder}")
+    log = simulate.run_ngspice(folder, "deck.sp", "deck.log", StabilityError)
     try:
         values = parse_margins(log)
     except StabilityError as error:

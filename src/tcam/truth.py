@@ -1,13 +1,11 @@
 """Ternary truth table and the tile bench that checks it in ngspice."""
 
-import math
 import re
 import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from tcam import build, kit, spec
+from tcam import build, kit, simulate, spec
 from tcam.layout import tile
 
 # Stored state as (X, Y) and search value as (SL, SLB)
@@ -24,9 +22,7 @@ TILE_NETLIST = f"{tile.TILE}.spice"
 INCLUDE_LINE = re.compile(r"^\.include\s+\S*tcam_tile\.spice\s*$", re.IGNORECASE | re.MULTILINE)
 MODEL_LINE = re.compile(r"^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$", re.IGNORECASE | re.MULTILINE)
 RESULT_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
-ERROR_WORD = re.compile(r"\berror\b", re.IGNORECASE)
 BEGIN, END = "truth begin", "truth end"
-NGSPICE_TIMEOUT = 300
 
 
 class TruthError(Exception):
@@ -153,36 +149,9 @@ def run_tile_truth(sizes_path="design/sizes.toml", folder="build/truth", corner=
         shutil.copy(netlist, folder / TILE_NETLIST)
     (folder / deck.name).write_text(text)
 
-    output = _ngspice(folder, deck.name)
+    output = simulate.run_ngspice(folder, deck.name, "ngspice.out", TruthError)
     values = _parse(output, folder)
     return _result(values, folder, f"ngspice -b {deck.name}")
-
-
-def _ngspice(folder, deck_name):
-    env = kit.ngspice_env()
-    env["OMP_NUM_THREADS"] = "1"
-    try:
-        run = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, env=env, capture_output=True,
-                             text=True, timeout=NGSPICE_TIMEOUT)
-    except FileNotFoundError:
-        raise TruthError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TruthError(f"ngspice ran past {NGSPICE_TIMEOUT} s on {folder / deck_name}") from None
-    output = run.stdout + "\n" + run.stderr
-    (folder / "ngspice.out").write_text(output)
-    if run.returncode != 0:
-        raise TruthError(f"ngspice exited with {run.returncode} on {folder / deck_name}: {_first_error(output)}")
-    flagged = [line for line in output.splitlines() if ERROR_WORD.search(line)]
-    if flagged:
-        raise TruthError(f"ngspice reported an error on {folder / deck_name}: {flagged[0].strip()}")
-    return output
-
-
-def _first_error(output):
-    for line in output.splitlines():
-        if ERROR_WORD.search(line):
-            return line.strip()
-    return "no error line, see ngspice.out"
 
 
 def _parse(output, folder):
@@ -201,12 +170,7 @@ def _parse(output, folder):
         if not found:
             raise TruthError(f"unparsed line in the result block of {folder}: {line!r}")
         name, text = found.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise TruthError(f"{name} = {text!r} in {folder} is not a number") from None
-        if not math.isfinite(value):
-            raise TruthError(f"{name} = {text} in {folder} is not finite")
+        value = simulate.finite_number(name, text, TruthError, folder)
         if name in values:
             raise TruthError(f"{name} is printed twice in {folder}")
         values[name] = value
