@@ -58,7 +58,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - A dummy with storage and no row select powers up in a random state. Any cared bit makes it mismatch, so the race never ends and MATCH never updates. A bench started from .ic cannot show this.
      - Breaks function.
      - The dummy has no storage and its storage-side gates are tied to VSS (the architecture plan, section "Match-line sensing").
-     - Exists: tests/test_netlist.py checks the dummy variant with its storage-side gates on VSS. Pending: LVS of the dummy word inside the array (``project:array``).
+     - Exists: tests/test_netlist.py checks the dummy variant with its storage-side gates on VSS, and signoff runs DRC, LVS and extraction on the drawn tcam_dummy. Pending: LVS of the dummy word inside the array (``project:array``).
    * - R10
      - The wire estimates assumed a 3.6 by 5.4 um cell (19.44 um2) while the area line claimed 14 to 18 um2.
      - Minor.

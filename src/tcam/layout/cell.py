@@ -371,7 +371,7 @@ class CellDrawing:
         # The edge stacks keep their Metal2 inside the cell.
         pad = snap_up(r.mx_area / r.mx_width)
         for side in (1, -1):
-            cv.via1(p.c_centre, side * p.half, m2_pad=False)
+            cv.via1(p.c_centre, side * p.half, m2_pad=False, lone=False)
             cv.via2(p.c_centre, side * p.half, m2_pad=False, m3_pad=False)
             self.rect(r.METAL2, p.c_centre - r.mx_width / 2, end - pad, p.c_centre + r.mx_width / 2, end, side)
 

@@ -39,6 +39,10 @@ Diffusion runs vertically and poly horizontally. The Y half is the mirror image 
 | ML | Metal3 | match line |
 | VDD, VSS | Metal2 | supplies; VSS also on Metal3 |
 
+## Dummy variant
+
+The same builder draws `tcam_dummy` for the dummy word: the compare columns alone, with the storage-side gate of each stack tied to VSS through a poly contact beside the strip, on the same width and edges as the cell so that it takes its place in a row.
+
 ## Ties
 
 The cell carries a substrate tie on its left edge, shared with the mirrored neighbour, and an NWell tie between the pull-ups. Both are needed for the cell alone to pass the kit's DRC (LU.b) and LVS, where an untied NWell would leave the pull-ups' bulk apart from VDD. In the array they also serve every cell. The tile `tcam_tile` (2 words by 2 bits from `[tile]` in the sizes file) adds a tap column on its left with a substrate tie strip on the Metal3 VSS rails and an NWell tie strip joined to every column's VDD track by a Metal2 bar above the top word.
@@ -47,18 +51,18 @@ The cell carries a substrate tie on its left edge, shared with the mirrored neig
 
 Figures from `signoff run signoff/tcam.toml` on the committed sizes.
 
-| item | tcam_cell | tcam_tile |
-|---|---|---|
-| DRC (kit KLayout deck) | clean | clean |
-| LVS with device sizes | 16 devices, 9 ports match | 64 devices, 16 ports match |
-| extraction, wiring | 9.73 fF | 41.16 fF |
-| drawn area (bounding box) | 19.17 um2 (5.88 by 3.26 um) | 92.13 um2 |
-| truth table, extracted, 4 corners | | 0 errors |
-| truth table, extracted, 10 mismatch samples at tt | | 0 errors |
+| item | tcam_cell | tcam_dummy | tcam_tile |
+|---|---|---|---|
+| DRC (kit KLayout deck) | clean | clean | clean |
+| LVS with device sizes | 16 devices, 9 ports match | 4 devices, 5 ports match | 64 devices, 16 ports match |
+| extraction, wiring | 9.73 fF | 4.40 fF | 41.14 fF |
+| drawn area (bounding box) | 19.17 um2 (5.88 by 3.26 um) | 19.17 um2 | 92.13 um2 |
+| truth table, extracted, 4 corners | | | 0 errors |
+| truth table, extracted, 10 mismatch samples at tt | | | 0 errors |
 
 The cell pitch is 5.70 um by 2.96 um (16.87 um2). The bounding box is larger by the halves of the shared edge shapes: the substrate tie's pSD on the left and the edge contacts at top and bottom.
 
-During this issue the generator was also run on eight further size sets (compare devices 0.45 to 0.80 um, unequal compare widths, pull-downs 0.30 to 0.60 um, access devices 0.15 to 0.50 um, pull-ups 0.15 to 0.30 um, and every length at 0.15 and 0.20 um) through signoff's drc and lvs, and every set came out clean. That sweep was run from a scratch script, which is not committed.
+During this issue the generator was also run on eight further size sets (compare devices 0.45 to 0.80 um, unequal compare widths, pull-downs 0.30 to 0.60 um, access devices 0.15 to 0.50 um, pull-ups 0.15 to 0.30 um, and every length at 0.15 and 0.20 um) through signoff's drc and lvs, cell, dummy and tile each, and every set came out clean. That sweep was run from a scratch script, which is not committed.
 
 ## Area against the target
 
