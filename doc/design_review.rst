@@ -98,7 +98,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - The block is specified from 1.08 to 1.32 V but nothing is simulated above 1.08 V. The detector's latency shrinks at high supply, so the strobe comes early and the lead shrinks.
      - Can break the margin and errors rows and the datasheet's supply range.
      - The case holds for the plan. The crossing runs add search, mc and writeread runs at 1.2 V and 1.32 V, ff at -40 C and 125 C included, and the datasheet states the supply range only after they show zero errors.
-     - Pending: not built, since there is no search bench yet (``project:crossings``, ``project:array``).
+     - Pending: not built, since there is no search bench yet. The high-supply runs are named in the reason of the pending row ``project:crossings``, and the benches come with ``project:array``.
 
 Compare width
 -------------
