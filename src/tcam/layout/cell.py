@@ -23,6 +23,7 @@ class Plan:
     row_a: float  # access and pull-down gates next to the cell edge
     half: float  # half height; the edge contacts sit on it
     row_search: float  # search-gated compare device, off row_b so the poly ends pass
+    wordline: float  # Metal3 WLX track and its via stacks, below the XB wire on row A
     width: float
     # columns
     l_right: float
@@ -67,6 +68,8 @@ def plan_cell(sizes):
                 gate + (r.poly_space + r.poly_activ_space + r.activ_extension) / 2)
     row_b, mid, row_a, half = pitch, 2 * pitch, 3 * pitch, 4 * pitch
     row_search = row_b + gate + r.poly_space
+    # on the grid, since row_a and every term below are
+    wordline = row_a - r.m1_width / 2 - r.m1_space - VIA_PAD_LONG / 2
 
     l_wide = max(s.pull_down_w, s.access_w, CONTACT_REGION)
     p_wide = max(s.pull_up_w, CONTACT_REGION)
@@ -125,6 +128,7 @@ def plan_cell(sizes):
                 sl_pad + half_pad + r.poly_space / 2)
 
     values = dict(pitch=pitch, row_b=row_b, mid=mid, row_a=row_a, half=half, row_search=row_search,
+                  wordline=wordline,
                   width=width, l_right=l_right, l_contact=l_contact, vss_track=vss_track, p1=p1,
                   xb_jog=xb_jog, x_pad=x_pad, ntap_left=ntap_left, ntap_right=ntap_right,
                   xb_pad=xb_pad, p2=p2, x_jog=x_jog, wl_jumper=wl_jumper, nwell_left=nwell_left,
@@ -262,13 +266,8 @@ class CellDrawing:
         self.m1(p.r_contact, p.half, p.c_centre, p.half, side)
         # wordline jumpers
         # as wide as the via pad, so no notch opens beside the contact pad
-        self.m1(0, p.row_a, 0, self.wl_via_y(), side, VIA_PAD_SHORT)
-        self.m1(p.wl_jumper, p.row_b, p.wl_jumper, self.wl_via_y(), side, VIA_PAD_SHORT)
-
-    def wl_via_y(self):
-        p = self.p
-        # below the XB wire on row A
-        return snap(p.row_a - r.m1_width / 2 - r.m1_space - VIA_PAD_LONG / 2)
+        self.m1(0, p.row_a, 0, p.wordline, side, VIA_PAD_SHORT)
+        self.m1(p.wl_jumper, p.row_b, p.wl_jumper, p.wordline, side, VIA_PAD_SHORT)
 
     def place_compare(self, side):
         p, c = self.p, self.c
@@ -351,7 +350,7 @@ class CellDrawing:
             cv.via1(p.r_contact, 0, m2_pad=False)
 
         # Metal3: wordlines, match line and VSS on the edges
-        wl = self.wl_via_y()
+        wl = p.wordline
         half3 = r.mx_width / 2
         left = -(r.via_size / 2 + r.mx_endcap_via)
         for y in (wl, -wl, 0, p.half, -p.half):

@@ -129,17 +129,16 @@ def draw_tile(sizes, cell, plan):
             x = _column_x(plan, bit, x)
             canvas.pin(r.METAL2, f"{name}{bit}", x - r.mx_width / 2, plan.pitch - size / 2,
                        x + r.mx_width / 2, plan.pitch + size / 2)
-    wordline = cell.labels and {label.text: label.origin[1] for label in cell.labels}
+    rows = {"WLX": plan.wordline, "WLY": -plan.wordline, "ML": 0.0}
     for word in range(words):
         sign = -1 if word % 2 else 1
         centre = 2 * half * word
-        for name in ("WLX", "WLY", "ML"):
-            y = centre + sign * wordline[name]
+        for name, row in rows.items():
+            y = centre + sign * row
             x = plan.width / 2
             canvas.pin(r.METAL3, f"{name}{word}", x - size / 2, y - r.mx_width / 2, x + size / 2,
                        y + r.mx_width / 2)
     canvas.pin(r.METAL2, "VDD", ntap_x - r.mx_width / 2, bar_y - r.mx_width / 2,
                ntap_x + r.mx_width / 2, bar_y + r.mx_width / 2)
-    canvas.pin(r.METAL3, "VSS", m3_left + 0.01, bottom - r.mx_width / 2 + 0.005,
-               m3_left + 0.01 + size, bottom + r.mx_width / 2 - 0.005)
+    canvas.pin(r.METAL3, "VSS", m3_left, bottom - r.mx_width / 2, m3_left + size, bottom + r.mx_width / 2)
     return canvas.cell
