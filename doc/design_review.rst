@@ -1,9 +1,9 @@
 Design review
 =============
 
-The ternary CAM is a 16 by 16 NOR array whose match lines race on a current into clocked comparators, strobed when a storage-free dummy word crosses its detector (the architecture plan, section "Match-line sensing"). The table below is the project's review table. It holds the failing cases found by reading the plan, R1 to R10 in the design review, round 1, and R11 to R14 in round 2 after the match line was reworked, together with three further cases S1 to S3 from a second reading of the plan. Each row gives the case, its severity, the fix now in the plan or the reason none is needed, and the test or run in this repository that covers it.
+The ternary CAM is a 16 by 16 NOR array whose match lines race on a current into clocked comparators, strobed when a storage-free dummy word crosses its detector (the architecture plan, section "Match-line sensing"). The table below is the project's review table. It holds the failing cases found by reading the plan, R1 to R10 in the design review, round 1, R11 to R14 in round 2 after the match line was reworked and R15 to R20 in round 3 after the first cell was drawn, together with three further cases S1 to S3 from a second reading of the plan. Each row gives the case, its severity, the fix now in the plan or the reason none is needed, and the test or run in this repository that covers it.
 
-The figures in the failing-case column are quoted from the design review and from the plan's probe results. They came from schematic decks outside this repository and were not rerun here. Only S1 and S2 were checked by runs of our own, named in their rows. A cover marked pending is not built yet, and the named row of signoff/pending keeps the case open until it is.
+The figures in the failing-case column are quoted from the design review and from the plan's probe results. They came from decks outside this repository (schematic decks, and for R19 and R20 the extracted 16 by 16 tile of the plan's section "The drawn cell") and were not rerun here. Only S1 and S2 were checked by runs of our own, named in their rows. A cover marked pending is not built yet, and the named row of signoff/pending keeps the case open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -84,11 +84,41 @@ The figures in the failing-case column are quoted from the design review and fro
      - Breaks CI.
      - The 0.9 V stretch rows run at tt and ss_hot with a written reason, and the mc bench fits its three searches into about 4.5 ns (the architecture plan, section "CI time").
      - Exists: the corners list and reason on every 0.9 V row of signoff/tcam.limits.toml. Pending: doc/ci_time.md (``project:array``).
+   * - R15
+     - In the drawn cell 0.97 fF of the match line's 1.47 fF per cell couples to WLX and WLY, which sit low in a search. The dummy cell draws those Metal3 tracks but leaves them floating and has no bitline tracks, so its match line is about 0.56 fF per column lighter than a word's, 9 fF over 16 columns. At tt that removes the whole 80 mV lead: the matching word reaches V_ref when the strobe comes and its decision rests on comparator offset.
+     - Breaks the margin and errors rows.
+     - The dummy cell ties its wordline tracks to VSS inside the cell and draws its bitline tracks tied to a supply, and the dummy line's extracted capacitance per column is held within 2% of a word's. The lead is sized from the extracted dummy line (the architecture plan, section "The drawn cell").
+     - Pending: the dummy-against-word row of the line capacitance bench on the extracted 16 by 16 tile, from the cell revision, and lead_mv at every corner and sample (``project:array``, ``tcam:spec:search_errors_mc*``).
+   * - R16
+     - The plan's CI table added to about 391 CPU minutes, priced at 30 CPU s per ns where the measured figure with ideal periphery was 32.5. With about 10 serial minutes of extraction, DRC and LVS that is about 62 minutes on eight cores and 210 on two. Each mc run was priced at 4 ns from a strobe at 0.78 ns at ss_hot, where the probe measured 1.40 ns.
+     - Breaks CI.
+     - The array is signed off on a reduced netlist that also joins the nets static in a search and moves couplings under 0.01 fF to ground, which brings a run to the schematic's cost. The mc bench simulates only the race windows, each from an operating point with the new word on the search lines. One full mc run with periphery at ss_hot and the serial steps are timed before the bench is fixed, and doc/ci_time.md states the cores that the measured time needs, with a miss listed where two cores cannot fit (the architecture plan, section "CI time").
+     - Pending: doc/ci_time.md with measured CPU seconds per bench and the CI wall time in each closing note (``project:array``, ``tcam:spec:search_errors_mc*``).
+   * - R17
+     - The trimmed array for the pattern test was priced as if reduced, but its bitlines and wordlines switch, so the static-net join cannot apply. Unreduced, it costs about 19 CPU minutes per simulated ns for 16 words, and a two-word array with eight cycles of 1.5 ns about 56 CPU minutes per corner, against 2 budgeted.
+     - Breaks CI.
+     - The trimmed array gets the supply join and the small-capacitor move only, both of which hold with switching bitlines, and is compared once against its whole RC netlist. Its bench is priced from its cycle count.
+     - Pending: the writeread bench on the trimmed array with its run time in doc/ci_time.md (``tcam:spec:write_read_errors*``).
+   * - R18
+     - The planted fault halves the compare widths from 0.40 to 0.20 um, but the sizes check refused any compare width under 0.4 um, so the faulted copy could not be built. A crash is no catch. No 0.2 um device had been drawn either, and a contact needs 0.30 um of Activ.
+     - Breaks CI and the planted-fault requirement.
+     - The 0.4 um floor moves from the sizes loader into a test of the committed design/sizes.toml and into the sizing tool's bounds. The generator draws compare devices down to 0.2 um with the diffusion widened under the contacts, and the halved sizes pass signoff's drc and lvs once before the [[fault]] entry lands.
+     - Pending: the halved sizes through ``signoff run --only drc,lvs``, from the cell revision, and the [[fault]] entry that must fail the margin row (``project:fault_halved_pulldown``).
+   * - R19
+     - On the extracted 16 by 16 tile at tt a changing column's search line takes 41.8 fF and a matching match line 49.8 fF, against 24 and 40 fF in the budget. Search lines at 50% toggling then draw about 390 fJ and match lines about 357 fJ, and with the probes' comparator and control figures and the replica line a search takes about 1,080 fJ, 4.2 fJ per bit. Charge sharing alone leaves it above 3.5 fJ.
+     - Breaks the energy row.
+     - Four levers together: separated search lines (R20), a denser cell, conditional charge sharing of the search lines (a column going from masked to searched cannot share, and is counted so), and a lower match-line swing with comparator and control terms taken from decks. The equations print each energy term from the measured capacitances (the architecture plan, section "The drawn cell").
+     - Pending: the energy terms of the equations (``project:equations``) and energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
+   * - R20
+     - SL and SLB run side by side with 0.771 fF of coupling per cell. In a column whose search bit changes one rises while the other falls, so the driver charges that coupling through twice the supply: 11.4 fF per column in the 16 by 16 array, seen as about 23 fF of the 41.8 fF. The same netlist with the coupling moved to a grounded shield gives about 30 fF.
+     - Breaks the energy row.
+     - SL and SLB never run side by side: a bitline or supply track lies between them, or they are spaced so that their coupling stays under 0.1 fF per cell in the extracted cell.
+     - Pending: the rising search line of a changing column measured by the line capacitance bench on the extracted 16 by 16 tile, from the cell revision, and the energy row it feeds (``tcam:spec:search_energy*``).
    * - S1
-     - The claim that the 40-sample mc row runs at each of four corners, which would make 160 runs and over two hours of CI on two cores.
-     - None, the claim does not hold.
-     - No fix is needed. The sign-off tool's own help (``signoff help spec``, section on [[spec]]) runs samples at the typical corner unless the row lists its own corners. The search_errors_mc row lists none, so it runs 40 samples at tt and the plan's budget of 40 runs stands.
-     - Exists: the own row tile_truth_errors_mc (samples = 10, no corners key) in ``signoff run signoff/tcam.toml`` ran ten sample runs, all at tt (build/signoff/tcam/spec/truth/tt_sample_1 to tt_sample_10), beside one run at each of the four corners for tile_truth_errors. Pending: the measured time of the mc bench in doc/ci_time.md, written by the first array issue (``project:array``).
+     - The mismatch row runs 40 fixed-seed samples, and the plan priced it at each of the four corners, 160 runs. The sign-off tool runs samples at the typical corner unless a row lists its own corners (``signoff help spec``, section on [[spec]]), and the locked row listed none, so it ran 40 samples at tt only, as our own row tile_truth_errors_mc (10 samples, no corners key) showed in ``signoff run signoff/tcam.toml``, where all ten runs were at tt. Our first reading of the tool was right, but it left the row unchecked at ss_hot, ff_cold and ff_hot, which the specification's table binds like every other row.
+     - Breaks the errors row at three of the four corners.
+     - The case holds and the fix is in the specification: the locked search_errors_mc row now lists tt, ss_hot, ff_cold and ff_hot, so the mc bench runs 40 samples at each, 160 runs in all. That count sets the CI budget. The plan measured a whole RC extraction of the 16 by 16 core at about 1,150 CPU s for 3.6 ns, which 160 runs could never afford, and a reduced netlist (small couplings moved to ground, supply pieces joined, static nets joined) at about 30 CPU s, the cost of the schematic (the architecture plan, section "CI time"). With periphery at about 10 CPU s per simulated ns, a 5 ns mc run costs about 50 CPU s and the 160 runs about 133 CPU minutes, roughly 17 minutes of wall time on eight cores and over an hour on two. The mc bench must therefore use the reduced netlist, simulate only the race windows and take the largest time step that keeps the margin within 1 mV.
+     - Exists: the corners list on search_errors_mc in signoff/tcam.limits.toml, the lock's copy. Pending: the mc bench at the four corners (``tcam:spec:search_errors_mc*``) and its measured CPU time per run in doc/ci_time.md, written with the array (``project:array``).
    * - S2
      - Read stability and write margin of the 512 storage cells are never checked under mismatch.
      - Can upset stored words, which the benches set with .ic and so cannot show.
