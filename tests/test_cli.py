@@ -44,8 +44,9 @@ def test_full_build(tmp_path, capsys):
     assert hasattr(build, "write_layouts"), "tcam.build has no write_layouts"
     assert main(["build", "--sizes", str(DESIGN_SIZES), "--out", str(tmp_path)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    expected = [tmp_path / "spice" / f"{name}.spice" for name in ("tcam_cell", "tcam_dummy", "tcam_tile")]
-    expected += [tmp_path / "gds" / f"{name}.gds" for name in ("tcam_cell", "tcam_dummy", "tcam_tile")]
+    names = ("tcam_cell", "tcam_dummy", "tcam_tile", "tcam_core")
+    expected = [tmp_path / "spice" / f"{name}.spice" for name in names]
+    expected += [tmp_path / "gds" / f"{name}.gds" for name in names]
     assert sorted(printed) == sorted(str(path) for path in expected)
     for path in expected:
         assert path.stat().st_size > 0

@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from tcam import build, spec
-from tcam.layout import devices, rules
+from tcam.layout import cell, devices, rules
 
 SIZES = Path("design/sizes.toml")
 
@@ -104,7 +104,7 @@ def test_shapes_on_grid(tmp_path):
             assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top))
 
 
-@pytest.mark.parametrize("name, ports", [("tcam_cell", devices.CELL_PORTS)])
+@pytest.mark.parametrize("name, ports", [("tcam_cell", devices.CELL_PORTS), ("tcam_dummy", devices.DUMMY_PORTS)])
 def test_every_port_is_labelled_once(tmp_path, name, ports):
     write_views(tmp_path)
     layout, top = read(tmp_path / "gds" / f"{name}.gds")
@@ -116,5 +116,37 @@ def test_every_port_is_labelled_once(tmp_path, name, ports):
 
 def test_sizes_error_stops_before_any_file(tmp_path):
     with pytest.raises(spec.SizesError):
-        write_views(tmp_path, {"data_w = 0.40": "data_w = 0.395"})
+        write_views(tmp_path, {"data_w = 0.40": "data_w = 0.145"})
     assert not (tmp_path / "gds").exists()
+
+
+def test_halved_compare_devices_are_drawn(tmp_path):
+    sizes = write_views(tmp_path, {"search_w = 0.40": "search_w = 0.20", "data_w = 0.40": "data_w = 0.20"})
+    gates = drawn_gates(tmp_path / "gds" / "tcam_cell.gds")
+    assert gates[(0.2, 0.13)] == 4
+    assert gates == schematic_gates(sizes)
+
+
+@pytest.mark.parametrize("edits", [{"search_w = 0.40": "search_w = 0.20"}, {"data_w = 0.40": "data_w = 0.20"},
+                                   {"search_w = 0.40": "search_w = 0.55"}])
+def test_unequal_compare_widths_are_drawn(tmp_path, edits):
+    sizes = write_views(tmp_path, edits)
+    assert drawn_gates(tmp_path / "gds" / "tcam_cell.gds") == schematic_gates(sizes)
+
+
+def test_core_holds_every_word_and_the_dummy(tmp_path):
+    sizes = write_views(tmp_path)
+    gates = drawn_gates(tmp_path / "gds" / "tcam_core.gds")
+    count = sizes.array.words * sizes.array.bits
+    dummy = Counter((round(device.w, 3), round(device.l, 3)) for device in devices.cell_devices(sizes, dummy=True))
+    expected = Counter({key: value * count for key, value in schematic_gates(sizes).items()})
+    expected.update({key: value * sizes.array.bits for key, value in dummy.items()})
+    assert gates == expected
+
+
+def test_search_lines_are_apart(tmp_path):
+    # C's match-line and VSS stacks stand between SL and SLB, no track of theirs beside the other
+    write_views(tmp_path)
+    plan = cell.plan_cell(spec.load_sizes(tmp_path / "sizes.toml"))
+    assert plan.slb_track < plan.c_centre < plan.sl_track
+    assert plan.sl_track - plan.slb_track >= 2 * (rules.mx_width + rules.mx_space)

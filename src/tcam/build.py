@@ -22,16 +22,24 @@ def tile_spice(sizes):
                           tile.tile_instances(words, bits))
 
 
+def core_spice(sizes):
+    words, bits = sizes.array.words, sizes.array.bits
+    return netlist.subckt(tile.CORE, tile.tile_ports(words, bits, dummy=True), (),
+                          tile.tile_instances(words, bits, dummy=True))
+
+
 def write_netlists(sizes, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = cell_spice(sizes)
+    dummy = cell_spice(sizes, dummy=True)
     files = {
         tile.CELL: netlist.netlist_file("ternary CAM cell, written by tcam.build from design/sizes.toml", [cell]),
-        "tcam_dummy": netlist.netlist_file("dummy word cell, written by tcam.build from design/sizes.toml",
-                                           [cell_spice(sizes, dummy=True)]),
+        tile.DUMMY: netlist.netlist_file("dummy word cell, written by tcam.build from design/sizes.toml", [dummy]),
         tile.TILE: netlist.netlist_file("tile of ternary CAM cells, written by tcam.build from design/sizes.toml",
                                         [cell, tile_spice(sizes)]),
+        tile.CORE: netlist.netlist_file("array core with its dummy word, written by tcam.build from design/sizes.toml",
+                                        [cell, dummy, core_spice(sizes)]),
     }
     paths = []
     for name, text in files.items():
@@ -45,10 +53,11 @@ def write_layouts(sizes, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell, plan = layout_cell.draw_cell(sizes, tile.CELL)
-    dummy, _ = layout_cell.draw_cell(sizes, "tcam_dummy", dummy=True)
-    tile_cell = layout_tile.draw_tile(sizes, cell, plan)
+    dummy, _ = layout_cell.draw_cell(sizes, tile.DUMMY, dummy=True)
+    tile_cell = layout_tile.draw_tile(tile.TILE, sizes.tile.words, sizes.tile.bits, cell, plan)
+    core = layout_tile.draw_tile(tile.CORE, sizes.array.words, sizes.array.bits, cell, plan, dummy)
     paths = []
-    for top in (cell, dummy, tile_cell):
+    for top in (cell, dummy, tile_cell, core):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(top, *top.dependencies(True))
         path = folder / f"{top.name}.gds"

@@ -7,12 +7,20 @@ from pathlib import Path
 from tcam import kit
 from tcam.layout import rules
 
-MIN_COMPARE_W = 0.4  # narrower stacks neither scale with width nor show the halved fault
+# Narrower stacks neither scale with width nor show the halved fault. A bound of the
+# sizing, not of the loader: the halved design must still build.
+MIN_COMPARE_W = 0.4
 RATIO_TOLERANCE = 0.01
 
 
 class SizesError(Exception):
     pass
+
+
+def under_sizing_bounds(sizes):
+    """Compare widths under the sizing bound, as messages; the committed sizes must have none."""
+    return [f"[compare] {key} = {getattr(sizes.compare, key)} um is under {MIN_COMPARE_W} um"
+            for key in ("search_w", "data_w") if getattr(sizes.compare, key) < MIN_COMPARE_W - 1e-9]
 
 
 @dataclass(frozen=True)
@@ -47,6 +55,7 @@ class Sizes:
     storage: Storage
     compare: Compare
     tile: Tile
+    array: Tile
 
 
 def _table(data, name, path):
@@ -82,6 +91,11 @@ def _whole(table, section, key, path):
     if isinstance(value, bool) or not isinstance(value, int) or value < 1:
         raise SizesError(f"{path}: [{section}] {key} = {value!r} must be a whole number of at least 1")
     return value
+
+
+def _grid(data, name, path):
+    table = _table(data, name, path)
+    return Tile(_whole(table, name, "words", path), _whole(table, name, "bits", path))
 
 
 def _ratio(table, key, stated_from, path):
@@ -127,12 +141,6 @@ def load_sizes(path="design/sizes.toml"):
         _dimension(table, "compare", "search_l", path, rules.gate_length),
         _dimension(table, "compare", "data_w", path, rules.activ_width),
         _dimension(table, "compare", "data_l", path, rules.gate_length))
-    for key in ("search_w", "data_w"):
-        if getattr(compare, key) < MIN_COMPARE_W - 1e-9:
-            raise SizesError(
-                f"{path}: [compare] {key} = {getattr(compare, key)} um is under {MIN_COMPARE_W} um; "
-                "narrower compare devices neither scale with width nor show the halved-width fault")
-
     # The cell is drawn on shared poly rows, so every gate takes one length.
     lengths = {"storage": (storage.pull_down_l, storage.access_l, storage.pull_up_l),
                "compare": (compare.search_l, compare.data_l)}
@@ -141,6 +149,4 @@ def load_sizes(path="design/sizes.toml"):
             f"{path}: every gate length must be equal, since the cell's gates share poly rows "
             f"(storage {lengths['storage']}, compare {lengths['compare']} um)")
 
-    table = _table(data, "tile", path)
-    tile = Tile(_whole(table, "tile", "words", path), _whole(table, "tile", "bits", path))
-    return Sizes(data["kit"], storage, compare, tile)
+    return Sizes(data["kit"], storage, compare, _grid(data, "tile", path), _grid(data, "array", path))

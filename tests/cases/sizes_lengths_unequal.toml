@@ -19,3 +19,7 @@ data_l = 0.13
 [tile]
 words = 2
 bits = 2
+
+[array]
+words = 16
+bits = 16

@@ -18,3 +18,7 @@ data_w = 0.40
 [tile]
 words = 2
 bits = 2
+
+[array]
+words = 16
+bits = 16

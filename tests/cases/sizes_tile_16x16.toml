@@ -19,3 +19,7 @@ data_l = 0.13
 [tile]
 words = 16
 bits = 16
+
+[array]
+words = 16
+bits = 16

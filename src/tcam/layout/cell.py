@@ -22,8 +22,10 @@ class Plan:
     mid: float  # storage node contacts
     row_a: float  # access and pull-down gates next to the cell edge
     half: float  # half height; the edge contacts sit on it
-    row_search: float  # search-gated compare device, off row_b so the poly ends pass
     wordline: float  # Metal3 WLX track and its via stacks, below the XB wire on row A
+    # compare stack, counted from the shared match-line contact on the centre row
+    search_row: float
+    data_row: float
     width: float
     # columns
     l_right: float
@@ -42,10 +44,11 @@ class Plan:
     nwell_right: float
     r_left: float
     r_contact: float
+    data_jog: float  # storage node poly down to the data gate, between R and C
     c_left: float
     c_centre: float
-    sl_pad: float
-    slb_track: float
+    sl_track: float  # SL's gate contact and track, right of C
+    slb_track: float  # SLB's gate contact and track, left of C, so C's stacks lie between the two
     # widths
     l_wide: float
     p_wide: float
@@ -67,7 +70,6 @@ def plan_cell(sizes):
                 # compare gates of unequal widths: a width step and a full extension between them
                 gate + (r.poly_space + r.poly_activ_space + r.activ_extension) / 2)
     row_b, mid, row_a, half = pitch, 2 * pitch, 3 * pitch, 4 * pitch
-    row_search = row_b + gate + r.poly_space
     # on the grid, since row_a and every term below are
     wordline = row_a - r.m1_width / 2 - r.m1_space - VIA_PAD_LONG / 2
 
@@ -114,26 +116,46 @@ def plan_cell(sizes):
                  wl_jumper + M2_PITCH - CONTACT_REGION / 2)
     r_contact = r_left + CONTACT_REGION / 2
 
-    c_left = max(r_left + r_wide + r.activ_space,
-                 r_left + r_wide + r.poly_activ_space + r.poly_endcap,
-                 r_left + s.access_w + r.poly_endcap + r.poly_activ_space,
-                 # lone via pads of BLB and ML on the centre row
-                 r_left + CONTACT_REGION / 2 + VIA_PAD_LONE + r.m1_space - c_wide / 2)
-    c_centre = c_left + c_wide / 2
-    sl_pad = max(c_left + c_wide + r.poly_cont_activ_space + half_cont, c_centre + M2_PITCH)
-    slb_track = sl_pad + M2_PITCH
-    width = max(slb_track + r.mx_width / 2 + r.mx_space / 2,
-                slb_track + VIA_PAD_SHORT / 2 + r.m1_space / 2,
-                slb_track + r.via_size / 2 + (r.via_space + r.cut_merge_margin) / 2,
-                sl_pad + half_pad + r.poly_space / 2)
+    # COMPARE STACK
+    # The search gates sit next to the match-line contact, so the match line carries
+    # little diffusion; a narrow device needs its contact region one Gat.d further off.
+    search_row = half_cont + r.cont_gate_space + half_gate
+    if c.search_w < CONTACT_REGION:
+        search_row = max(search_row, CONTACT_REGION / 2 + r.poly_activ_space + half_gate)
+    # unequal widths step inside the inner node, a full extension from the wider gate
+    inner = r.poly_space if c.search_w == c.data_w else r.activ_extension + r.poly_activ_space
+    data_row = max(search_row + gate + inner,
+                   # data endcap right of C clears the SL contact's poly pad
+                   search_row + half_pad + r.poly_space + half_gate,
+                   # the jog above the data gate clears the endcap of R's access gate
+                   row_b + gate + r.poly_space)
 
-    values = dict(pitch=pitch, row_b=row_b, mid=mid, row_a=row_a, half=half, row_search=row_search,
-                  wordline=wordline,
+    # SLB's contact faces the endcap of R's access gate on nearly the same row
+    access_end = r_left + s.access_w + r.poly_endcap
+    data_jog = r_left + r_wide + r.poly_activ_space + half_gate
+    slb_track = max(access_end + r.poly_space + half_pad, r_contact + M2_PITCH)
+    c_left = max(r_left + r_wide + r.activ_space,
+                 slb_track + half_cont + r.poly_cont_activ_space,
+                 data_jog + half_gate + r.poly_activ_space,
+                 # match-line and VSS via pads on C keep a Metal2 space from the SLB track
+                 slb_track + M2_PITCH - c_wide / 2)
+    c_centre = c_left + c_wide / 2
+    sl_track = max(c_left + c_wide + r.poly_cont_activ_space + half_cont,
+                   c_centre + VIA_PAD_SHORT / 2 + r.m1_space + r.m1_width / 2,
+                   c_centre + M2_PITCH)
+    width = max(sl_track + half_pad + r.poly_space / 2,
+                sl_track + r.mx_width / 2 + r.mx_space / 2,
+                sl_track + VIA_PAD_SHORT / 2 + r.m1_space / 2,
+                sl_track + r.via_size / 2 + (r.via_space + r.cut_merge_margin) / 2,
+                c_left + c_wide + r.poly_endcap + r.poly_space / 2)
+
+    values = dict(pitch=pitch, row_b=row_b, mid=mid, row_a=row_a, half=half, wordline=wordline,
+                  search_row=search_row, data_row=data_row, data_jog=data_jog,
                   width=width, l_right=l_right, l_contact=l_contact, vss_track=vss_track, p1=p1,
                   xb_jog=xb_jog, x_pad=x_pad, ntap_left=ntap_left, ntap_right=ntap_right,
                   xb_pad=xb_pad, p2=p2, x_jog=x_jog, wl_jumper=wl_jumper, nwell_left=nwell_left,
                   nwell_right=nwell_right, r_left=r_left, r_contact=r_contact, c_left=c_left,
-                  c_centre=c_centre, sl_pad=sl_pad, slb_track=slb_track, l_wide=l_wide,
+                  c_centre=c_centre, sl_track=sl_track, slb_track=slb_track, l_wide=l_wide,
                   p_wide=p_wide, r_wide=r_wide, c_wide=c_wide)
     # every position is a lower bound, so it rounds up onto the grid
     return Plan(**{key: snap_up(value) for key, value in values.items()})
@@ -168,8 +190,8 @@ class CellDrawing:
         half = self.length / 2
         self.rect(r.GATPOLY, x0, y - half, x1, y + half, side)
 
-    def poly_contact(self, x, y, side):
-        self.canvas.poly_cont(x, side * y)
+    def poly_contact(self, x, y, side, horizontal=True):
+        self.canvas.poly_cont(x, side * y, horizontal)
 
     def contact(self, x, y, side, horizontal=True):
         self.canvas.cont(x, side * y, horizontal)
@@ -188,7 +210,6 @@ class CellDrawing:
                 self.route_storage(side)
             self.place_compare(side)
             self.connect_compare_poly(side)
-            self.route_compare(side)
         if not self.dummy:
             self.place_wells()
         self.place_substrate_tie()
@@ -243,7 +264,7 @@ class CellDrawing:
         self.poly_contact(p.x_pad, p.row_b, side)
         self.gate_line(p.x_pad, p.x_jog + half, p.row_b, side)
         self.rect(r.GATPOLY, p.x_jog - half, p.row_b - half, p.x_jog + half, p.row_a + half, side)
-        self.gate_line(p.x_jog - half, p.c_left + p.c_wide + r.poly_endcap, p.row_a, side)
+        self.gate_line(p.x_jog - half, p.data_jog + half, p.row_a, side)
         # wordline of the right access device, contacted left of R
         self.gate_line(p.wl_jumper, p.r_left + s.access_w + r.poly_endcap, p.row_b, side)
         self.poly_contact(p.wl_jumper, p.row_b, side)
@@ -274,11 +295,11 @@ class CellDrawing:
         cr = CONTACT_REGION / 2
         # the width steps next to the narrower gate, so the wider gate keeps Act.c
         if c.data_w > c.search_w:
-            split = p.row_search + c.search_l / 2 + r.poly_activ_space
+            split = p.search_row + c.search_l / 2 + r.poly_activ_space
         elif c.search_w > c.data_w:
-            split = p.row_a - c.data_l / 2 - r.poly_activ_space
+            split = p.data_row - c.data_l / 2 - r.poly_activ_space
         else:
-            split = (p.row_search + p.row_a) / 2
+            split = (p.search_row + p.data_row) / 2
         self.strip(p.c_centre, "centre", [
             (0, cr, max(CONTACT_REGION, c.search_w)),
             (0, split, c.search_w),
@@ -289,21 +310,27 @@ class CellDrawing:
         self.contact(p.c_centre, p.half, side)
 
     def connect_compare_poly(self, side):
-        p = self.p
-        self.gate_line(p.c_left - r.poly_endcap, p.sl_pad, p.row_search, side)
-        self.poly_contact(p.sl_pad, p.row_search, side)
+        p, c = self.p, self.c
+        half = self.length / 2
+        # search gates, SL's contacted right of C and SLB's left of it
+        left, right = p.c_centre - c.search_w / 2 - r.poly_endcap, p.c_centre + c.search_w / 2 + r.poly_endcap
+        if side > 0:
+            self.gate_line(left, p.sl_track, p.search_row, side)
+        else:
+            self.gate_line(p.slb_track, right, p.search_row, side)
+        self.poly_contact(p.sl_track if side > 0 else p.slb_track, p.search_row, side, horizontal=False)
+        data_end = p.c_centre + c.data_w / 2 + r.poly_endcap
         if self.dummy:
-            # storage-side compare gate tied to VSS through a contact left of the strip
-            tie = p.c_left - r.poly_cont_activ_space - r.cont_size / 2
-            self.gate_line(tie, p.c_left + p.c_wide + r.poly_endcap, p.row_a, side)
-            self.poly_contact(tie, p.row_a, side)
-            self.m1(tie, p.row_a, tie, p.half, side)
+            # storage-side gate tied to VSS through a contact left of C, under the BLB track
+            tie = p.r_contact
+            self.gate_line(tie, data_end, p.data_row, side)
+            self.poly_contact(tie, p.data_row, side, horizontal=False)
+            self.m1(tie, p.data_row, tie, p.half, side)
             self.m1(tie, p.half, p.c_centre, p.half, side)
-
-    def route_compare(self, side):
-        p = self.p
-        if side < 0:
-            self.m1(p.sl_pad, p.row_search, p.slb_track, p.row_search, side)
+        else:
+            # data gate, fed from the storage node's poly on row A through a jog left of C
+            self.gate_line(p.data_jog - half, data_end, p.data_row, side)
+            self.rect(r.GATPOLY, p.data_jog - half, p.data_row - half, p.data_jog + half, p.row_a + half, side)
 
     def place_wells(self):
         p, s = self.p, self.s
@@ -331,18 +358,23 @@ class CellDrawing:
         p = self.p
         cv = self.canvas
         end = p.half + r.via_size / 2 + r.mx_endcap_via
-        vertical = {"VSS": p.vss_track, "SL": p.sl_pad, "SLB": p.slb_track,
+        vertical = {"VSS": p.vss_track, "SL": p.sl_track, "SLB": p.slb_track,
                     "VDD": (p.ntap_left + p.ntap_right) / 2}
         if not self.dummy:
             vertical.update(BL=p.l_contact, BLB=p.r_contact)
         self.tracks = {name: snap(x) for name, x in vertical.items()}
         for x in self.tracks.values():
             cv.rect(r.METAL2, x - r.mx_width / 2, -end, x + r.mx_width / 2, end)
+        if self.dummy:
+            self.draw_dummy_loads()
 
         # vias onto the Metal2 tracks
         cv.via1(p.vss_track, 0, m2_pad=False, lone=False)
-        cv.via1(p.sl_pad, p.row_search, m1_horizontal=False, m2_pad=False)
-        cv.via1(p.slb_track, -p.row_search, m1_horizontal=False, m2_pad=False)
+        # search-line pads grow away from the centre row, clear of the match-line via pad
+        for x, side in ((p.sl_track, 1), (p.slb_track, -1)):
+            cv.via1(x, side * p.search_row, m1_horizontal=False, m2_pad=False, lone=False)
+            inner = p.search_row - VIA_PAD_LONG / 2
+            self.rect(r.METAL1, x - VIA_PAD_SHORT / 2, inner, x + VIA_PAD_SHORT / 2, inner + VIA_PAD_LONE, side)
         if not self.dummy:
             for y in (p.half, -p.half):
                 cv.via1(p.l_contact, y, m2_pad=False)
@@ -365,7 +397,7 @@ class CellDrawing:
                 for y in (wl, -wl):
                     cv.via1(x, y, m1_horizontal=False, lone=False)
                     cv.via2(x, y, m2_pad=False, m3_pad=False)
-        cv.via1(p.c_centre, 0)
+        cv.via1(p.c_centre, 0, m1_horizontal=False)
         cv.via2(p.c_centre, 0, m2_pad=False, m3_pad=False)
         # The edge stacks keep their Metal2 inside the cell.
         pad = snap_up(r.mx_area / r.mx_width)
@@ -373,6 +405,20 @@ class CellDrawing:
             cv.via1(p.c_centre, side * p.half, m2_pad=False, lone=False)
             cv.via2(p.c_centre, side * p.half, m2_pad=False, m3_pad=False)
             self.rect(r.METAL2, p.c_centre - r.mx_width / 2, end - pad, p.c_centre + r.mx_width / 2, end, side)
+
+    def draw_dummy_loads(self):
+        """Bitline tracks and wordline stacks of a word, all on VSS, so the dummy line sees a word's wiring."""
+        p, cv = self.p, self.canvas
+        # the bitline tracks stop a Metal2 space short of the neighbouring word's
+        end = p.half - r.via_size / 2 - r.mx_endcap_via - r.mx_space
+        for x in (p.l_contact, p.r_contact):
+            cv.rect(r.METAL2, x - r.mx_width / 2, -end, x + r.mx_width / 2, end)
+        for y in (p.wordline, -p.wordline):
+            for x in (p.vss_track, p.l_contact, p.r_contact):
+                cv.via2(x, y, m2_pad=False, m3_pad=False)
+            for x in (0, p.wl_jumper):
+                cv.via1(x, y, m1_horizontal=False)
+                cv.via2(x, y, m2_pad=False, m3_pad=False)
 
     def add_pins(self):
         p = self.p

@@ -6,20 +6,25 @@ import gdstk
 
 from tcam.layout import rules as r
 from tcam.layout.cell import CONTACT_REGION
-from tcam.layout.devices import CELL_PORTS
+from tcam.layout.devices import CELL_PORTS, DUMMY_PORTS
 from tcam.layout.draw import Canvas
 from tcam.netlist import Instance
 
 CELL = "tcam_cell"
+DUMMY = "tcam_dummy"
 TILE = "tcam_tile"
+CORE = "tcam_core"  # words by bits of the array with the dummy word on the far end of the search lines
+DUMMY_LINE = "DML"
 
 
-def tile_ports(words, bits):
+def tile_ports(words, bits, dummy=False):
     ports = []
     for bit in range(bits):
         ports += [f"BL{bit}", f"BLB{bit}", f"SL{bit}", f"SLB{bit}"]
     for word in range(words):
         ports += [f"WLX{word}", f"WLY{word}", f"ML{word}"]
+    if dummy:
+        ports.append(DUMMY_LINE)
     return ports + ["VDD", "VSS"]
 
 
@@ -29,9 +34,17 @@ def cell_nets(word, bit):
     return tuple(nets[port] for port in CELL_PORTS)
 
 
-def tile_instances(words, bits):
-    return [Instance(f"c{word}_{bit}", CELL, cell_nets(word, bit))
-            for word in range(words) for bit in range(bits)]
+def dummy_nets(bit):
+    nets = {"SL": f"SL{bit}", "SLB": f"SLB{bit}", "ML": DUMMY_LINE, "VDD": "VDD", "VSS": "VSS"}
+    return tuple(nets[port] for port in DUMMY_PORTS)
+
+
+def tile_instances(words, bits, dummy=False):
+    instances = [Instance(f"c{word}_{bit}", CELL, cell_nets(word, bit))
+                 for word in range(words) for bit in range(bits)]
+    if dummy:
+        instances += [Instance(f"d{bit}", DUMMY, dummy_nets(bit)) for bit in range(bits)]
+    return instances
 
 
 # LAYOUT
@@ -62,17 +75,23 @@ def _column_x(plan, bit, x):
     return (bit + 1) * plan.width - x if bit % 2 else bit * plan.width + x
 
 
-def draw_tile(sizes, cell, plan):
-    words, bits = sizes.tile.words, sizes.tile.bits
-    canvas = Canvas(TILE)
+def draw_tile(name, words, bits, cell, plan, dummy=None):
+    """Words by bits of the cell, and a row of the dummy cell above the last word where given."""
+    canvas = Canvas(name)
     core = _unlabelled(cell)
     for word in range(words):
         for bit in range(bits):
             _place(canvas.cell, core, plan, word, bit)
+    rows = words
+    if dummy is not None:
+        dummy_core = _unlabelled(dummy)
+        for bit in range(bits):
+            _place(canvas.cell, dummy_core, plan, words, bit)
+        rows += 1
 
     half = plan.half
-    bottom, top = -half, (2 * words - 1) * half
-    rails = [bottom + 2 * half * index for index in range(words + 1)]
+    bottom, top = -half, (2 * rows - 1) * half
+    rails = [bottom + 2 * half * index for index in range(rows + 1)]
     track_end = r.via_size / 2 + r.mx_endcap_via
 
     # TAP COLUMN
@@ -103,7 +122,7 @@ def draw_tile(sizes, cell, plan):
         canvas.via1(ptap_x, y, m2_pad=False)
         canvas.via2(ptap_x, y, m3_pad=False)
         canvas.rect(r.METAL3, m3_left, y - r.mx_width / 2, 0, y + r.mx_width / 2)
-    ntap_rows = sorted(set(rails + [2 * half * word for word in range(words)]))
+    ntap_rows = sorted(set(rails + [2 * half * row for row in range(rows)]))
     for y in ntap_rows:
         canvas.cont(ntap_x, y)
         canvas.via1(ntap_x, y, m2_pad=False)
@@ -123,21 +142,25 @@ def draw_tile(sizes, cell, plan):
 
     # PINS
     size = r.via_size
-    cell_tracks = {"BL": plan.l_contact, "BLB": plan.r_contact, "SL": plan.sl_pad, "SLB": plan.slb_track}
+    cell_tracks = {"BL": plan.l_contact, "BLB": plan.r_contact, "SL": plan.sl_track, "SLB": plan.slb_track}
     for bit in range(bits):
-        for name, x in cell_tracks.items():
+        for track, x in cell_tracks.items():
             x = _column_x(plan, bit, x)
-            canvas.pin(r.METAL2, f"{name}{bit}", x - r.mx_width / 2, plan.pitch - size / 2,
+            canvas.pin(r.METAL2, f"{track}{bit}", x - r.mx_width / 2, plan.pitch - size / 2,
                        x + r.mx_width / 2, plan.pitch + size / 2)
-    rows = {"WLX": plan.wordline, "WLY": -plan.wordline, "ML": 0.0}
+    lines = {"WLX": plan.wordline, "WLY": -plan.wordline, "ML": 0.0}
     for word in range(words):
         sign = -1 if word % 2 else 1
         centre = 2 * half * word
-        for name, row in rows.items():
-            y = centre + sign * row
+        for name, offset in lines.items():
+            y = centre + sign * offset
             x = plan.width / 2
             canvas.pin(r.METAL3, f"{name}{word}", x - size / 2, y - r.mx_width / 2, x + size / 2,
                        y + r.mx_width / 2)
+    if dummy is not None:
+        y = 2 * half * words
+        canvas.pin(r.METAL3, DUMMY_LINE, plan.width / 4 - size / 2, y - r.mx_width / 2, plan.width / 4 + size / 2,
+                   y + r.mx_width / 2)
     canvas.pin(r.METAL2, "VDD", ntap_x - r.mx_width / 2, bar_y - r.mx_width / 2,
                ntap_x + r.mx_width / 2, bar_y + r.mx_width / 2)
     canvas.pin(r.METAL3, "VSS", m3_left, bottom - r.mx_width / 2, m3_left + size, bottom + r.mx_width / 2)
