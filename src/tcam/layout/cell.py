@@ -1,5 +1,6 @@
 """Layout of the ternary cell and its dummy variant."""
 
+import math
 from dataclasses import dataclass
 
 from tcam.layout import rules as r
@@ -22,7 +23,8 @@ class Plan:
     mid: float  # storage node contacts
     row_a: float  # access and pull-down gates next to the cell edge
     half: float  # half height; the edge contacts sit on it
-    wordline: float  # Metal3 WLX track and its via stacks, below the XB wire on row A
+    wordline: float  # Metal3 WLX track, one Metal3 pitch inside the VSS rail and far from ML
+    jumper_via: float  # Via1 of the right wordline jumper, below the XB wire on row A
     # compare stack, counted from the shared match-line contact on the centre row
     search_row: float
     data_row: float
@@ -71,7 +73,8 @@ def plan_cell(sizes):
                 gate + (r.poly_space + r.poly_activ_space + r.activ_extension) / 2)
     row_b, mid, row_a, half = pitch, 2 * pitch, 3 * pitch, 4 * pitch
     # on the grid, since row_a and every term below are
-    wordline = row_a - r.m1_width / 2 - r.m1_space - VIA_PAD_LONG / 2
+    jumper_via = row_a - r.m1_width / 2 - r.m1_space - VIA_PAD_LONG / 2
+    wordline = half - r.mx_width - r.mx_space
 
     l_wide = max(s.pull_down_w, s.access_w, CONTACT_REGION)
     p_wide = max(s.pull_up_w, CONTACT_REGION)
@@ -150,6 +153,7 @@ def plan_cell(sizes):
                 c_left + c_wide + r.poly_endcap + r.poly_space / 2)
 
     values = dict(pitch=pitch, row_b=row_b, mid=mid, row_a=row_a, half=half, wordline=wordline,
+                  jumper_via=jumper_via,
                   search_row=search_row, data_row=data_row, data_jog=data_jog,
                   width=width, l_right=l_right, l_contact=l_contact, vss_track=vss_track, p1=p1,
                   xb_jog=xb_jog, x_pad=x_pad, ntap_left=ntap_left, ntap_right=ntap_right,
@@ -288,7 +292,7 @@ class CellDrawing:
         # wordline jumpers
         # as wide as the via pad, so no notch opens beside the contact pad
         self.m1(0, p.row_a, 0, p.wordline, side, VIA_PAD_SHORT)
-        self.m1(p.wl_jumper, p.row_b, p.wl_jumper, p.wordline, side, VIA_PAD_SHORT)
+        self.m1(p.wl_jumper, p.row_b, p.wl_jumper, p.jumper_via, side, VIA_PAD_SHORT)
 
     def place_compare(self, side):
         p, c = self.p, self.c
@@ -393,10 +397,7 @@ class CellDrawing:
 
         # stacks from Metal1 to Metal3
         if not self.dummy:
-            for x in (0, p.wl_jumper):
-                for y in (wl, -wl):
-                    cv.via1(x, y, m1_horizontal=False, lone=False)
-                    cv.via2(x, y, m2_pad=False, m3_pad=False)
+            self.wordline_stacks(lone=False)
         cv.via1(p.c_centre, 0, m1_horizontal=False)
         cv.via2(p.c_centre, 0, m2_pad=False, m3_pad=False)
         # The edge stacks keep their Metal2 inside the cell.
@@ -406,6 +407,25 @@ class CellDrawing:
             cv.via2(p.c_centre, side * p.half, m2_pad=False, m3_pad=False)
             self.rect(r.METAL2, p.c_centre - r.mx_width / 2, end - pad, p.c_centre + r.mx_width / 2, end, side)
 
+    def wordline_stacks(self, lone):
+        """Jumper stacks onto the wordlines; the right one climbs on a Metal2 bar, so the
+        wordline keeps away from the match line."""
+        p, cv = self.p, self.canvas
+        reach = r.via_size / 2 + r.mx_endcap_via
+        bar = max(p.wordline - p.jumper_via + 2 * reach, snap_up(r.mx_area / r.mx_width))
+        # a square Metal2 pad on the edge stack clears the same stack of the word above
+        square = snap_up(math.sqrt(r.mx_area))
+        for side in (1, -1):
+            wl = side * p.wordline
+            # the jumper from row A is short, so this pad carries Metal1's area itself
+            cv.via1(0, wl, m1_horizontal=False, m2_pad=False)
+            cv.via2(0, wl, m2_pad=False, m3_pad=False)
+            cv.box(r.METAL2, 0, wl, square, square)
+            cv.via1(p.wl_jumper, side * p.jumper_via, m1_horizontal=False, m2_pad=False, lone=lone)
+            cv.via2(p.wl_jumper, wl, m2_pad=False, m3_pad=False)
+            top = p.wordline + reach
+            self.rect(r.METAL2, p.wl_jumper - r.mx_width / 2, top - bar, p.wl_jumper + r.mx_width / 2, top, side)
+
     def draw_dummy_loads(self):
         """Bitline tracks and wordline stacks of a word, all on VSS, so the dummy line sees a word's wiring."""
         p, cv = self.p, self.canvas
@@ -414,11 +434,15 @@ class CellDrawing:
         for x in (p.l_contact, p.r_contact):
             cv.rect(r.METAL2, x - r.mx_width / 2, -end, x + r.mx_width / 2, end)
         for y in (p.wordline, -p.wordline):
-            for x in (p.vss_track, p.l_contact, p.r_contact):
-                cv.via2(x, y, m2_pad=False, m3_pad=False)
-            for x in (0, p.wl_jumper):
-                cv.via1(x, y, m1_horizontal=False)
-                cv.via2(x, y, m2_pad=False, m3_pad=False)
+            cv.via2(p.vss_track, y, m2_pad=False, m3_pad=False)
+        self.wordline_stacks(lone=True)
+        # BL onto the substrate tie's wire, BLB onto the data gate's tie
+        cv.via1(p.l_contact, 0, m2_pad=False, lone=False)
+        reach = r.via_size / 2 + r.mx_endcap_via
+        cv.rect(r.METAL1, p.l_contact - VIA_PAD_LONG / 2, -VIA_PAD_SHORT / 2, p.vss_track + VIA_PAD_LONG / 2,
+                VIA_PAD_SHORT / 2)
+        for side in (1, -1):
+            cv.via1(p.r_contact, side * (end - reach), m1_horizontal=False, m2_pad=False, lone=False)
 
     def add_pins(self):
         p = self.p

@@ -7,7 +7,7 @@ import gdstk
 from tcam.layout import rules as r
 from tcam.layout.cell import CONTACT_REGION
 from tcam.layout.devices import CELL_PORTS, DUMMY_PORTS
-from tcam.layout.draw import Canvas
+from tcam.layout.draw import Canvas, snap_up
 from tcam.netlist import Instance
 
 CELL = "tcam_cell"
@@ -116,11 +116,14 @@ def draw_tile(name, words, bits, cell, plan, dummy=None):
 
     # ties to VSS on every Metal3 rail, to VDD on a Metal2 track
     m3_left = ptap_x - r.mx_area / r.mx_width / 2
+    square = snap_up(math.sqrt(r.mx_area))
     for y in rails:
         canvas.cont(ptap_x, y)
         # a horizontal pad keeps clear of the VDD bar and track
         canvas.via1(ptap_x, y, m2_pad=False)
-        canvas.via2(ptap_x, y, m3_pad=False)
+        # square, clear of the VDD bar above and of the cells' wordline stacks beside it
+        canvas.via2(ptap_x, y, m2_pad=False, m3_pad=False)
+        canvas.box(r.METAL2, ptap_x, y, square, square)
         canvas.rect(r.METAL3, m3_left, y - r.mx_width / 2, 0, y + r.mx_width / 2)
     ntap_rows = sorted(set(rails + [2 * half * row for row in range(rows)]))
     for y in ntap_rows:
@@ -130,7 +133,7 @@ def draw_tile(name, words, bits, cell, plan, dummy=None):
     canvas.rect(r.METAL1, ptap_x - r.m1_width / 2, bottom, ptap_x + r.m1_width / 2, top)
 
     # VDD bar above the top word, joining every column's VDD track
-    bar_y = top + track_end + r.mx_space + r.mx_width / 2
+    bar_y = top + max(track_end, square / 2) + r.mx_space + r.mx_width / 2
     vdd_x = [ntap_x] + [_column_x(plan, bit, plan.ntap_left / 2 + plan.ntap_right / 2)
                         for bit in range(bits)]
     canvas.rect(r.METAL2, ntap_x - r.mx_width / 2, bottom - track_end, ntap_x + r.mx_width / 2,
