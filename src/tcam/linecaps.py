@@ -1,0 +1,66 @@
+"""Line capacitance bench of the array core and the figures it prints."""
+
+import re
+import shutil
+from pathlib import Path
+
+from tcam import kit, simulate
+
+DECK = "benches/line_caps.sp"
+CORE_NETLIST = "tcam_core.spice"
+FIGURES = ("sl_rise_ff", "ml_match_ff", "dml_ff", "dummy_pct")
+CAPACITANCES = ("sl_rise_ff", "ml_match_ff", "dml_ff")
+PERCENT_SLACK = 0.01  # percentage points, for six printed digits
+
+INCLUDE_LINE = re.compile(r"^\.include\s+\S*tcam_core\.spice\s*$", re.IGNORECASE | re.MULTILINE)
+MODEL_LINE = re.compile(r"^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+class LineCapsError(Exception):
+    pass
+
+
+# RUNNER
+def run_line_caps(netlist, folder="build/line_caps", corner="tt", vdd=1.08, deck=DECK):
+    deck, netlist = Path(deck), Path(netlist)
+    if not deck.is_file():
+        raise LineCapsError(f"bench deck {deck} does not exist")
+    if not netlist.is_file():
+        raise LineCapsError(f"core netlist {netlist} does not exist")
+
+    text = deck.read_text()
+    if "{vdd}" not in text:
+        raise LineCapsError(f"{deck} never uses {{vdd}}")
+    text, count = MODEL_LINE.subn(f".lib cornerMOSlv.lib {kit.corner_section(corner)}", text)
+    if count != 1:
+        raise LineCapsError(f"{deck} must hold exactly one '.lib cornerMOSlv.lib mos_tt' line, found {count}")
+    text, count = INCLUDE_LINE.subn(f".include {CORE_NETLIST}", text)
+    if count != 1:
+        raise LineCapsError(f"{deck} must include the core netlist exactly once, found {count}")
+    text = text.replace("{vdd}", f"{vdd:g}")
+
+    folder = kit.prepare_run_folder(folder)
+    (folder / "ngspice.out").unlink(missing_ok=True)
+    shutil.copy(netlist, folder / CORE_NETLIST)
+    (folder / deck.name).write_text(text)
+    output = simulate.run_ngspice(folder, deck.name, "ngspice.out", LineCapsError)
+    return parse_figures(output, folder)
+
+
+# PARSING
+def parse_figures(text, where="the run"):
+    figures = {}
+    for name in FIGURES:
+        found = re.findall(rf"^\s*{name}\s*=(.*)$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise LineCapsError(f"{where} printed {len(found)} '{name}' lines, expected exactly one")
+        figures[name] = simulate.finite_number(name, found[0].strip(), LineCapsError, where)
+
+    for name in CAPACITANCES:
+        if figures[name] <= 0:
+            raise LineCapsError(f"{name} = {figures[name]} in {where} is not a positive capacitance")
+    percent = 100 * (figures["dml_ff"] - figures["ml_match_ff"]) / figures["ml_match_ff"]
+    if abs(figures["dummy_pct"] - percent) > PERCENT_SLACK:
+        raise LineCapsError(f"dummy_pct = {figures['dummy_pct']} in {where} does not follow from "
+                            f"dml_ff and ml_match_ff, which give {percent:.4f}")
+    return figures
