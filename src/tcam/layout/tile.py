@@ -95,10 +95,11 @@ def draw_tile(name, words, bits, cell, plan, dummy=None):
     track_end = r.via_size / 2 + r.mx_endcap_via
 
     # TAP COLUMN
-    # substrate tie strip, clear of the cells' left-edge tie and wordline stacks
-    psd_right = -(CONTACT_REGION / 2 + r.psd_enclose_pactiv_pwell + r.psd_space)
-    ptap_right = psd_right - r.psd_enclose_pactiv_pwell
-    ptap_x = ptap_right - CONTACT_REGION / 2
+    # substrate tie strip, its via pads clear of the cells' wordline bars on the left edge
+    square = snap_up(math.sqrt(r.mx_area))
+    ptap_x = -(r.mx_width / 2 + r.mx_space + square / 2)
+    ptap_right = ptap_x + CONTACT_REGION / 2
+    psd_right = ptap_right + r.psd_enclose_pactiv_pwell
     ptap_left = ptap_right - CONTACT_REGION
     strip_end = CONTACT_REGION / 2
     canvas.rect(r.ACTIV, ptap_left, bottom - strip_end, ptap_right, top + strip_end)
@@ -116,7 +117,6 @@ def draw_tile(name, words, bits, cell, plan, dummy=None):
 
     # ties to VSS on every Metal3 rail, to VDD on a Metal2 track
     m3_left = ptap_x - r.mx_area / r.mx_width / 2
-    square = snap_up(math.sqrt(r.mx_area))
     for y in rails:
         canvas.cont(ptap_x, y)
         # a horizontal pad keeps clear of the VDD bar and track
@@ -133,8 +133,10 @@ def draw_tile(name, words, bits, cell, plan, dummy=None):
     canvas.rect(r.METAL1, ptap_x - r.m1_width / 2, bottom, ptap_x + r.m1_width / 2, top)
 
     # VDD bar above the top word, joining every column's VDD track
-    bar_y = top + max(track_end, square / 2) + r.mx_space + r.mx_width / 2
-    vdd_x = [ntap_x] + [_column_x(plan, bit, plan.ntap_left / 2 + plan.ntap_right / 2)
+    # clear of the tie pads and of the cells' edge pads, which reach past the top row
+    edge_pad = snap_up(r.mx_area / r.mx_width) / 2
+    bar_y = top + max(track_end, square / 2, edge_pad) + r.mx_space + r.mx_width / 2
+    vdd_x = [ntap_x] + [_column_x(plan, bit, plan.p1)
                         for bit in range(bits)]
     canvas.rect(r.METAL2, ntap_x - r.mx_width / 2, bottom - track_end, ntap_x + r.mx_width / 2,
                 bar_y + r.mx_width / 2)
