@@ -23,7 +23,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - Below about 0.3 um the kit's narrow-width behaviour keeps a two-device stack near 13 to 15 uA at 0.1 V, so halving a 0.3 um pull-down moved the tt margin only from 258 to 239 mV and the planted fault passed.
      - Breaks the planted-fault requirement.
      - Compare devices are at least 0.4 um wide, where halving lowers the stack current by a factor of 1.7 (1.9 at 0.5 um), as in the architecture plan, section "The array". This departs from the round-1 fix, see "Compare width" below.
-     - Exists, partly: tests/test_sizes.py refuses a compare width under 0.4 um (rule MIN_COMPARE_W). Pending: the ratio I(W)/I(W/2) at every corner in the device table (``project:device_table``) and the [[fault]] entry (``project:fault_halved_pulldown``).
+     - Exists, partly: tests/test_sizes.py holds the committed compare widths at 0.4 um or more (MIN_COMPARE_W, a sizing bound since the loader accepts the halved design). Pending: the ratio I(W)/I(W/2) at every corner in the device table (``project:device_table``) and the [[fault]] entry (``project:fault_halved_pulldown``).
    * - R3
      - With a dummy that tracks a matching word, that word sits at its own trip point when the dummy trips. The word-to-dummy spread is about 37 mV, so 640 decisions over 40 samples need about 110 mV of lead, yet the margin row reads about 260 mV and passes without it.
      - Breaks the errors row, likely also delay.
@@ -63,7 +63,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - The wire estimates assumed a 3.6 by 5.4 um cell (19.44 um2) while the area line claimed 14 to 18 um2.
      - Minor.
      - One assumed cell behind every budget, now 4.9 by 2.2 um (10.8 um2) after the rework (the architecture plan, section "Budget").
-     - Exists: signoff DRC, LVS and extraction of tcam_cell and tcam_tile, and the cell_area row measured by signoff on the drawn cell (19.17 um2 in ``signoff run signoff/tcam.toml``, against the budget's 10.8 um2, see doc/cell.md).
+     - Exists: signoff DRC, LVS and extraction of tcam_cell and tcam_tile, and the cell_area row measured by signoff on the drawn cell (18.49 um2 of bounding box and 12.51 um2 of pitch in ``signoff run signoff/tcam.toml``, against the budget's 10.8 um2, see doc/cell.md).
    * - R11
      - Halving the pull-down width also lowers C_ML from about 38 to 20 fF, and the strobe lands a detector delay after the dummy crossing while the lines still charge. The faulted margin at tt rose from 133 mV at 0 ps to 211 mV at 100 ps (unfaulted 202 mV), and a fixed 16 fF lead gave 165 mV even at 0 ps.
      - Breaks the planted-fault requirement.
@@ -88,7 +88,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - In the drawn cell 0.97 fF of the match line's 1.47 fF per cell couples to WLX and WLY, which sit low in a search. The dummy cell draws those Metal3 tracks but leaves them floating and has no bitline tracks, so its match line is about 0.56 fF per column lighter than a word's, 9 fF over 16 columns. At tt that removes the whole 80 mV lead: the matching word reaches V_ref when the strobe comes and its decision rests on comparator offset.
      - Breaks the margin and errors rows.
      - The dummy cell ties its wordline tracks to VSS inside the cell and draws its bitline tracks tied to a supply, and the dummy line's extracted capacitance per column is held within 2% of a word's. The lead is sized from the extracted dummy line (the architecture plan, section "The drawn cell").
-     - Pending: the dummy-against-word row of the line capacitance bench on the extracted 16 by 16 tile, from the cell revision, and lead_mv at every corner and sample (``project:array``, ``tcam:spec:search_errors_mc*``).
+     - Exists: the own row line_dummy_pct of signoff/tcam.toml holds the dummy line within 2% of a matching word's on the extracted core tcam_core at four corners (-0.50% in ``signoff run signoff/tcam.toml``, doc/cell.md). Pending: the lead sized from the extracted dummy line, and lead_mv at every corner and sample (``project:array``, ``tcam:spec:search_errors_mc*``).
    * - R16
      - The plan's CI table added to about 391 CPU minutes, priced at 30 CPU s per ns where the measured figure with ideal periphery was 32.5. With about 10 serial minutes of extraction, DRC and LVS that is about 62 minutes on eight cores and 210 on two. Each mc run was priced at 4 ns from a strobe at 0.78 ns at ss_hot, where the probe measured 1.40 ns.
      - Breaks CI.
@@ -103,17 +103,17 @@ The figures in the failing-case column are quoted from the design review and fro
      - The planted fault halves the compare widths from 0.40 to 0.20 um, but the sizes check refused any compare width under 0.4 um, so the faulted copy could not be built. A crash is no catch. No 0.2 um device had been drawn either, and a contact needs 0.30 um of Activ.
      - Breaks CI and the planted-fault requirement.
      - The 0.4 um floor moves from the sizes loader into a test of the committed design/sizes.toml and into the sizing tool's bounds. The generator draws compare devices down to 0.2 um with the diffusion widened under the contacts, and the halved sizes pass signoff's drc and lvs once before the [[fault]] entry lands.
-     - Pending: the halved sizes through ``signoff run --only drc,lvs``, from the cell revision, and the [[fault]] entry that must fail the margin row (``project:fault_halved_pulldown``).
+     - Exists: tests/test_layout.py draws 0.2 um compare devices and matches them to the schematic, tests/test_sizes.py holds the committed widths at 0.4 um or more, and the halved sizes passed ``signoff run signoff/tcam.toml --only drc,lvs`` on the cell, dummy, tile and core once (doc/cell.md, "Size sweep"). Pending: the [[fault]] entry that must fail the margin row (``project:fault_halved_pulldown``).
    * - R19
      - On the extracted 16 by 16 tile at tt a changing column's search line takes 41.8 fF and a matching match line 49.8 fF, against 24 and 40 fF in the budget. Search lines at 50% toggling then draw about 390 fJ and match lines about 357 fJ, and with the probes' comparator and control figures and the replica line a search takes about 1,080 fJ, 4.2 fJ per bit. Charge sharing alone leaves it above 3.5 fJ.
      - Breaks the energy row.
      - Four levers together: separated search lines (R20), a denser cell, conditional charge sharing of the search lines (a column going from masked to searched cannot share, and is counted so), and a lower match-line swing with comparator and control terms taken from decks. The equations print each energy term from the measured capacitances (the architecture plan, section "The drawn cell").
-     - Pending: the energy terms of the equations (``project:equations``) and energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
+     - Exists, partly: the denser cell and the separated search lines, with the own rows line_search_ff (at most 28 fF) and line_match_ff (at most 44 fF) on the extracted core, which read 25.6 to 26.4 fF and 43.5 to 43.7 fF over the four corners in ``signoff run signoff/tcam.toml`` (doc/cell.md). Pending: the energy terms of the equations (``project:equations``) and energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
    * - R20
      - SL and SLB run side by side with 0.771 fF of coupling per cell. In a column whose search bit changes one rises while the other falls, so the driver charges that coupling through twice the supply: 11.4 fF per column in the 16 by 16 array, seen as about 23 fF of the 41.8 fF. The same netlist with the coupling moved to a grounded shield gives about 30 fF.
      - Breaks the energy row.
      - SL and SLB never run side by side: a bitline or supply track lies between them, or they are spaced so that their coupling stays under 0.1 fF per cell in the extracted cell.
-     - Pending: the rising search line of a changing column measured by the line capacitance bench on the extracted 16 by 16 tile, from the cell revision, and the energy row it feeds (``tcam:spec:search_energy*``).
+     - Exists: SLB's contact and track lie left of the compare column and SL's right of it (tests/test_layout.py checks the order and the spacing), the extracted cell has 0.079 fF between SL and SLB, and the own row line_search_ff measures the rising line of a changing column on the extracted core (doc/cell.md). Pending: the energy row it feeds (``tcam:spec:search_energy*``).
    * - S1
      - The mismatch row runs 40 fixed-seed samples, and the plan priced it at each of the four corners, 160 runs. The sign-off tool runs samples at the typical corner unless a row lists its own corners (``signoff help spec``, section on [[spec]]), and the locked row listed none, so it ran 40 samples at tt only, as our own row tile_truth_errors_mc (10 samples, no corners key) showed in ``signoff run signoff/tcam.toml``, where all ten runs were at tt. Our first reading of the tool was right, but it left the row unchecked at ss_hot, ff_cold and ff_hot, which the specification's table binds like every other row.
      - Breaks the errors row at three of the four corners.
@@ -133,4 +133,4 @@ The figures in the failing-case column are quoted from the design review and fro
 Compare width
 -------------
 
-The design review, round 1, set the compare devices at 0.5 um or more and asked for a device-table check that I(W)/I(W/2) is at least 1.8 at the chosen width. The architecture plan, section "The array", later chose at least 0.4 um, where the factor is 1.7 (1.9 at 0.5 um). We follow the plan's 0.4 um, which tests/test_sizes.py enforces. This is a standing difference from the round-1 fix. It will be settled by the device table, which gives the factor at every corner for the chosen width and is still to be built (``project:device_table``).
+The design review, round 1, set the compare devices at 0.5 um or more and asked for a device-table check that I(W)/I(W/2) is at least 1.8 at the chosen width. The architecture plan, section "The array", later chose at least 0.4 um, where the factor is 1.7 (1.9 at 0.5 um). We follow the plan's 0.4 um, which tests/test_sizes.py enforces on the committed sizes. This is a standing difference from the round-1 fix. It will be settled by the device table, which gives the factor at every corner for the chosen width and is still to be built (``project:device_table``).

@@ -24,7 +24,7 @@ make
 make test
 ```
 
-`make` runs the main job on the default 16x16 specification. For now it builds every layout and netlist and then runs `signoff run signoff/tcam.toml`. `make test` runs the unit tests, which must all pass. Both create the Python environment in `.venv` on first use.
+`make` runs the main job on the default 16x16 specification. For now it builds every layout and netlist (the cell, the dummy cell, a 2x2 tile and the 16x16 core with its dummy word) and then runs `signoff run signoff/tcam.toml`, which also measures the search-line and match-line capacitances of the extracted core (`benches/line_caps.sp`). `make test` runs the unit tests, which must all pass. Both create the Python environment in `.venv` on first use.
 
 | Target | Action |
 | --- | --- |
@@ -36,7 +36,7 @@ make test
 | `stability` | read and write margins of the storage cell under mismatch at eight corners (doc/storage_stability.md), about 7 minutes on two cores, outside CI |
 | `clean` | removes `build` |
 
-The Makefile picks the first Python 3.11 or newer that can create a virtual environment, starting with `PYTHON` (default `python3`). CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`, `make build` and the whole sign-off. The sign-off decides the result of CI.
+The Makefile picks the first Python 3.11 or newer that can create a virtual environment, starting with `PYTHON` (default `python3`). CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`, `make build` and the whole sign-off, and prints the specification table and the pending list. The sign-off decides the result of CI.
 
 ## Repository
 

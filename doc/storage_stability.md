@@ -56,7 +56,7 @@ All corners run at 1.08 V. The first four are the corners of the specification. 
 
 ## Results
 
-The figures below were made by `python -m tcam.stability --samples 200` with `PDK_ROOT` set to the kit's parent folder, run from the top of the checkout. This is 200 samples per corner (seeds 1 to 200), 1600 ngspice runs on two workers, which took about 7 minutes here. A second run of the same command gave the same table.
+The figures below were made by `python -m tcam.stability --samples 200` with `PDK_ROOT` set to the kit's parent folder, run from the top of the checkout. This is 200 samples per corner (seeds 1 to 200), 1600 ngspice runs on two workers, which took about 7 minutes here. A second run of the same command gave the same table. During the redraw of the cell, `python -m tcam.stability --samples 200 --workers 2` was run again on the committed sizes, which the redraw did not change, and printed the same two tables; it took 12 minutes on two workers on a loaded machine. The bench holds the schematic of one storage cell, and the redraw changed no storage size, so the margins below are those of the new cell's devices but not of its wiring.
 
 | Corner | Read mean (mV) | Read sigma (mV) | Read least (mV) | Read mean/sigma | Write mean (mV) | Write sigma (mV) | Write least (mV) | Write mean/sigma |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|
