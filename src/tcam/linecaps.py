@@ -12,8 +12,6 @@ FIGURES = ("sl_rise_ff", "ml_match_ff", "dml_ff", "dummy_pct")
 CAPACITANCES = ("sl_rise_ff", "ml_match_ff", "dml_ff")
 PERCENT_SLACK = 0.01  # percentage points, for six printed digits
 
-INCLUDE_LINE = re.compile(r"^\.include\s+\S*tcam_core\.spice\s*$", re.IGNORECASE | re.MULTILINE)
-MODEL_LINE = re.compile(r"^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 class LineCapsError(Exception):
@@ -23,21 +21,9 @@ class LineCapsError(Exception):
 # RUNNER
 def run_line_caps(netlist, folder="build/line_caps", corner="tt", vdd=1.08, deck=DECK):
     deck, netlist = Path(deck), Path(netlist)
-    if not deck.is_file():
-        raise LineCapsError(f"bench deck {deck} does not exist")
     if not netlist.is_file():
         raise LineCapsError(f"core netlist {netlist} does not exist")
-
-    text = deck.read_text()
-    if "{vdd}" not in text:
-        raise LineCapsError(f"{deck} never uses {{vdd}}")
-    text, count = MODEL_LINE.subn(f".lib cornerMOSlv.lib {kit.corner_section(corner)}", text)
-    if count != 1:
-        raise LineCapsError(f"{deck} must hold exactly one '.lib cornerMOSlv.lib mos_tt' line, found {count}")
-    text, count = INCLUDE_LINE.subn(f".include {CORE_NETLIST}", text)
-    if count != 1:
-        raise LineCapsError(f"{deck} must include the core netlist exactly once, found {count}")
-    text = text.replace("{vdd}", f"{vdd:g}")
+    text = simulate.bench_text(deck, CORE_NETLIST, corner, vdd, LineCapsError)
 
     folder = kit.prepare_run_folder(folder)
     (folder / "ngspice.out").unlink(missing_ok=True)

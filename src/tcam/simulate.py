@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+from pathlib import Path
 
 from tcam import kit
 
@@ -46,3 +47,29 @@ def finite_number(name, text, error, where):
     if not math.isfinite(value):
         raise error(f"{name} = {text} in {where} is not finite")
     return value
+
+
+# BENCH DECKS
+MODEL_LINE = re.compile(r"^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def bench_text(deck, netlist_name, corner, vdd, error):
+    """A bench deck set to a corner and supply, its include pointed at the run folder's netlist.
+
+    The deck names the built netlist under build/spice for signoff; a run here reads the
+    copy of that netlist in its own folder.
+    """
+    deck = Path(deck)
+    if not deck.is_file():
+        raise error(f"bench deck {deck} does not exist")
+    text = deck.read_text()
+    if "{vdd}" not in text:
+        raise error(f"{deck} never uses {{vdd}}")
+    text, count = MODEL_LINE.subn(f".lib cornerMOSlv.lib {kit.corner_section(corner)}", text)
+    if count != 1:
+        raise error(f"{deck} must hold exactly one '.lib cornerMOSlv.lib mos_tt' line, found {count}")
+    include = re.compile(rf"^\.include\s+\S*{re.escape(netlist_name)}\s*$", re.IGNORECASE | re.MULTILINE)
+    text, count = include.subn(f".include {netlist_name}", text)
+    if count != 1:
+        raise error(f"{deck} must include {netlist_name} exactly once, found {count}")
+    return text.replace("{vdd}", f"{vdd:g}")

@@ -19,8 +19,6 @@ BENCH_CYCLES = (("0", "mask"), ("1", "mask"), ("mask", "0"), ("mask", "1"), ("ma
 
 DECK = "benches/tile_truth.sp"
 TILE_NETLIST = f"{tile.TILE}.spice"
-INCLUDE_LINE = re.compile(r"^\.include\s+\S*tcam_tile\.spice\s*$", re.IGNORECASE | re.MULTILINE)
-MODEL_LINE = re.compile(r"^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$", re.IGNORECASE | re.MULTILINE)
 RESULT_LINE = re.compile(r"^(\w+)\s*=\s*(\S+)$")
 BEGIN, END = "truth begin", "truth end"
 
@@ -123,19 +121,7 @@ def _isolating_sample(stored, search):
 def run_tile_truth(sizes_path="design/sizes.toml", folder="build/truth", corner="tt", vdd=1.08,
                    deck=DECK, netlist=None):
     deck = Path(deck)
-    if not deck.is_file():
-        raise TruthError(f"bench deck {deck} does not exist")
-    text = deck.read_text()
-    if "{vdd}" not in text:
-        raise TruthError(f"{deck} never uses {{vdd}}")
-    text, count = MODEL_LINE.subn(f".lib cornerMOSlv.lib {kit.corner_section(corner)}", text)
-    if count != 1:
-        raise TruthError(f"{deck} must hold exactly one '.lib cornerMOSlv.lib mos_tt' line, found {count}")
-    # The deck names the built netlist for signoff; here it reads the run folder's copy.
-    text, count = INCLUDE_LINE.subn(f".include {TILE_NETLIST}", text)
-    if count != 1:
-        raise TruthError(f"{deck} must include the tile netlist exactly once, found {count}")
-    text = text.replace("{vdd}", f"{vdd:g}")
+    text = simulate.bench_text(deck, TILE_NETLIST, corner, vdd, TruthError)
 
     folder = kit.prepare_run_folder(folder)
     for stale in (folder / TILE_NETLIST, folder / deck.name, folder / "ngspice.out"):

@@ -1,0 +1,7 @@
+Deck preparation case, a core bench reduced to its header
+
+.lib cornerMOSlv.lib mos_tt
+
+.param supply = {vdd}
+Vvdd vdd 0 {supply}
+.end
