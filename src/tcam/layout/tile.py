@@ -5,7 +5,7 @@ import math
 import gdstk
 
 from tcam.layout import rules as r
-from tcam.layout.cell import CONTACT_REGION
+from tcam.layout.cell import CONTACT_REGION, M2_SQUARE
 from tcam.layout.devices import CELL_PORTS, DUMMY_PORTS
 from tcam.layout.draw import Canvas, snap_up
 from tcam.netlist import Instance
@@ -96,7 +96,7 @@ def draw_tile(name, words, bits, cell, plan, dummy=None):
 
     # TAP COLUMN
     # substrate tie strip, its via pads clear of the cells' wordline bars on the left edge
-    square = snap_up(math.sqrt(r.mx_area))
+    square = M2_SQUARE
     ptap_x = -(r.mx_width / 2 + r.mx_space + square / 2)
     ptap_right = ptap_x + CONTACT_REGION / 2
     psd_right = ptap_right + r.psd_enclose_pactiv_pwell
