@@ -52,6 +52,6 @@ The Makefile picks the first Python 3.11 or newer that can create a virtual envi
 | `tests/cases` | small input files for the unit tests |
 | `tests/fixtures` | reference files the tests compare against |
 | `tests/faults` | planted faults that the checks must catch |
-| `doc` | design notes: the cell (cell.md), the review table (design_review.rst), the storage-cell study (storage_stability.md) |
+| `doc` | design notes: the cell (cell.md), the review table (design_review.rst), the storage-cell study (storage_stability.md), CI time (ci_time.md) |
 
 Some of these folders are not filled in yet. The work that is still open is listed on `signoff/pending`.
