@@ -12,6 +12,9 @@ from tcam.layout import rules
 MIN_COMPARE_W = 0.4
 RATIO_TOLERANCE = 0.01
 
+# Tables of the circuits around the cell, written by `tcam size`
+PERIPHERY = ("sense", "charge", "precharge", "comparator", "detector", "driver", "bias", "replica")
+
 
 class SizesError(Exception):
     pass
@@ -56,6 +59,17 @@ class Sizes:
     compare: Compare
     tile: Tile
     array: Tile
+    periphery: dict   # table name to {key: value}, the circuits around the cell
+
+    def part(self, table, *keys):
+        """Values of one periphery table; a missing table or key is refused."""
+        values = self.periphery.get(table)
+        if values is None:
+            raise SizesError(f"the sizes file has no [{table}] table")
+        missing = [key for key in keys if key not in values]
+        if missing:
+            raise SizesError(f"[{table}] has no {', '.join(missing)}")
+        return values
 
 
 def _table(data, name, path):
@@ -149,4 +163,155 @@ def load_sizes(path="design/sizes.toml"):
             f"{path}: every gate length must be equal, since the cell's gates share poly rows "
             f"(storage {lengths['storage']}, compare {lengths['compare']} um)")
 
-    return Sizes(data["kit"], storage, compare, _grid(data, "tile", path), _grid(data, "array", path))
+    periphery = {name: _periphery(data[name], name, path) for name in PERIPHERY if name in data}
+    unknown = sorted(set(data) - {"kit", "storage", "compare", "tile", "array", *PERIPHERY})
+    if unknown:
+        raise SizesError(f"{path}: unknown table or key {', '.join(unknown)}")
+    return Sizes(data["kit"], storage, compare, _grid(data, "tile", path), _grid(data, "array", path),
+                 periphery)
+
+
+def _periphery(table, name, path):
+    """A periphery table: positive numbers, widths and lengths (keys ending w or l) on the grid."""
+    if not isinstance(table, dict):
+        raise SizesError(f"{path}: [{name}] is not a table")
+    values = {}
+    for key in table:
+        if key == "w" or key.endswith("_w"):
+            values[key] = _dimension(table, name, key, path, rules.activ_width)
+        elif key == "l" or key.endswith("_l"):
+            values[key] = _dimension(table, name, key, path, rules.gate_length)
+        elif isinstance(table[key], int) and not isinstance(table[key], bool):
+            values[key] = _whole(table, name, key, path)
+        else:
+            values[key] = _number(table, name, key, path)
+    return values
+
+
+# SPECIFICATION
+class LimitsError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    least: float | None
+    most: float | None
+    unit: str
+    corners: tuple
+    vdd: float | None     # the row's own supply, where it sets one
+    stretch: bool
+    samples: int
+
+
+@dataclass(frozen=True)
+class Limits:
+    kit: str
+    corners: tuple
+    rows: tuple
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise LimitsError(f"no corner named '{name}'")
+
+    def conditions(self):
+        """Every corner at its own supply, then each stretch supply at the corners that use it."""
+        found = list(self.corners)
+        for row in self.rows:
+            if row.vdd is None:
+                continue
+            for name in row.corners:
+                corner = self.corner(name)
+                condition = Corner(condition_name(name, row.vdd), corner.process, row.vdd, corner.temp)
+                if condition not in found:
+                    found.append(condition)
+        return tuple(found)
+
+
+def condition_name(corner_name, vdd):
+    """tt at 0.9 V is tt_0v9."""
+    return f"{corner_name}_{vdd:.2f}".rstrip("0").replace(".", "v")
+
+
+def _limit_number(row, key, where):
+    value = row.get(key)
+    if value is None:
+        return None
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise LimitsError(f"{where}: {key} = {value!r} is not a number")
+    return float(value)
+
+
+def load_limits(path="signoff/tcam.limits.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise LimitsError(f"specification {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise LimitsError(f"{path}: not valid TOML ({error})") from None
+    try:
+        kit.check_kit(data.get("kit", ""))
+    except kit.KitError as error:
+        raise LimitsError(f"{path}: {error}") from None
+
+    corners = []
+    for index, row in enumerate(data.get("corner") or ()):
+        where = f"{path}: corner {index + 1}"
+        if not isinstance(row, dict):
+            raise LimitsError(f"{where} is not a table")
+        try:
+            name, process = row["name"], row["process"]
+        except KeyError as error:
+            raise LimitsError(f"{where} has no {error}") from None
+        vdd, temp = _limit_number(row, "vdd", where), _limit_number(row, "temp", where)
+        if vdd is None or temp is None:
+            raise LimitsError(f"{where} ({name}) needs both vdd and temp")
+        try:
+            kit.corner_section(process)
+        except kit.KitError as error:
+            raise LimitsError(f"{where} ({name}): {error}") from None
+        corners.append(Corner(str(name), str(process), vdd, temp))
+    if not corners:
+        raise LimitsError(f"{path}: no [[corner]] rows")
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise LimitsError(f"{path}: corner names repeat ({', '.join(names)})")
+
+    rows = []
+    for index, row in enumerate(data.get("spec") or ()):
+        where = f"{path}: spec row {index + 1}"
+        if not isinstance(row, dict) or "name" not in row or "figure" not in row:
+            raise LimitsError(f"{where} needs a name and a figure")
+        where = f"{path}: spec row '{row['name']}'"
+        least, most = _limit_number(row, "min", where), _limit_number(row, "max", where)
+        if least is None and most is None:
+            raise LimitsError(f"{where} has neither min nor max")
+        row_corners = tuple(row.get("corners", names))
+        unknown = [name for name in row_corners if name not in names]
+        if unknown:
+            raise LimitsError(f"{where} names unknown corners {unknown}")
+        at = row.get("at", {})
+        if not isinstance(at, dict) or set(at) - {"vdd"}:
+            raise LimitsError(f"{where}: 'at' may set vdd only, found {at!r}")
+        vdd = _limit_number(at, "vdd", where)
+        samples = row.get("samples", 0)
+        if isinstance(samples, bool) or not isinstance(samples, int) or samples < 0:
+            raise LimitsError(f"{where}: samples = {samples!r} is not a count")
+        rows.append(Row(str(row["name"]), str(row["figure"]), least, most, str(row.get("unit", "")),
+                        row_corners, vdd, bool(row.get("stretch", False)), samples))
+    if not rows:
+        raise LimitsError(f"{path}: no [[spec]] rows")
+    return Limits(data["kit"], tuple(corners), tuple(rows))
