@@ -7,11 +7,11 @@ CONFIG := signoff/tcam.toml
 export PDK := ihp-sg13g2
 
 .DEFAULT_GOAL := all
-.PHONY: all venv build signoff test stability clean
+.PHONY: all venv size build signoff test stability devices clean
 
 # KIT
 # Fail at parse time, before any step runs, when a goal that reads the kit has none.
-ifneq ($(filter all build signoff test stability,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all build signoff test stability devices,$(or $(MAKECMDGOALS),all)),)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds the $(PDK) kit)
 endif
@@ -20,7 +20,7 @@ $(error PDK_ROOT is $(PDK_ROOT), which has no $(PDK) folder)
 endif
 endif
 
-all: build signoff
+all: size build signoff
 
 # PYTHON ENVIRONMENT
 # A pyenv shim can fail where HOME or its version file is missing, and it hides
@@ -62,6 +62,16 @@ test: $(INSTALLED)
 # Storage-cell margins under mismatch, 200 samples at eight corners (outside CI)
 stability: $(INSTALLED)
 	$(VENV)/bin/python -m tcam.stability --samples 200
+
+# Device table of the sizing loop, every condition of the specification (outside CI)
+# First-cut sizes and the predicted figures, from the device table and the equations
+size: $(INSTALLED)
+	$(VENV)/bin/tcam size --limits signoff/tcam.limits.toml --config $(CONFIG) --sizes $(SIZES) \
+	    --devices design/device_table.toml --lines design/line_caps.toml --out-sizes $(SIZES) \
+	    --report design/prediction.md --figures design/prediction.toml
+
+devices: $(INSTALLED)
+	$(VENV)/bin/tcam devices --limits signoff/tcam.limits.toml --sizes $(SIZES) --out design/device_table.toml
 
 clean:
 	rm -rf build

@@ -23,12 +23,12 @@ The figures in the failing-case column are quoted from the design review and fro
      - Below about 0.3 um the kit's narrow-width behaviour keeps a two-device stack near 13 to 15 uA at 0.1 V, so halving a 0.3 um pull-down moved the tt margin only from 258 to 239 mV and the planted fault passed.
      - Breaks the planted-fault requirement.
      - Compare devices are at least 0.4 um wide, where halving lowers the stack current by a factor of 1.7 (1.9 at 0.5 um), as in the architecture plan, section "The array". This departs from the round-1 fix, see "Compare width" below.
-     - Exists, partly: tests/test_sizes.py holds the committed compare widths at 0.4 um or more (MIN_COMPARE_W, a sizing bound since the loader accepts the halved design). Pending: the ratio I(W)/I(W/2) at every corner in the device table (``project:device_table``) and the [[fault]] entry (``project:fault_halved_pulldown``).
+     - Exists, partly: tests/test_sizes.py holds the committed compare widths at 0.4 um or more (MIN_COMPARE_W, a sizing bound since the loader accepts the halved design). design/device_table.toml (``tcam devices``) holds stack_factor, I(W)/I(W/2) simulated at the committed 0.4 um, at every condition: 1.63 to 1.76, and tests/test_devices.py checks it is there at the committed width. Pending: the [[fault]] entry (``project:fault_halved_pulldown``).
    * - R3
      - With a dummy that tracks a matching word, that word sits at its own trip point when the dummy trips. The word-to-dummy spread is about 37 mV, so 640 decisions over 40 samples need about 110 mV of lead, yet the margin row reads about 260 mV and passes without it.
      - Breaks the errors row, likely also delay.
      - A lead designed from the predicted sigma within the delay budget. The benches print the match-side lead and the mismatch-side margin beside the margin row (the architecture plan, section "Sense margin").
-     - Pending: lead_mv at every sample and zero errors over 40 samples in the mc bench (``tcam:spec:search_errors_mc*``), and the predicted yield printed before any simulation (``project:equations``). The 1,000-sample score asked for in round 1 is the predicted yield over 1,000 samples that the equations print (``project:equations``).
+     - Pending: lead_mv at every sample and zero errors over 40 samples in the mc bench (``tcam:spec:search_errors_mc*``), Exists, partly: ``tcam size`` prints the lead, its sigma and the predicted yield over 40 and 1,000 samples before any simulation (design/prediction.md), which stands for the 1,000-sample score asked for in round 1.
    * - R4
      - The sense trip point fell from 0.378 V at ff -40 C to 0.238 V at ff 125 C while the single-mismatch level stayed near 167 mV, which left 109 mV of margin at ff 125 C and 1.08 V. The locked corners paired fast only with cold.
      - Breaks the margin row at a corner that was not locked.
@@ -43,7 +43,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - Every charger, the dummy's included, runs until the dummy trips plus the latch latency. That is 17 x 20 uA x 1.08 V x 0.54 ns = 198 fJ rather than 152 fJ, and 3.5 fJ per bit when every pair toggles.
      - Puts the energy row at risk.
      - The budget charges 17 lines at VDD up to the strobe and prints the every-pair figure as it is (the architecture plan, section "Budget").
-     - Pending: energy_fj_per_bit and energy_worst_fj_per_bit from the search bench (``tcam:spec:search_energy*``) and a hand-calculation test of the energy equation (``project:equations``).
+     - Pending: energy_fj_per_bit and energy_worst_fj_per_bit from the search bench (``tcam:spec:search_energy*``). The hand-calculation tests of the energy equation are in tests/test_equations.py.
    * - R7
      - With only READ and ROW_SEL, raising WLX and WLY on a stored 0 pulls both bitlines low and ties X and Y together. Raising one of them leaves half the word unread.
      - Breaks the pattern test.
@@ -68,7 +68,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - Halving the pull-down width also lowers C_ML from about 38 to 20 fF, and the strobe lands a detector delay after the dummy crossing while the lines still charge. The faulted margin at tt rose from 133 mV at 0 ps to 211 mV at 100 ps (unfaulted 202 mV), and a fixed 16 fF lead gave 165 mV even at 0 ps.
      - Breaks the planted-fault requirement.
      - The dummy and its lead are cell columns, so they scale with the cell. The detector fires early by its own latency, k is near 0.7, and the tool predicts the faulted margin at the real strobe time with C_ML(W). If the catch still rests on latency, the miss is listed and the design is not weakened (the architecture plan, section "Sense margin").
-     - Pending: the [[fault]] entry (``project:fault_halved_pulldown``), the faulted-margin table of the prediction report (``project:prediction_report``) and a test of C_ML(W) against a second simulation (``project:equations``).
+     - Exists, partly: ``tcam size`` predicts the faulted margin at every corner at its own strobe time, with C_ML(W) interpolated from the line_caps bench on extracted cores drawn at 0.2, 0.4 and 0.6 um (design/line_caps.toml). It predicts 244 to 295 mV, so the fault is not caught with the first comparator and detector decks (design/prediction.md). tests/test_equations.py checks the halved case against hand figures. Pending: the [[fault]] entry (``project:fault_halved_pulldown``) and the simulated faulted margin in the prediction report (``project:prediction_report``).
    * - R12
      - Each of the 17 pMOS-input latches kicks about 0.67 fC into V_ref per strobe. Through 5 kOhm and 8 fF, V_ref climbs from 0.25 V to 0.45 to 0.48 V and every matching word reads as a mismatch. With 0.7 pF and a bias gated to the race, about 30 searches after power-up are wrong.
      - Breaks function and the errors rows.
@@ -78,7 +78,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - Match lines charged up to the strobe draw 307 fJ. With 224 fJ of search lines and the probes' comparator (196 fJ) and control (122 fJ) figures, a search takes 849 fJ, or 3.32 fJ per bit.
      - Breaks the energy row.
      - The budget shows both the target terms (2.6 fJ per bit) and the probe-based total (3.3 fJ per bit). The equations derive the comparator and control terms from decks and report every term at every corner (the architecture plan, section "Budget").
-     - Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``) and the hand-calculation test of the energy equation (``project:equations``).
+     - Exists, partly: the equations take the comparator and detector terms from the decks in benches/characterize and print every term at every corner; tests/test_equations.py checks the match-line, search-line and bias terms against hand calculations. Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
    * - R14
      - The plan came to 140 CPU minutes, 70 on two cores. The locked 0.9 V rows ran at all four corners and the locked mc row fixed its cases, so neither fallback was open.
      - Breaks CI.
@@ -108,7 +108,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - On the extracted 16 by 16 tile at tt a changing column's search line takes 41.8 fF and a matching match line 49.8 fF, against 24 and 40 fF in the budget. Search lines at 50% toggling then draw about 390 fJ and match lines about 357 fJ, and with the probes' comparator and control figures and the replica line a search takes about 1,080 fJ, 4.2 fJ per bit. Charge sharing alone leaves it above 3.5 fJ.
      - Breaks the energy row.
      - Four levers together: separated search lines (R20), a denser cell, conditional charge sharing of the search lines (a column going from masked to searched cannot share, and is counted so), and a lower match-line swing with comparator and control terms taken from decks. The equations print each energy term from the measured capacitances (the architecture plan, section "The drawn cell").
-     - Exists, partly: the denser cell and the separated search lines, with the own rows line_search_ff (at most 28 fF) and line_match_ff (at most 44 fF) on the extracted core, which read 25.6 to 26.4 fF and 43.5 to 43.7 fF over the four corners in ``signoff run signoff/tcam.toml`` (doc/cell.md). Pending: the energy terms of the equations (``project:equations``) and energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
+     - Exists, partly: the denser cell and the separated search lines, with the own rows line_search_ff (at most 28 fF) and line_match_ff (at most 44 fF) on the extracted core, which read 25.6 to 26.4 fF and 43.5 to 43.7 fF over the four corners in ``signoff run signoff/tcam.toml`` (doc/cell.md). The equations print each term from these lines (design/prediction.md): 3.57 to 3.72 fJ per bit, over the row, with match lines (350 to 383 fJ) and search lines (185 to 202 fJ) the largest. Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
    * - R20
      - SL and SLB run side by side with 0.771 fF of coupling per cell. In a column whose search bit changes one rises while the other falls, so the driver charges that coupling through twice the supply: 11.4 fF per column in the 16 by 16 array, seen as about 23 fF of the 41.8 fF. The same netlist with the coupling moved to a grounded shield gives about 30 fF.
      - Breaks the energy row.
@@ -133,4 +133,4 @@ The figures in the failing-case column are quoted from the design review and fro
 Compare width
 -------------
 
-The design review, round 1, set the compare devices at 0.5 um or more and asked for a device-table check that I(W)/I(W/2) is at least 1.8 at the chosen width. The architecture plan, section "The array", later chose at least 0.4 um, where the factor is 1.7 (1.9 at 0.5 um). We follow the plan's 0.4 um, which tests/test_sizes.py enforces on the committed sizes. This is a standing difference from the round-1 fix. It will be settled by the device table, which gives the factor at every corner for the chosen width and is still to be built (``project:device_table``).
+The design review, round 1, set the compare devices at 0.5 um or more and asked for a device-table check that I(W)/I(W/2) is at least 1.8 at the chosen width. The architecture plan, section "The array", later chose at least 0.4 um, where the factor is 1.7 (1.9 at 0.5 um). We follow the plan's 0.4 um, which tests/test_sizes.py enforces on the committed sizes. This is a standing difference from the round-1 fix. The device table now gives the factor at 0.4 um at every condition, 1.63 (ff_cold) to 1.76 (ss_hot at 0.9 V), all under the round-1 figure of 1.8. The difference stands, and whether the fault is caught is left to the margin row (``project:fault_halved_pulldown``).

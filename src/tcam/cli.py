@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from tcam import build, kit, spec
+from tcam import build, devices, equations, kit, montecarlo, simulate, sizing, spec
 
 
 def build_views(args):
@@ -13,6 +13,45 @@ def build_views(args):
         print(path)
     for path in build.write_layouts(sizes, args.out / "gds"):
         print(path)
+    return 0
+
+
+def size(args):
+    limits = spec.load_limits(args.limits)
+    sizes = spec.load_sizes(args.sizes)
+    table = devices.load_table(args.devices)
+    lines = equations.load_lines(args.lines)
+    rows, skipped = sizing.checks(limits, args.config)
+    inputs = sizing.Inputs(limits, table, lines, equations.parts_from_sizes(sizes), rows)
+    required = montecarlo.required_sigma()
+
+    choice = sizing.choose(inputs, sizing.base_design(sizes), required, args.generations)
+    outcome = sizing.outcome(inputs, choice, required, skipped)
+    print("\n".join(sizing.summary(outcome) + sizing.tables(outcome, inputs)))
+
+    cycle = next(iter(outcome.results.values())).cycle_ns
+    chosen = sizing.apply(choice.design, sizes, table.characterized["comparator"], cycle)
+    header = ["Sizes of the ternary cell and its periphery. Written by `tcam size` (src/tcam/sizing.py),",
+              f"which chose the periphery and compare sizes from the equations over {args.limits};",
+              "the storage sizes, the tile and the array are carried over from the file it read.",
+              "Every generator reads its sizes from here. Widths and lengths in um."]
+    sources = [f"Specification {args.limits}, our own rows from {args.config}.",
+               f"Device table {args.devices}, measured lines {args.lines}, start from {args.sizes}.",
+               f"Differential evolution, seed {sizing.SEED}, {args.generations} generations of "
+               f"{sizing.POPULATION} per variable, for each sense input and release."]
+    args.out_sizes.write_text(spec.sizes_text(chosen, header))
+    args.report.write_text(sizing.prediction_md(outcome, inputs, sources))
+    args.figures.write_text(sizing.prediction_toml(outcome, inputs))
+    for path in (args.out_sizes, args.report, args.figures):
+        print(f"wrote {path}")
+    return 0
+
+
+def device_table(args):
+    path, notes = devices.generate(args.limits, args.sizes, args.out, workers=args.workers)
+    for note in notes:
+        print(f"tcam: note: {note}", file=sys.stderr)
+    print(path)
     return 0
 
 
@@ -25,6 +64,32 @@ def make_parser():
     command.add_argument("--out", type=Path, default=Path("build"), help="output folder (%(default)s)")
     command.set_defaults(run=build_views)
 
+    command = commands.add_parser("devices", help="characterize the kit devices at every condition")
+    command.add_argument("--limits", type=Path, default=Path("signoff/tcam.limits.toml"),
+                         help="specification (%(default)s)")
+    command.add_argument("--sizes", type=Path, default=Path("design/sizes.toml"), help="sizes file (%(default)s)")
+    command.add_argument("--out", type=Path, default=Path("design/device_table.toml"),
+                         help="device table (%(default)s)")
+    command.add_argument("--workers", type=int, default=simulate.MAX_WORKERS,
+                         help="ngspice runs at a time (%(default)s)")
+    command.set_defaults(run=device_table)
+
+    command = commands.add_parser("size", help="choose the sizes from the equations and print the prediction")
+    command.add_argument("--limits", type=Path, default=Path("signoff/tcam.limits.toml"),
+                         help="specification (%(default)s)")
+    command.add_argument("--config", type=Path, default=Path("signoff/tcam.toml"),
+                         help="sign-off configuration with our own rows (%(default)s)")
+    command.add_argument("--sizes", type=Path, default=Path("design/sizes.toml"), help="sizes to start from (%(default)s)")
+    command.add_argument("--devices", type=Path, default=Path("design/device_table.toml"),
+                         help="device table (%(default)s)")
+    command.add_argument("--lines", type=Path, default=Path("design/line_caps.toml"),
+                         help="measured line capacitances (%(default)s)")
+    command.add_argument("--generations", type=int, default=sizing.GENERATIONS, help="search generations per option (%(default)s)")
+    command.add_argument("--out-sizes", type=Path, default=Path("design/sizes.toml"), help="(%(default)s)")
+    command.add_argument("--report", type=Path, default=Path("design/prediction.md"), help="(%(default)s)")
+    command.add_argument("--figures", type=Path, default=Path("design/prediction.toml"), help="(%(default)s)")
+    command.set_defaults(run=size)
+
     return parser
 
 
@@ -36,7 +101,8 @@ def main(argv=None):
 
     try:
         return args.run(args)
-    except (spec.SizesError, kit.KitError, OSError) as error:
+    except (spec.SizesError, spec.LimitsError, devices.DeviceTableError, equations.EquationsError,
+            sizing.SizingError, montecarlo.MonteCarloError, kit.KitError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"tcam: error: {message}", file=sys.stderr)
         return 2

@@ -1,5 +1,6 @@
 """The sizes file and its checks."""
 
+import dataclasses
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -181,8 +182,12 @@ def _periphery(table, name, path):
             values[key] = _dimension(table, name, key, path, rules.activ_width)
         elif key == "l" or key.endswith("_l"):
             values[key] = _dimension(table, name, key, path, rules.gate_length)
+        elif isinstance(table[key], str):
+            values[key] = table[key]
         elif isinstance(table[key], int) and not isinstance(table[key], bool):
-            values[key] = _whole(table, name, key, path)
+            if table[key] < 0:
+                raise SizesError(f"{path}: [{name}] {key} = {table[key]} must not be negative")
+            values[key] = table[key]
         else:
             values[key] = _number(table, name, key, path)
     return values
@@ -199,6 +204,11 @@ class Corner:
     process: str
     vdd: float
     temp: float
+    base: str = ""   # the specification's corner that a stretch condition is taken from
+
+    @property
+    def corner(self):
+        return self.base or self.name
 
 
 @dataclass(frozen=True)
@@ -234,7 +244,7 @@ class Limits:
                 continue
             for name in row.corners:
                 corner = self.corner(name)
-                condition = Corner(condition_name(name, row.vdd), corner.process, row.vdd, corner.temp)
+                condition = Corner(condition_name(name, row.vdd), corner.process, row.vdd, corner.temp, name)
                 if condition not in found:
                     found.append(condition)
         return tuple(found)
@@ -315,3 +325,51 @@ def load_limits(path="signoff/tcam.limits.toml"):
     if not rows:
         raise LimitsError(f"{path}: no [[spec]] rows")
     return Limits(data["kit"], tuple(corners), tuple(rows))
+
+
+# WRITING
+TABLE_NOTES = {
+    "storage": "Two 6T storage cells, X and Y, sized alike",
+    "compare": "Match-line pull-down stacks, search-gated device on the match-line side",
+    "tile": "Tile signed off before the array is drawn",
+    "array": "Array core: the line capacitances are measured on it",
+    "sense": "Race timing and levels of the match-line sensing",
+    "charge": "Gated pMOS current source on every match line",
+    "precharge": "Match-line hold-down nMOS",
+    "comparator": "StrongARM comparator with pMOS inputs, its hold latch and output buffer",
+    "detector": "Dummy-line detector: pMOS-input amplifier, inverter and strobe buffer",
+    "driver": "Search-line driver with its equalizer",
+    "bias": "Bias cell: the replica stack keeps its own width, so the halved-cell fault does not reach it",
+    "replica": "Replica search line",
+}
+KEY_NOTES = {
+    ("storage", "cell_ratio"): "(pull_down_w / pull_down_l) / (access_w / access_l), read stability",
+    ("storage", "pull_up_ratio"): "(pull_up_w / pull_up_l) / (access_w / access_l), write margin",
+}
+
+
+def _value_text(value):
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, int) and not isinstance(value, bool):
+        return str(value)
+    for digits in (2, 3, 4, 5, 6):
+        text = f"{value:.{digits}f}"
+        if abs(float(text) - value) <= 1e-9 * max(1.0, abs(value)):
+            return text
+    return f"{value:.6g}"
+
+
+def sizes_text(sizes, header):
+    """The sizes file for `sizes`, under a header of comment lines."""
+    tables = {"storage": dataclasses.asdict(sizes.storage), "compare": dataclasses.asdict(sizes.compare),
+              "tile": dataclasses.asdict(sizes.tile), "array": dataclasses.asdict(sizes.array)}
+    tables.update({name: sizes.periphery[name] for name in PERIPHERY if name in sizes.periphery})
+    lines = [f"# {line}" if line else "#" for line in header]
+    lines += ["", f'kit = "{sizes.kit}"']
+    for name, values in tables.items():
+        lines += ["", f"# {TABLE_NOTES[name]}", f"[{name}]"]
+        for key, value in values.items():
+            note = KEY_NOTES.get((name, key))
+            lines.append(f"{key} = {_value_text(value)}" + (f"  # {note}" if note else ""))
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,545 @@
+"""First-cut model of the search: line loads, race, strobe, delay, margins and energy by term."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+LINES = WORDS + 1     # the words and the dummy word
+CELLS = WORDS * BITS
+
+# SEARCH SEQUENCE
+# The mean search of the bench's sequence: half the pairs change, one column goes from
+# masked to searched, one word matches and two held outputs change.
+TOGGLE_SHARE = 0.5
+UNMASKED_COLUMNS = 1.0
+MATCHING_WORDS = 1.0
+OUTPUTS_CHANGING = 2.0
+
+# ESTIMATES OF WIRING AND SMALL LOGIC
+# Stated estimates until the periphery is drawn and its benches measure them.
+ML_WIRE_FF = 1.0           # match line from the array edge to its periphery
+CONTROL_WIRE_FF = 8.0      # one control line along 17 rows of 2.35 um, about 0.2 fF/um
+CLOCK_INPUT_FF = 2.0       # the block's CLK pin into the first buffer
+FLOP_CLOCK_FF = 1.5        # clock input of each column's sampling flop
+FLOP_DATA_FF = 1.0         # internal nodes of a flop whose bit changes
+PULSE_LOGIC_FF = 2.0       # change detector and pulse gate of one column's equalizer
+SELF_LOAD = 0.5            # a buffer's own capacitance as a share of its load
+JUNCTION_LENGTH_UM = 0.34  # source and drain length the kit assumes when ad and pd are not given
+
+# TIMING
+SHARE_PS = 100.0           # equalizer pulse of a changing column
+SETTLE_TAUS = math.log(50) # a line from half supply to within 1% of the rail
+FLOP_STAGES = 2            # sampling flop clock to output, in FO4 delays
+CHARGE_OFF_STAGES = 1      # strobe to the charge switches' gates, in FO4 delays
+RACE_HOLD_PS = 50.0        # race phase kept open past the comparators' decision
+CYCLE_STEP_NS = 0.1
+
+# ML-gated nMOS sense: the matching line overshoots the trip point before the slow
+# input stage turns (architecture, "Probe results")
+NSENSE_OVERSHOOT_V = 0.15
+NSENSE_ENERGY_SHARE = 0.3  # its inverter and latch against a clocked comparator's energy
+
+# YIELD
+# 99% of mismatch samples at a corner pass all their decisions: 40 samples, each with one
+# match and two single-mismatch decisions on each of the 16 words.
+DECISIONS_PER_SAMPLE = 3 * WORDS
+SAMPLES = 40
+
+
+class EquationsError(Exception):
+    pass
+
+
+# MEASURED LINES
+@dataclass(frozen=True)
+class Lines:
+    """Line capacitances of the extracted core per corner at each drawn compare width."""
+    widths: tuple
+    corners: dict   # corner name to {figure: tuple over widths}
+
+    def at(self, corner, width):
+        if corner not in self.corners:
+            raise EquationsError(f"the line table has no corner '{corner}'")
+        low, high = self.widths[0], self.widths[-1]
+        if not low - 1e-9 <= width <= high + 1e-9:
+            raise EquationsError(f"compare width {width} um is outside the measured lines ({low} to {high} um)")
+        figures = self.corners[corner]
+        return {name: _interpolate(self.widths, values, width) for name, values in figures.items()}
+
+
+LINE_FIGURES = ("sl_rise_ff", "ml_match_ff", "dummy_pct")
+
+
+def load_lines(path="design/line_caps.toml"):
+    path = Path(path)
+    if not path.is_file():
+        raise EquationsError(f"line table {path} does not exist")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise EquationsError(f"{path}: not valid TOML ({error})") from None
+    entries = data.get("width")
+    if not isinstance(entries, list) or len(entries) < 2:
+        raise EquationsError(f"{path}: needs at least two [[width]] entries")
+    entries = sorted(entries, key=lambda entry: entry.get("compare_w", 0))
+    widths = tuple(_positive(entry.get("compare_w"), f"{path}: compare_w") for entry in entries)
+    if len(set(widths)) != len(widths):
+        raise EquationsError(f"{path}: compare widths repeat")
+    names = [set(key for key in entry if key != "compare_w") for entry in entries]
+    if any(found != names[0] for found in names):
+        raise EquationsError(f"{path}: every width must list the same corners")
+    corners = {}
+    for corner in sorted(names[0]):
+        figures = {}
+        for figure in LINE_FIGURES:
+            values = []
+            for entry, width in zip(entries, widths):
+                row = entry[corner]
+                if not isinstance(row, dict) or figure not in row:
+                    raise EquationsError(f"{path}: {corner} at {width} um has no {figure}")
+                value = row[figure]
+                if figure == "dummy_pct":
+                    values.append(_finite(value, f"{path}: {corner} {figure} at {width} um"))
+                else:
+                    values.append(_positive(value, f"{path}: {corner} {figure} at {width} um"))
+            figures[figure] = tuple(values)
+        corners[corner] = figures
+    return Lines(widths, corners)
+
+
+def _finite(value, where):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise EquationsError(f"{where} = {value!r} is not a number")
+    return float(value)
+
+
+def _positive(value, where):
+    value = _finite(value, where)
+    if value <= 0:
+        raise EquationsError(f"{where} = {value} must be positive")
+    return value
+
+
+def _interpolate(xs, ys, x):
+    """Piecewise-linear in x; x must lie within xs."""
+    if x <= xs[0]:
+        return ys[0]
+    for index in range(1, len(xs)):
+        if x <= xs[index]:
+            share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
+            return ys[index - 1] + share * (ys[index] - ys[index - 1])
+    return ys[-1]
+
+
+def _inverse(xs, ys, y):
+    """x where the rising table ys(xs) reaches y, or None outside the table."""
+    if y < ys[0] or y > ys[-1]:
+        return None
+    for index in range(1, len(xs)):
+        if y <= ys[index]:
+            share = (y - ys[index - 1]) / (ys[index] - ys[index - 1])
+            return xs[index - 1] + share * (xs[index] - xs[index - 1])
+    return xs[-1]
+
+
+# DESIGN
+@dataclass(frozen=True)
+class Design:
+    """The sizing variables."""
+    compare_w: float          # um, both compare devices
+    vref: float               # V
+    k: float                  # settled single-mismatch level over vref
+    lead_columns: int         # further dummy columns
+    detector_fraction: float  # detector trip point over vref
+    comparator_scale: float   # comparator widths over the characterized ones
+    charge_w: float           # um, charge device
+    driver_p_w: float         # um, search-line driver pMOS (the nMOS is half)
+    sense: str = "comparator" # or "nsense", the ML-gated nMOS input
+    release: str = "setup"    # or "replica", a replica search line
+
+
+@dataclass(frozen=True)
+class Parts:
+    """Fixed sizes of the periphery that the sizing does not move."""
+    charge_l: float
+    switch_w: float
+    precharge_w: float
+    share_w: float
+    replica_w: float
+    replica_stacks: int
+    buffer_current_ua: float
+    vref_cap_pf: float
+    detector_input_w: float
+    detector_input_l: float
+
+
+def parts_from_sizes(sizes):
+    charge = sizes.part("charge", "l", "switch_w")
+    bias = sizes.part("bias", "replica_w", "replica_stacks", "buffer_current_ua", "vref_cap_pf")
+    detector = sizes.part("detector", "input_w", "input_l")
+    return Parts(charge["l"], charge["switch_w"], sizes.part("precharge", "w")["w"],
+                 sizes.part("driver", "share_w")["share_w"], bias["replica_w"], int(bias["replica_stacks"]),
+                 bias["buffer_current_ua"], bias["vref_cap_pf"], detector["input_w"], detector["input_l"])
+
+
+# DEVICE FIGURES
+def _row(device, key):
+    try:
+        value = device[key]
+    except KeyError:
+        raise EquationsError(f"the device table has no {key}") from None
+    return value
+
+
+def drain_ff(device, kind, width):
+    """Drain of a periphery device: junction at the kit's default geometry and gate overlap."""
+    area = width * JUNCTION_LENGTH_UM
+    perimeter = 2 * (width + JUNCTION_LENGTH_UM)
+    overlap = _row(device, "nmos_cov_ff_per_um") * width
+    return _row(device, f"{kind}_cj_ff_per_um2") * area + _row(device, f"{kind}_cjsw_ff_per_um") * perimeter + overlap
+
+
+def gate_ff(device, kind, width, length=0.13):
+    return _row(device, f"{kind}_cgg_ff_per_um") * width * length / 0.13
+
+
+def stack_ua(device, width, volts):
+    """Two-device stack current at a width and drain voltage."""
+    at_width = _interpolate(_row(device, "stack_w_um"), _row(device, "stack_ua"), width)
+    shape_v, shape_ua = _row(device, "stack_v"), _row(device, "stack_ua_at_v")
+    at_tenth = _interpolate(shape_v, shape_ua, 0.1)
+    return at_width * _interpolate((0.0,) + tuple(shape_v), (0.0,) + tuple(shape_ua), volts) / at_tenth
+
+
+def stack_ohm(device, width, volts):
+    return volts / (stack_ua(device, width, volts) * 1e-6)
+
+
+def stage_delay_ps(device, load_ff, input_ff):
+    """A buffer chain of fan-out near four from input_ff to load_ff."""
+    fanout = max(load_ff / input_ff, 1.0)
+    stages = max(1, math.ceil(math.log(fanout) / math.log(4.0) - 1e-9))
+    return stages * _row(device, "fo4_ps") * fanout ** (1.0 / stages) / 4.0
+
+
+def comparator_figure(device, key, scale):
+    """A comparator energy between its characterized size and twice that, linear in the scale."""
+    single, double = _row(device, key), _row(device, key.replace("_fj", "_2x_fj"))
+    return single + (double - single) * (scale - 1.0)
+
+
+def comparator_offset_mv(device, scale):
+    single, double = _row(device, "comparator_offset_mv"), _row(device, "comparator_offset_2x_mv")
+    return single * (double / single) ** math.log2(scale)
+
+
+# RACE
+def exponential(volts_final, tau, time):
+    return volts_final * -math.expm1(-time / tau)
+
+
+@dataclass
+class Figures:
+    condition: str
+    vdd: float
+    c_sl_ff: float
+    c_ml_ff: float
+    c_dummy_ff: float
+    r_stack_ohm: float
+    r_replica_ohm: float
+    i_ml_ua: float
+    vref: float
+    v_detector: float
+    release_ps: float
+    detect_ps: float        # release to the dummy crossing the detector's trip point
+    latency_ps: float
+    strobe_ps: float        # release to the strobe
+    delay_ns: float
+    search_time_ns: float
+    precharge_phase_ns: float
+    race_phase_ns: float
+    v_match: float
+    v_mismatch: float
+    margin_mv: float
+    lead_mv: float
+    mismatch_side_mv: float
+    kick_mv: float          # match line's kick less the reference's, at the decision
+    slope_match: float      # V/ps at the strobe
+    slope_mismatch: float
+    drive_ps: float         # sampling edge to the search lines settled, sharing included
+    cycle_ns: float = 0.0
+    energy_fj: dict = field(default_factory=dict)
+    energy_worst_fj: dict = field(default_factory=dict)
+    energy_fj_per_bit: float = 0.0
+    energy_worst_fj_per_bit: float = 0.0
+    sigma: dict = field(default_factory=dict)
+
+
+def loads(design, device, lines, parts):
+    """C_SL, C_ML and the dummy line in fF."""
+    periphery = (drain_ff(device, "nmos", parts.precharge_w) + drain_ff(device, "pmos", parts.switch_w)
+                 + comparator_input_ff(device, design) + ML_WIRE_FF)
+    c_ml = lines["ml_match_ff"] + periphery
+    column = lines["ml_match_ff"] / BITS
+    c_dummy = (lines["ml_match_ff"] * (1 + lines["dummy_pct"] / 100) + design.lead_columns * column
+               + periphery + gate_ff(device, "pmos", parts.detector_input_w, parts.detector_input_l))
+    c_sl = (lines["sl_rise_ff"] + drain_ff(device, "pmos", design.driver_p_w)
+            + drain_ff(device, "nmos", design.driver_p_w / 2) + 2 * drain_ff(device, "nmos", parts.share_w))
+    return c_sl, c_ml, c_dummy
+
+
+def comparator_input_ff(device, design):
+    if design.sense == "nsense":
+        return gate_ff(device, "nmos", 0.3)
+    return _row(device, "comparator_input_cap_ff") * design.comparator_scale
+
+
+def charge_current(device, parts, design, current_ua, volts):
+    """The charge device's current at a match-line voltage, set to current_ua at 0.15 V."""
+    at_low = _row(device, "charge_ua_per_um")
+    at_high = _row(device, "charge_ua_per_um_drain_0v35")
+    density = current_ua / design.charge_w
+    vsg = _inverse(_row(device, "charge_vsg_v"), at_low, density)
+    if vsg is None:
+        return None
+    high = _interpolate(_row(device, "charge_vsg_v"), at_high, vsg)
+    droop = (1.0 - high / density) / 0.2   # fall of current per volt of match line
+    if abs(droop) < 1e-9:
+        droop = 0.0
+    return current_ua * (1.0 - droop * (volts - 0.15)), droop, vsg
+
+
+def predict(design, condition, device, lines, parts, cycle_ns=None, mismatch=None):
+    """Every figure at one condition. cycle_ns, when given, sets the static energy."""
+    vdd = condition.vdd
+    c_sl, c_ml, c_dummy = loads(design, device, lines, parts)
+    fo4 = _row(device, "fo4_ps")
+
+    # LEVELS AND CURRENT
+    if design.sense == "nsense":
+        vref = _row(device, "nsense_trip_v")
+        level = design.k * design.vref     # the bias sets the mismatch level, which the trip point does not follow
+    else:
+        vref = design.vref
+        level = design.k * vref
+    r_replica = stack_ohm(device, parts.replica_w, level)
+    r_stack = stack_ohm(device, design.compare_w, level)
+    settled = level / r_replica * 1e6      # uA into a conducting line at the level
+    charge = charge_current(device, parts, design, settled, level)
+    if charge is None:
+        raise EquationsError(f"{condition.name}: charge device of {design.charge_w} um cannot carry {settled:.1f} uA "
+                             "inside the device table's bias range")
+    _, droop, _ = charge
+    current = settled / (1.0 - droop * (level - 0.15))   # at 0.15 V on the match line
+
+    # A line of C with I(V) = a - b V, and a mismatching one with V / R to ground as well
+    a = current * (1 + 0.15 * droop) * 1e-6
+    b = current * droop * 1e-6
+    def match_line(capacitance_ff, time_ps):
+        c = capacitance_ff * 1e-15
+        if b <= 0:
+            return a * time_ps * 1e-12 / c
+        return exponential(a / b, c / b, time_ps * 1e-12)
+    def mismatch_line(capacitance_ff, time_ps):
+        c = capacitance_ff * 1e-15
+        conductance = b + 1.0 / r_stack
+        return exponential(a / conductance, c / conductance, time_ps * 1e-12)
+
+    # STROBE
+    v_detector = design.detector_fraction * vref
+    if not 0 < v_detector < vref:
+        raise EquationsError(f"{condition.name}: the detector's trip point {v_detector:.3f} V must lie between 0 and "
+                             f"V_ref {vref:.3f} V")
+    c = c_dummy * 1e-15
+    final = a / b if b > 0 else math.inf
+    if v_detector >= final:
+        raise EquationsError(f"{condition.name}: the dummy line never reaches the detector's {v_detector:.3f} V")
+    detect_ps = (-(c / b) * math.log1p(-v_detector / final) if b > 0 else v_detector * c / a) * 1e12
+    slope = (a - b * v_detector) / c * 1e-9          # V/ns at the crossing
+    latency_ps = detector_latency_ps(device, slope)
+    strobe_ps = detect_ps + latency_ps
+
+    v_match = match_line(c_ml, strobe_ps)
+    v_mismatch = mismatch_line(c_ml, strobe_ps)
+    slope_match = (a - b * v_match) / (c_ml * 1e-15) * 1e-12
+    slope_mismatch = (a - (b + 1 / r_stack) * v_mismatch) / (c_ml * 1e-15) * 1e-12
+
+    # TIMING
+    release_load = LINES * (gate_ff(device, "nmos", parts.precharge_w) + gate_ff(device, "pmos", parts.switch_w)) \
+        + 2 * CONTROL_WIRE_FF
+    release_ps = stage_delay_ps(device, release_load, CLOCK_INPUT_FF)
+    driver_ohm = 0.75 * vdd / (_row(device, "pmos_idsat_ua_per_um") * design.driver_p_w * 1e-6)
+    settle_ps = SETTLE_TAUS * driver_ohm * c_sl * 1e-15 * 1e12
+    drive_ps = FLOP_STAGES * fo4 + SHARE_PS + settle_ps
+    if design.release == "replica":
+        release_ps += drive_ps
+    if design.sense == "nsense":
+        decide_ps = 2 * fo4
+    else:
+        decide_ps = _row(device, "comparator_delay_ps")
+    delay_ps = release_ps + strobe_ps + decide_ps
+    # One device in its linear region, half the resistance of a stack of the same width
+    precharge_ohm = stack_ohm(device, max(parts.precharge_w, _row(device, "stack_w_um")[0]), 0.1) / 2
+    discharge_ps = SETTLE_TAUS * precharge_ohm * c_dummy * 1e-15 * 1e12
+    precharge_phase = (discharge_ps if design.release == "replica" else max(drive_ps, discharge_ps)) / 1000
+    race_phase = (delay_ps + RACE_HOLD_PS) / 1000
+
+    # KICKBACK AT THE DECISION
+    if design.sense == "nsense":
+        kick_mv = 0.0
+    else:
+        kick_ml = _row(device, "comparator_kickback_ml_fc") * design.comparator_scale / c_ml * 1000
+        kick_ref = LINES * _row(device, "comparator_kickback_fc") * design.comparator_scale / (parts.vref_cap_pf * 1000) * 1000
+        kick_mv = kick_ml - kick_ref
+
+    figures = Figures(
+        condition.name, vdd, c_sl, c_ml, c_dummy, r_stack, r_replica, current, vref, v_detector,
+        release_ps, detect_ps, latency_ps, strobe_ps, delay_ps / 1000, 0.0, precharge_phase, race_phase,
+        v_match, v_mismatch, 1000 * (v_match - v_mismatch), 1000 * (v_match - vref) + kick_mv,
+        1000 * (vref - v_mismatch) - kick_mv, kick_mv, slope_match, slope_mismatch, drive_ps)
+
+    cycle = cycle_ns if cycle_ns is not None else cycle_for([figures])
+    figures.cycle_ns = cycle
+    # The setup scheme samples the word at CLK falling, half a cycle before the race
+    figures.search_time_ns = figures.delay_ns + (cycle / 2 if design.release == "setup" else 0.0)
+
+    charge_off_ps = strobe_ps + CHARGE_OFF_STAGES * fo4
+    figures.energy_fj = energy_terms(design, device, parts, figures, c_sl, (a, b, r_stack), charge_off_ps,
+                                     TOGGLE_SHARE * BITS, OUTPUTS_CHANGING)
+    figures.energy_worst_fj = energy_terms(design, device, parts, figures, c_sl, (a, b, r_stack), charge_off_ps,
+                                           float(BITS), float(WORDS))
+    figures.energy_fj_per_bit = sum(figures.energy_fj.values()) / CELLS
+    figures.energy_worst_fj_per_bit = sum(figures.energy_worst_fj.values()) / CELLS
+    if mismatch is not None:
+        figures.sigma = sigmas(design, device, parts, figures, mismatch)
+    return figures
+
+
+def detector_latency_ps(device, slope_v_per_ns):
+    """Latency at a dummy slope, linear in the time per volt between the two characterized slopes."""
+    fast, slow = _row(device, "detector_latency_ps"), _row(device, "detector_latency_slow_ps")
+    per_volt = 1.0 / slope_v_per_ns
+    return fast + (slow - fast) * (per_volt - 2.0) / (4.0 - 2.0)
+
+
+def cycle_for(figures_list):
+    """The bench's cycle: both phases of the slowest condition, rounded up."""
+    phase = max(max(figures.precharge_phase_ns, figures.race_phase_ns) for figures in figures_list)
+    return math.ceil(2 * phase / CYCLE_STEP_NS - 1e-9) * CYCLE_STEP_NS
+
+
+# ENERGY
+def line_charge_fc(a, conductance, capacitance_ff, time_ps, b):
+    """Charge the charge device delivers from the release to time_ps into a line of C with
+    a conductance to ground (0 for a matching line)."""
+    c = capacitance_ff * 1e-15
+    t = time_ps * 1e-12
+    total = b + conductance
+    if total <= 0:
+        return a * t * 1e15
+    tau = c / total
+    final = a / total
+    ratio = t / tau
+    if ratio < 1e-4:
+        integral = final * tau * (ratio ** 2 / 2 - ratio ** 3 / 6)
+    else:
+        integral = final * (t - tau * -math.expm1(-ratio))
+    return (a * t - b * integral) * 1e15
+
+
+def energy_terms(design, device, parts, figures, c_sl, race, charge_off_ps, changing, outputs_changing):
+    """Supply energy of one search by term, fJ."""
+    vdd = figures.vdd
+    a, b, r_stack = race
+    square = vdd * vdd
+    terms = {}
+
+    # Search lines: a changing column is shared to half supply first, an unmasked one cannot be
+    share = 1 - math.exp(-SHARE_PS / (0.5 * (0.75 * vdd / (_row(device, "nmos_idsat_ua_per_um") * parts.share_w * 1e-6))
+                                     * c_sl * 1e-15 * 1e12))
+    start = share * vdd / 2
+    terms["search lines"] = changing * c_sl * vdd * (vdd - start) + UNMASKED_COLUMNS * c_sl * square
+    driver_in = gate_ff(device, "pmos", design.driver_p_w) + gate_ff(device, "nmos", design.driver_p_w / 2)
+    terms["search-line drivers"] = (changing + UNMASKED_COLUMNS) * (driver_in + FLOP_DATA_FF) * square \
+        + BITS * FLOP_CLOCK_FF * square
+    terms["equalizer control"] = changing * (2 * gate_ff(device, "nmos", parts.share_w) + PULSE_LOGIC_FF) * square
+
+    # Match lines: every line draws its charge current from the release to the charge-off
+    match = line_charge_fc(a, 0.0, figures.c_ml_ff, charge_off_ps, b)
+    mismatch = line_charge_fc(a, 1.0 / r_stack, figures.c_ml_ff, charge_off_ps, b)
+    dummy = line_charge_fc(a, 0.0, figures.c_dummy_ff, charge_off_ps, b)
+    terms["match lines"] = vdd * (dummy + MATCHING_WORDS * match + (WORDS - MATCHING_WORDS) * mismatch)
+
+    # Comparators, hold latches and output buffers
+    if design.sense == "nsense":
+        each = NSENSE_ENERGY_SHARE * comparator_figure(device, "comparator_energy_fj", 1.0)
+        terms["sense inputs"] = LINES * each + vdd * LINES * figures.c_ml_ff * NSENSE_OVERSHOOT_V
+    else:
+        held = comparator_figure(device, "comparator_energy_fj", design.comparator_scale)
+        toggled = comparator_figure(device, "comparator_energy_toggle_fj", design.comparator_scale)
+        terms["comparators"] = LINES * held + outputs_changing * (toggled - held)
+
+    # Control: release buffer onto the precharge and charge-switch gates, strobe by the detector
+    release_load = LINES * (gate_ff(device, "nmos", parts.precharge_w) + gate_ff(device, "pmos", parts.switch_w)) \
+        + 2 * CONTROL_WIRE_FF
+    strobe_extra = LINES * _row(device, "comparator_strobe_cap_ff") * (design.comparator_scale - 1.0) * square
+    terms["control"] = (1 + SELF_LOAD) * (release_load + CLOCK_INPUT_FF) * square \
+        + _row(device, "detector_energy_fj") + strobe_extra
+
+    # Bias cell: replica branch and reference branch at I_ML over the stack count, and the buffer
+    static_ua = 2 * figures.i_ml_ua / parts.replica_stacks + parts.buffer_current_ua
+    terms["bias and V_ref buffer"] = static_ua * vdd * figures.cycle_ns * 1e-6 * 1e-9 * 1e15
+    if design.release == "replica":
+        terms["replica search line"] = c_sl * square + driver_in * square
+    return terms
+
+
+# MISMATCH
+def sigmas(design, device, parts, figures, mismatch):
+    """One-sigma terms from the kit's coefficients, relative (current, resistance) or in mV."""
+    vdd = figures.vdd
+    charge = charge_current(device, parts, design, figures.i_ml_ua, 0.15)
+    if charge is None:
+        raise EquationsError(f"{figures.condition}: charge device of {design.charge_w} um cannot carry "
+                             f"{figures.i_ml_ua:.1f} uA inside the device table's bias range")
+    vsg = charge[2]
+    gm_over_id = _interpolate(_row(device, "charge_vsg_v"), _row(device, "charge_gm_over_id"), vsg)
+    area = design.charge_w * parts.charge_l
+    avt_p = mismatch["pmos_avt_mv_um"] / 1000 / math.sqrt(area)
+    beta_p = mismatch["pmos_abeta_pct_um"] / 100 / math.sqrt(area)
+    current = math.hypot(gm_over_id * avt_p, beta_p)
+
+    area_n = design.compare_w * 0.13
+    overdrive = vdd - _row(device, "nmos_vth_v")
+    avt_n = mismatch["nmos_avt_mv_um"] / 1000 / math.sqrt(area_n)
+    beta_n = mismatch["nmos_abeta_pct_um"] / 100 / math.sqrt(area_n)
+    stack = math.hypot(avt_n / overdrive, beta_n) / math.sqrt(2)
+
+    replica_area = parts.replica_w * 0.13
+    replica = math.hypot(mismatch["nmos_avt_mv_um"] / 1000 / math.sqrt(replica_area) / overdrive,
+                         mismatch["nmos_abeta_pct_um"] / 100 / math.sqrt(replica_area)) / math.sqrt(2)
+    reference = math.hypot(current, replica / math.sqrt(parts.replica_stacks))
+
+    offset = 0.0 if design.sense == "nsense" else comparator_offset_mv(device, design.comparator_scale)
+    if design.sense == "nsense":
+        trip = mismatch["nmos_avt_mv_um"] / math.sqrt(0.3 * 0.13)
+        offset = trip
+    detector = _row(device, "detector_offset_mv")
+
+    # Strobe time moves with the dummy's own current and the detector's offset
+    time_current = figures.detect_ps * current
+    time_detector = figures.c_dummy_ff * 1e-15 * detector / 1000 / (figures.i_ml_ua * 1e-6) * 1e12
+    lead = math.sqrt((1000 * figures.v_match * current) ** 2 + offset ** 2
+                     + (1000 * figures.slope_match) ** 2 * (time_current ** 2 + time_detector ** 2))
+    side = math.sqrt((1000 * figures.v_mismatch) ** 2 * (current ** 2 + stack ** 2 + reference ** 2) + offset ** 2
+                     + (1000 * figures.slope_mismatch) ** 2 * (time_current ** 2 + time_detector ** 2))
+    return {"charge_current": current, "stack": stack, "reference": reference, "offset_mv": offset,
+            "detector_mv": detector, "strobe_ps": math.hypot(time_current, time_detector),
+            "lead_mv": lead, "mismatch_side_mv": side}
+
+
+def with_width(design, width):
+    return replace(design, compare_w=width)

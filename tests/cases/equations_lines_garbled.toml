@@ -1,0 +1,2 @@
+[[width]
+compare_w = 0.2

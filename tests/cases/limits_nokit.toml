@@ -1,0 +1,12 @@
+kind = "analog"
+kit = "nokit"
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.08
+temp = 27
+
+[[spec]]
+name = "sense_margin"
+figure = "search.margin_mv"
+min = 150

@@ -1,0 +1,218 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from tcam import equations
+from tcam.equations import Design, EquationsError, Parts
+from tcam.spec import Corner
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+
+# STAND-IN DEVICES
+# Round figures with a linear stack (5 kOhm at 0.4 um) and a charge device whose current
+# does not droop with the match line, so the race has closed forms.
+DEVICE = {
+    "nmos_vth_v": 0.4, "pmos_vth_v": 0.4,
+    "nmos_idsat_ua_per_um": 500.0, "pmos_idsat_ua_per_um": 200.0,
+    "nmos_cgg_ff_per_um": 1.0, "pmos_cgg_ff_per_um": 1.0,
+    "nmos_cj_ff_per_um2": 1.0, "nmos_cjsw_ff_per_um": 0.1,
+    "pmos_cj_ff_per_um2": 1.0, "pmos_cjsw_ff_per_um": 0.1, "nmos_cov_ff_per_um": 0.3,
+    "stack_w_um": [0.2, 0.4, 0.6], "stack_ua": [10.0, 20.0, 30.0],
+    "stack_v": [0.05, 0.1, 0.2, 0.3], "stack_ua_at_v": [10.0, 20.0, 40.0, 60.0],
+    "charge_vsg_v": [0.3, 0.8], "charge_ua_per_um": [1.0, 101.0],
+    "charge_ua_per_um_drain_0v35": [1.0, 101.0], "charge_gm_over_id": [10.0, 5.0],
+    "fo4_ps": 20.0,
+    "comparator_energy_fj": 5.0, "comparator_energy_2x_fj": 9.0,
+    "comparator_energy_toggle_fj": 7.0, "comparator_energy_toggle_2x_fj": 12.0,
+    "comparator_kickback_fc": 0.5, "comparator_kickback_ml_fc": 0.5, "comparator_delay_ps": 60.0,
+    "comparator_input_cap_ff": 1.0, "comparator_strobe_cap_ff": 2.0,
+    "comparator_offset_mv": 10.0, "comparator_offset_2x_mv": 7.0,
+    "detector_latency_ps": 50.0, "detector_latency_slow_ps": 70.0, "detector_energy_fj": 20.0,
+    "detector_offset_mv": 5.0, "detector_tail_ua": 10.0, "nsense_trip_v": 0.45,
+}
+MISMATCH = {"nmos_avt_mv_um": 3.9, "nmos_abeta_pct_um": 0.5, "pmos_avt_mv_um": 2.2, "pmos_abeta_pct_um": 0.33}
+LINES = {"sl_rise_ff": 25.0, "ml_match_ff": 40.0, "dummy_pct": 0.0}
+PARTS = Parts(charge_l=0.5, switch_w=0.5, precharge_w=0.3, share_w=0.6, replica_w=0.4, replica_stacks=8,
+              buffer_current_ua=2.0, vref_cap_pf=0.7, detector_input_w=0.6, detector_input_l=0.26)
+DESIGN = Design(compare_w=0.4, vref=0.25, k=0.6, lead_columns=4, detector_fraction=0.7, comparator_scale=1.0,
+                charge_w=1.0, driver_p_w=1.0)
+TT = Corner("tt", "tt", 1.08, 27.0)
+
+# HAND CALCULATION
+# Periphery on the match line: precharge drain 0.32 fF, switch drain 0.488 fF, comparator 1 fF, wire 1 fF
+C_ML = 40 + (0.3 * 0.34 + 0.1 * 2 * 0.64 + 0.3 * 0.3) + (0.5 * 0.34 + 0.1 * 2 * 0.84 + 0.3 * 0.5) + 1.0 + 1.0
+C_DUMMY = C_ML + 4 * 40 / 16 + 0.6 * 0.26 / 0.13          # four lead columns and the detector's input
+LEVEL = 0.6 * 0.25
+R_STACK = 0.15 / 30e-6                                     # 30 uA at 0.15 V
+CURRENT = LEVEL / R_STACK
+DETECT = C_DUMMY * 1e-15 * 0.7 * 0.25 / CURRENT            # the dummy is at the trip point
+SLOPE = CURRENT / (C_DUMMY * 1e-15) * 1e-9                 # V/ns
+LATENCY = 50 + 20 * (1 / SLOPE - 2) / 2
+STROBE = DETECT + LATENCY * 1e-12
+V_MATCH = CURRENT * STROBE / (C_ML * 1e-15)
+V_MISMATCH = LEVEL * (1 - math.exp(-STROBE / (R_STACK * C_ML * 1e-15)))
+
+
+def predict(design=DESIGN, lines=LINES, cycle=2.0, mismatch=None):
+    return equations.predict(design, TT, DEVICE, lines, PARTS, cycle, mismatch)
+
+
+def test_loads_against_hand():
+    c_sl, c_ml, c_dummy = equations.loads(DESIGN, DEVICE, LINES, PARTS)
+    assert c_ml == pytest.approx(C_ML, rel=1e-9)
+    assert c_dummy == pytest.approx(C_DUMMY, rel=1e-9)
+    # driver pMOS 1 um and nMOS 0.5 um drains, two equalizer drains of 0.6 um
+    drain = lambda w: w * 0.34 + 0.1 * 2 * (w + 0.34) + 0.3 * w
+    assert c_sl == pytest.approx(25 + drain(1.0) + drain(0.5) + 2 * drain(0.6), rel=1e-9)
+
+
+def test_race_against_hand():
+    figures = predict()
+    assert figures.r_stack_ohm == pytest.approx(R_STACK, rel=1e-6)
+    assert figures.i_ml_ua == pytest.approx(CURRENT * 1e6, rel=1e-6)
+    assert figures.detect_ps == pytest.approx(DETECT * 1e12, rel=1e-6)
+    assert figures.latency_ps == pytest.approx(LATENCY, rel=1e-6)
+    assert figures.v_match == pytest.approx(V_MATCH, rel=1e-6)
+    assert figures.v_mismatch == pytest.approx(V_MISMATCH, rel=1e-6)
+    assert figures.margin_mv == pytest.approx(1000 * (V_MATCH - V_MISMATCH), rel=1e-6)
+    # match side above V_ref, mismatch side below it, each with the kick at the decision
+    assert figures.lead_mv == pytest.approx(1000 * (V_MATCH - 0.25) + figures.kick_mv, rel=1e-6)
+    assert figures.mismatch_side_mv == pytest.approx(1000 * (0.25 - V_MISMATCH) - figures.kick_mv, rel=1e-6)
+
+
+def test_kick_against_hand():
+    # 0.5 fC onto the match line against 17 x 0.5 fC onto 0.7 pF
+    assert predict().kick_mv == pytest.approx(0.5 / C_ML * 1000 - 17 * 0.5 / 700 * 1000, rel=1e-6)
+
+
+def test_delay_against_hand():
+    # release buffer: 17 x (0.3 + 0.5) fF of gates and two wires of 8 fF from a 2 fF input, two stages
+    load = 17 * 0.8 + 16
+    release = 2 * 20 * math.sqrt(load / 2) / 4
+    figures = predict()
+    assert figures.release_ps == pytest.approx(release, rel=1e-6)
+    assert figures.delay_ns == pytest.approx((release + STROBE * 1e12 + 60) / 1000, rel=1e-6)
+    # the word is sampled at CLK falling, half a cycle before the race
+    assert figures.search_time_ns == pytest.approx(figures.delay_ns + 1.0, rel=1e-6)
+
+
+def test_replica_release_adds_the_search_line():
+    setup, replica = predict(), predict(Design(**{**DESIGN.__dict__, "release": "replica"}))
+    c_sl = equations.loads(DESIGN, DEVICE, LINES, PARTS)[0]
+    settle = math.log(50) * 0.75 * 1.08 / (200e-6 * 1.0) * c_sl * 1e-15 * 1e12
+    assert replica.release_ps - setup.release_ps == pytest.approx(2 * 20 + 100 + settle, rel=1e-6)
+    assert replica.search_time_ns == pytest.approx(replica.delay_ns, rel=1e-9)
+
+
+def test_match_line_energy_against_hand():
+    # 17 lines, each drawing 30 uA from the release until one FO4 after the strobe
+    figures = predict()
+    on = STROBE + 20e-12
+    assert figures.energy_fj["match lines"] == pytest.approx(1.08 * 17 * CURRENT * on * 1e15, rel=1e-6)
+
+
+def test_search_line_energy_against_hand():
+    figures = predict()
+    c_sl = figures.c_sl_ff
+    # the equalizer: 0.6 um nMOS at 500 uA/um, 0.75 x 1.08 V / 300 uA across half the line for 100 ps
+    tau = 0.5 * 0.75 * 1.08 / 300e-6 * c_sl * 1e-15
+    start = (1 - math.exp(-100e-12 / tau)) * 0.54
+    shared = 8 * c_sl * 1.08 * (1.08 - start)
+    unmasked = 1 * c_sl * 1.08 ** 2
+    assert figures.energy_fj["search lines"] == pytest.approx(shared + unmasked, rel=1e-6)
+    # charge sharing saves close to half of a full swing
+    assert shared < 0.6 * 8 * c_sl * 1.08 ** 2
+
+
+def test_energy_per_bit_is_the_sum_over_256_cells():
+    figures = predict()
+    assert figures.energy_fj_per_bit == pytest.approx(sum(figures.energy_fj.values()) / 256, rel=1e-12)
+    assert figures.energy_worst_fj_per_bit > figures.energy_fj_per_bit
+
+
+def test_comparator_energy_scales_between_characterized_sizes():
+    assert equations.comparator_figure(DEVICE, "comparator_energy_fj", 1.5) == pytest.approx(7.0)
+    assert equations.comparator_offset_mv(DEVICE, 2.0) == pytest.approx(7.0)
+    figures = predict()
+    assert figures.energy_fj["comparators"] == pytest.approx(17 * 5 + 2 * (7 - 5))
+
+
+def test_bias_energy_against_hand():
+    # two branches at I_ML / 8 and a 2 uA buffer over a 2 ns cycle
+    figures = predict()
+    static = 2 * CURRENT / 8 + 2e-6
+    assert figures.energy_fj["bias and V_ref buffer"] == pytest.approx(static * 1.08 * 2e-9 * 1e15, rel=1e-6)
+
+
+def test_halved_width_lowers_the_margin():
+    halved_lines = {"sl_rise_ff": 20.0, "ml_match_ff": 30.0, "dummy_pct": 0.0}
+    full = predict()
+    halved = predict(equations.with_width(DESIGN, 0.2), halved_lines)
+    # the replica keeps its width, so the current stays and the stack resistance doubles
+    assert halved.i_ml_ua == pytest.approx(full.i_ml_ua)
+    assert halved.r_stack_ohm == pytest.approx(2 * full.r_stack_ohm, rel=1e-6)
+    assert halved.margin_mv < full.margin_mv
+
+
+def test_margin_sense():
+    # a heavier dummy strobes later, so the matching line rises further above the mismatch
+    light, heavy = predict(), predict(Design(**{**DESIGN.__dict__, "lead_columns": 8}))
+    assert heavy.strobe_ps > light.strobe_ps
+    assert heavy.margin_mv > light.margin_mv
+    assert heavy.lead_mv > light.lead_mv
+
+
+@pytest.mark.parametrize("fraction", [1.0, 0.0])
+def test_detector_outside_reference(fraction):
+    with pytest.raises(EquationsError, match="must lie between 0 and V_ref"):
+        predict(Design(**{**DESIGN.__dict__, "detector_fraction": fraction}))
+
+
+def test_charge_device_out_of_range():
+    with pytest.raises(EquationsError, match="cannot carry"):
+        predict(Design(**{**DESIGN.__dict__, "charge_w": 0.2}))
+
+
+def test_missing_device_figure():
+    device = dict(DEVICE)
+    del device["fo4_ps"]
+    with pytest.raises(EquationsError, match="fo4_ps"):
+        equations.predict(DESIGN, TT, device, LINES, PARTS, 2.0)
+
+
+def test_cycle_takes_the_slowest_phase():
+    fast, slow = predict(), predict()
+    slow.race_phase_ns = 1.23
+    fast.precharge_phase_ns = 0.4
+    assert equations.cycle_for([fast, slow]) == pytest.approx(2.5)
+    assert equations.cycle_for([slow, fast]) == pytest.approx(2.5)
+
+
+# MEASURED LINES
+def test_lines_interpolate_and_refuse_extrapolation():
+    lines = equations.load_lines(ROOT / "design" / "line_caps.toml")
+    at = lines.at("tt", 0.3)
+    low, high = lines.at("tt", 0.2), lines.at("tt", 0.4)
+    assert at["ml_match_ff"] == pytest.approx((low["ml_match_ff"] + high["ml_match_ff"]) / 2)
+    with pytest.raises(EquationsError, match="outside the measured lines"):
+        lines.at("tt", 0.7)
+    with pytest.raises(EquationsError, match="no corner"):
+        lines.at("nocorner", 0.4)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("equations_lines_garbled.toml", "not valid TOML"),
+    ("equations_lines_one_width.toml", "at least two"),
+    ("equations_lines_missing_figure.toml", "has no ml_match_ff"),
+    ("equations_lines_text.toml", "is not a number"),
+])
+def test_lines_refused(case, message):
+    with pytest.raises(EquationsError, match=message):
+        equations.load_lines(CASES / case)
+
+
+def test_lines_missing_file(tmp_path):
+    with pytest.raises(EquationsError, match="does not exist"):
+        equations.load_lines(tmp_path / "absent.toml")

@@ -1,0 +1,126 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+from tcam import equations, montecarlo, sizing, spec
+from tcam.sizing import Check, SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import test_equations as stand_in  # noqa: E402
+
+MARGIN = Check("sense_margin", "margin_mv", 150.0, None, ("tt",), None, False)
+DELAY = Check("search_delay", "delay_ns", None, 1.5, ("tt",), None, False)
+WINDOW = Check("line_dummy_pct", "dummy_pct", -2.0, 2.0, ("tt",), None, False)
+
+
+class Table:
+    mismatch = stand_in.MISMATCH
+    characterized = {"comparator": {"input_w": 0.6, "input_l": 0.26, "tail_w": 1.0}}
+
+    def condition(self, name):
+        return stand_in.DEVICE
+
+
+def inputs():
+    limits = spec.load_limits(ROOT / "signoff" / "tcam.limits.toml")
+    rows, _ = sizing.checks(limits, ROOT / "signoff" / "tcam.toml")
+    return sizing.Inputs(limits, Table(), equations.load_lines(ROOT / "design" / "line_caps.toml"),
+                         stand_in.PARTS, rows)
+
+
+# SLACK
+@pytest.mark.parametrize("check, value, sign", [
+    (MARGIN, 149.9, -1), (MARGIN, 150.1, 1),
+    (DELAY, 1.501, -1), (DELAY, 1.499, 1),
+    (WINDOW, 2.01, -1), (WINDOW, -2.01, -1), (WINDOW, 1.99, 1),
+])
+def test_slack_just_past_each_limit(check, value, sign):
+    assert sizing.slack(check, value) * sign > 0
+
+
+def test_slack_normalised():
+    assert sizing.slack(MARGIN, 165.0) == pytest.approx(0.1)
+    assert sizing.slack(DELAY, 1.2) == pytest.approx(0.2)
+
+
+def test_slack_refuses_a_non_number():
+    with pytest.raises(SizingError, match="not finite"):
+        sizing.slack(MARGIN, float("nan"))
+
+
+def test_least_both_orders():
+    low, high = ("sense_margin", "ff_hot", -0.01, 148.5), ("search_delay", "ss_hot", 0.2, 1.2)
+    assert sizing.least([low, high]) is low
+    assert sizing.least([high, low]) is low
+    with pytest.raises(SizingError):
+        sizing.least([])
+
+
+# ROWS
+def test_rows_of_the_specification():
+    limits = spec.load_limits(ROOT / "signoff" / "tcam.limits.toml")
+    rows, skipped = sizing.checks(limits, ROOT / "signoff" / "tcam.toml")
+    names = {row.row for row in rows}
+    assert {"search_delay", "search_energy", "sense_margin", "search_errors_mc", "line_match_ff"} <= names
+    assert set(skipped) == {"cell_area", "write_read_errors"}
+
+
+def test_missing_configuration(tmp_path):
+    limits = spec.load_limits(ROOT / "signoff" / "tcam.limits.toml")
+    with pytest.raises(SizingError, match="does not exist"):
+        sizing.checks(limits, tmp_path / "absent.toml")
+
+
+def test_missing_condition_in_the_device_table():
+    class Partial(Table):
+        def condition(self, name):
+            if name == "ff_hot":
+                raise KeyError(name)
+            return stand_in.DEVICE
+    found = inputs()
+    found.table = Partial()
+    with pytest.raises(KeyError):
+        sizing.evaluate(stand_in.DESIGN, found)
+
+
+# SEARCH
+def test_search_repeats_with_its_seed():
+    found = inputs()
+    required = montecarlo.required_sigma()
+    first = sizing.optimise(found, stand_in.DESIGN, required, generations=2, label="first")
+    second = sizing.optimise(found, stand_in.DESIGN, required, generations=2, label="second")
+    assert first == second
+    assert first[0].compare_w >= 0.4
+
+
+def test_score_holds_our_own_rows():
+    # a wider compare device breaks the measured match-line row of the drawn cell
+    found = inputs()
+    required = montecarlo.required_sigma()
+    wide = equations.with_width(stand_in.DESIGN, 0.6)
+    assert sizing.score(wide, found, required) < -1.0
+    assert sizing.score(stand_in.DESIGN, found, required) > -1.0
+
+
+def test_fault_halves_the_cell_only():
+    faulted = sizing.fault(stand_in.DESIGN)
+    assert faulted.compare_w == pytest.approx(0.2)
+    assert faulted.lead_columns == stand_in.DESIGN.lead_columns
+
+
+# WRITING
+def test_apply_writes_a_loadable_sizes_file(tmp_path):
+    sizes = spec.load_sizes(ROOT / "design" / "sizes.toml")
+    design = equations.Design(**{**stand_in.DESIGN.__dict__, "comparator_scale": 1.5, "driver_p_w": 1.1})
+    chosen = sizing.apply(design, sizes, Table.characterized["comparator"], 2.4)
+    path = tmp_path / "sizes.toml"
+    path.write_text(spec.sizes_text(chosen, ["test"]))
+    loaded = spec.load_sizes(path)
+    assert loaded.periphery["comparator"]["input_w"] == pytest.approx(0.9)
+    assert loaded.periphery["comparator"]["input_l"] == pytest.approx(0.26)
+    assert loaded.periphery["driver"]["n_w"] == pytest.approx(0.55)
+    assert loaded.periphery["sense"]["release"] == "setup"
+    assert loaded.storage == sizes.storage

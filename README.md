@@ -24,11 +24,13 @@ make
 make test
 ```
 
-`make` runs the main job on the default 16x16 specification. For now it builds every layout and netlist (the cell, the dummy cell, a 2x2 tile and the 16x16 core with its dummy word) and then runs `signoff run signoff/tcam.toml`, which also measures the search-line and match-line capacitances of the extracted core (`benches/line_caps.sp`). `make test` runs the unit tests, which must all pass. Both create the Python environment in `.venv` on first use.
+`make` runs the main job on the default 16x16 specification. It first sizes the periphery from the equations (`tcam size`, below), then builds every layout and netlist (the cell, the dummy cell, a 2x2 tile and the 16x16 core with its dummy word) and then runs `signoff run signoff/tcam.toml`, which also measures the search-line and match-line capacitances of the extracted core (`benches/line_caps.sp`). `make test` runs the unit tests, which must all pass. Both create the Python environment in `.venv` on first use.
 
 | Target | Action |
 | --- | --- |
-| `all` | `build`, then `signoff` (default) |
+| `all` | `size`, `build`, then `signoff` (default) |
+| `size` | `tcam size`: chooses the sizes from the equations, prints the predicted figures, writes `design/sizes.toml`, `design/prediction.md` and `design/prediction.toml` |
+| `devices` | `tcam devices`: characterizes the kit devices, the comparator and the detector at every condition of the specification and writes `design/device_table.toml` |
 | `venv` | creates `.venv` and installs the package into it, once |
 | `build` | `tcam build --sizes design/sizes.toml --out build`, netlists to `build/spice` and layouts to `build/gds` |
 | `signoff` | `signoff run signoff/tcam.toml`, then prints `signoff/pending` |
@@ -37,6 +39,21 @@ make test
 | `clean` | removes `build` |
 
 The Makefile picks the first Python 3.11 or newer that can create a virtual environment, starting with `PYTHON` (default `python3`). CI runs `.ci/run`, which installs the Debian packages it needs and then runs `make test`, `make build` and the whole sign-off, and prints the specification table and the pending list. The sign-off decides the result of CI.
+
+## Sizing from equations
+
+`make size` predicts every figure before any simulation of the array. It reads the specification, the device table (`design/device_table.toml`, written by `make devices` through spicelib, one ngspice run per folder) and the line capacitances of the extracted core at three compare widths (`design/line_caps.toml`). Then it prints, at every corner, each binding row against its limit, every energy term, the mismatch sigmas with the predicted yield over 40 and 1,000 samples, and the margin of the planted fault (compare widths halved). SciPy's differential evolution (fixed seed, fixed number of generations) chooses the variables with the largest least slack over the rows, once for each sense input (clocked comparator or ML-gated nMOS) and each release (stated setup time or replica search line), and the summary says which was chosen and why. SciPy is used here because the equations take milliseconds, and the count of generations fixes the work. The first lines of the output look like this:
+
+```
+| variable | value |
+|---|---|
+| compare_w | 0.4 |
+...
+- Sense input: clocked comparator against V_ref (least slack -25.5%) over the ML-gated nMOS sense input (least slack -66.1%).
+- Cannot meet: search_energy at tt, best figure 3.653 (-21.8%).
+```
+
+The whole prediction of the committed sizes is in `design/prediction.md`.
 
 ## Repository
 
