@@ -125,13 +125,7 @@ def jobs(condition, sizes):
 
 # FIGURES
 def printed(text, names, where):
-    values = {}
-    for name in names:
-        found = re.findall(rf"^\s*{name}\s*=(.*)$", text, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise ComparatorError(f"{where} printed {len(found)} '{name}' lines, expected exactly one")
-        values[name] = simulate.finite_number(name, found[0].strip(), ComparatorError, where)
-    return values
+    return simulate.printed(text, names, ComparatorError, where)
 
 
 DECISIONS = ("comparator_match_1_v", "comparator_match_2_v", "comparator_match_3_v", "comparator_match_4_v",

@@ -160,15 +160,10 @@ def charge_length(sizes):
 # PARSING
 def printed_values(text, names, where):
     """Printed `name = value` figures; each must appear once and be a positive number."""
-    values = {}
-    for name in names:
-        found = re.findall(rf"^[ \t]*{name}[ \t]*=(.*)$", text, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise DeviceTableError(f"{where} printed {len(found)} '{name}' lines, expected exactly one")
-        value = simulate.finite_number(name, found[0].strip(), DeviceTableError, where)
+    values = simulate.printed(text, names, DeviceTableError, where)
+    for name, value in values.items():
         if value <= 0:
-            raise DeviceTableError(f"{name} = {found[0].strip()} in {where} is not positive")
-        values[name] = value
+            raise DeviceTableError(f"{name} = {value:g} in {where} is not positive")
     return values
 
 

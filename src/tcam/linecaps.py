@@ -1,6 +1,5 @@
 """Line capacitance bench of the array core and the figures it prints."""
 
-import re
 import shutil
 from pathlib import Path
 
@@ -35,12 +34,7 @@ def run_line_caps(netlist, folder="build/line_caps", corner="tt", vdd=1.08, deck
 
 # PARSING
 def parse_figures(text, where="the run"):
-    figures = {}
-    for name in FIGURES:
-        found = re.findall(rf"^\s*{name}\s*=(.*)$", text, flags=re.MULTILINE)
-        if len(found) != 1:
-            raise LineCapsError(f"{where} printed {len(found)} '{name}' lines, expected exactly one")
-        figures[name] = simulate.finite_number(name, found[0].strip(), LineCapsError, where)
+    figures = simulate.printed(text, FIGURES, LineCapsError, where)
 
     for name in CAPACITANCES:
         if figures[name] <= 0:

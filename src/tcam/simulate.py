@@ -55,6 +55,17 @@ def finite_number(name, text, error, where):
     return value
 
 
+def printed(text, names, error, where):
+    """Figures printed as `name = value`, each exactly once and a finite number."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^[ \t]*{name}[ \t]*=(.*)$", text, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise error(f"{where} printed {len(found)} '{name}' lines, expected exactly one")
+        values[name] = finite_number(name, found[0].strip(), error, where)
+    return values
+
+
 # BENCH DECKS
 MODEL_LINE = re.compile(r"^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$", re.IGNORECASE | re.MULTILINE)
 
