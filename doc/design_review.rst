@@ -68,7 +68,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - Halving the pull-down width also lowers C_ML from about 38 to 20 fF, and the strobe lands a detector delay after the dummy crossing while the lines still charge. The faulted margin at tt rose from 133 mV at 0 ps to 211 mV at 100 ps (unfaulted 202 mV), and a fixed 16 fF lead gave 165 mV even at 0 ps.
      - Breaks the planted-fault requirement.
      - The dummy and its lead are cell columns, so they scale with the cell. The detector fires early by its own latency, k is near 0.7, and the tool predicts the faulted margin at the real strobe time with C_ML(W). If the catch still rests on latency, the miss is listed and the design is not weakened (the architecture plan, section "Sense margin").
-     - Exists, partly: ``tcam size`` predicts the faulted margin at every corner at its own strobe time, with C_ML(W) interpolated from the line_caps bench on extracted cores drawn at 0.2, 0.4 and 0.6 um (design/line_caps.toml). It predicts 244 to 295 mV, so the fault is not caught with the first comparator and detector decks (design/prediction.md). tests/test_equations.py checks the halved case against hand figures. Pending: the [[fault]] entry (``project:fault_halved_pulldown``) and the simulated faulted margin in the prediction report (``project:prediction_report``).
+     - Exists, partly: ``tcam size`` predicts the faulted margin at every corner at its own strobe time, with C_ML(W) interpolated from the line_caps bench on extracted cores drawn at 0.2, 0.4 and 0.6 um (design/line_caps.toml). It predicts 244 to 295 mV, so the fault is not caught with the first comparator and detector decks (design/prediction.md, `make size` at commit d8b691e). tests/test_equations.py checks the halved case against hand figures. Pending: the [[fault]] entry (``project:fault_halved_pulldown``) and the simulated faulted margin in the prediction report (``project:prediction_report``).
    * - R12
      - Each of the 17 pMOS-input latches kicks about 0.67 fC into V_ref per strobe. Through 5 kOhm and 8 fF, V_ref climbs from 0.25 V to 0.45 to 0.48 V and every matching word reads as a mismatch. With 0.7 pF and a bias gated to the race, about 30 searches after power-up are wrong.
      - Breaks function and the errors rows.
@@ -108,7 +108,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - On the extracted 16 by 16 tile at tt a changing column's search line takes 41.8 fF and a matching match line 49.8 fF, against 24 and 40 fF in the budget. Search lines at 50% toggling then draw about 390 fJ and match lines about 357 fJ, and with the probes' comparator and control figures and the replica line a search takes about 1,080 fJ, 4.2 fJ per bit. Charge sharing alone leaves it above 3.5 fJ.
      - Breaks the energy row.
      - Four levers together: separated search lines (R20), a denser cell, conditional charge sharing of the search lines (a column going from masked to searched cannot share, and is counted so), and a lower match-line swing with comparator and control terms taken from decks. The equations print each energy term from the measured capacitances (the architecture plan, section "The drawn cell").
-     - Exists, partly: the denser cell and the separated search lines, with the own rows line_search_ff (at most 28 fF) and line_match_ff (at most 44 fF) on the extracted core, which read 25.6 to 26.4 fF and 43.5 to 43.7 fF over the four corners in ``signoff run signoff/tcam.toml`` (doc/cell.md). The equations print each term from these lines (design/prediction.md): 3.57 to 3.72 fJ per bit, over the row, with match lines (350 to 383 fJ) and search lines (185 to 202 fJ) the largest. Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
+     - Exists, partly: the denser cell and the separated search lines, with the own rows line_search_ff (at most 28 fF) and line_match_ff (at most 44 fF) on the extracted core, which read 25.6 to 26.4 fF and 43.5 to 43.7 fF over the four corners in ``signoff run signoff/tcam.toml`` (doc/cell.md). The equations print each term from these lines (design/prediction.md, `make size` at commit d8b691e): 3.57 to 3.72 fJ per bit, over the row, with match lines (350 to 383 fJ) and search lines (185 to 202 fJ) the largest. Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
    * - R20
      - SL and SLB run side by side with 0.771 fF of coupling per cell. In a column whose search bit changes one rises while the other falls, so the driver charges that coupling through twice the supply: 11.4 fF per column in the 16 by 16 array, seen as about 23 fF of the 41.8 fF. The same netlist with the coupling moved to a grounded shield gives about 30 fF.
      - Breaks the energy row.

@@ -42,7 +42,7 @@ The Makefile picks the first Python 3.11 or newer that can create a virtual envi
 
 ## Sizing from equations
 
-`make size` predicts every figure before any simulation of the array. It reads the specification, the device table (`design/device_table.toml`, written by `make devices` through spicelib, one ngspice run per folder) and the line capacitances of the extracted core at three compare widths (`design/line_caps.toml`). Then it prints, at every corner, each binding row against its limit, every energy term, the mismatch sigmas with the predicted yield over 40 and 1,000 samples, and the margin of the planted fault (compare widths halved). SciPy's differential evolution (fixed seed, fixed number of generations) chooses the variables with the largest least slack over the rows, once for each sense input (clocked comparator or ML-gated nMOS) and each release (stated setup time or replica search line), and the summary says which was chosen and why. SciPy is used here because the equations take milliseconds, and the count of generations fixes the work. The first lines of the output look like this:
+`make size` predicts every figure before any simulation of the array. It reads the specification, the device table (`design/device_table.toml`, written by `make devices` through spicelib, one ngspice run per folder) and the line capacitances of the extracted core at three compare widths (`design/line_caps.toml`). Then it prints, at every corner, each binding row against its limit, every energy term, the mismatch sigmas with the predicted yield over 40 and 1,000 samples, and the margin of the planted fault (compare widths halved). SciPy's differential evolution (fixed seed, fixed number of generations) chooses the variables with the largest least slack over the rows, once for each sense input (clocked comparator or ML-gated nMOS) and each release (stated setup time or replica search line), and the summary says which was chosen and why. SciPy is used here because the equations take milliseconds, and the count of generations fixes the work. At commit d8b691e the output began like this:
 
 ```
 | variable | value |
