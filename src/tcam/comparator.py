@@ -9,7 +9,7 @@ from tcam import kit, simulate, spec
 DECK_FOLDER = Path(__file__).resolve().parents[2] / "benches" / "characterize"
 MODEL_LINE = re.compile(r"^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$", re.IGNORECASE | re.MULTILINE)
 SIZE_FIELD = re.compile(r"\{(comparator|detector)\.([a-z0-9_]+)\}")
-VALUE_FIELD = re.compile(r"\{(vdd|temp|vref|vdet|slope|load)\}")
+VALUE_FIELD = re.compile(r"\{(vdd|temp|vref|vdet|slope)\}")
 
 
 class ComparatorError(Exception):
@@ -69,9 +69,12 @@ def offset_sigma_mv(mismatch, input_pair, input_id_over_gm_v, others=()):
 
     The input pair's current-factor term is referred through I_D / g_m at its own bias point.
     Each later pair enters by its threshold term only, scaled by the ratio of its
-    transconductance to the input pair's, both taken where the deck states. The kit's
-    separate width and length spreads (dW, dL) are left out; they change the current factor
-    of a 0.13 um device by about 2% and move the sum by well under a millivolt.
+    transconductance to the input pair's. The decks take every g_m where that pair first sets
+    the decision: for the comparator the input pair at the start of a decision (tail on, drains
+    at reset), the latch pMOS as the outputs leave reset and the latch nMOS at the balance
+    point; for the detector both pairs at balance, DML at VDET. Later stages (hold latch,
+    inverters) are left out, and so are the kit's separate width and length spreads (4 nm and
+    2 nm per device), which at the committed sizes add under 0.5 mV to the sum.
     """
     def coefficient(kind, name):
         key = f"{kind}_{name}"
@@ -102,29 +105,44 @@ def offset_sigma_mv(mismatch, input_pair, input_id_over_gm_v, others=()):
 
 
 # JOBS
-STROBE_LOAD_FF = 17 * 3.0 + 10.0   # 17 comparator strobe inputs of about 3 fF and 10 fF of wire
-DETECTOR_TRIP_V = 0.15
+VDET_V = 0.15
 SLOPES = {"detector": 0.5, "detector_slow": 0.25}   # V/ns of the dummy line
-
-
-def _reference(sizes):
-    return sizes.part("sense", "vref")["vref"]
+STROBE_INPUTS = 17
+STROBE_WIRE_FF = 10.0
+STROBE_LOAD_TOLERANCE = 0.15   # the detector's load against the measured strobe inputs
 
 
 def jobs(condition, sizes):
-    """(name, deck text) of every run at one condition."""
-    comparator = DECK_FOLDER / "comparator.sp"
-    found = [("comparator", render(comparator, condition, sizes, {"vref": _reference(sizes)})),
-             ("comparator_2x", render(comparator, condition, sizes, {"vref": _reference(sizes)}, 2.0))]
+    """(job name, deck text) of every run at one condition."""
+    vref = {"vref": sizes.part("sense", "vref")["vref"]}
+    found = [("comparator", render(DECK_FOLDER / "comparator.sp", condition, sizes, vref)),
+             ("comparator_2x", render(DECK_FOLDER / "comparator.sp", condition, sizes, vref, width_scale=2.0))]
     for name, slope in SLOPES.items():
-        found.append((name, render(DECK_FOLDER / "detector.sp", condition, sizes,
-                                   {"vdet": DETECTOR_TRIP_V, "slope": slope, "load": STROBE_LOAD_FF})))
+        found.append((name, render(DECK_FOLDER / "detector.sp", condition, sizes, {"vdet": VDET_V, "slope": slope})))
     found.append(("nsense", render(DECK_FOLDER / "nsense.sp", condition, sizes, {})))
     return found
 
 
-# FIGURES
+# PRINTED VALUES
+COMPARATOR_PRINTS = (
+    "comparator_match_1_v", "comparator_match_2_v", "comparator_match_3_v", "comparator_match_4_v",
+    "comparator_match_5_v", "comparator_input_gm_over_id", "comparator_latch_n_gm_ratio",
+    "comparator_latch_p_gm_ratio", "comparator_delay_match_ps", "comparator_delay_mismatch_ps",
+    "comparator_energy_match_hold_fj", "comparator_energy_mismatch_hold_fj",
+    "comparator_energy_match_toggle_fj", "comparator_energy_mismatch_toggle_fj",
+    "comparator_kick_ref_match_fc", "comparator_kick_ref_mismatch_fc",
+    "comparator_kick_ml_match_fc", "comparator_kick_ml_mismatch_fc",
+    "comparator_strobe_cap_ff", "comparator_input_cap_ff")
+DETECTOR_PRINTS = ("detector_tail_ua", "detector_input_gm_over_id", "detector_load_gm_ratio", "detector_trip_v",
+                   "detector_latency_ps", "detector_energy_fj")
+NSENSE_PRINTS = ("nsense_trip_v",)
+DECIDED = {"comparator_match_1_v": True, "comparator_match_2_v": True, "comparator_match_3_v": False,
+           "comparator_match_4_v": False, "comparator_match_5_v": True}
+RAIL_FRACTION = 0.1   # a decided MATCH sits within this fraction of the supply from its rail
+
+
 def printed(text, names, where):
+    """The named values printed once each as 'name = value'."""
     values = {}
     for name in names:
         found = re.findall(rf"^\s*{name}\s*=(.*)$", text, flags=re.MULTILINE)
@@ -134,87 +152,92 @@ def printed(text, names, where):
     return values
 
 
-DECISIONS = ("comparator_match_1_v", "comparator_match_2_v", "comparator_match_3_v", "comparator_match_4_v",
-             "comparator_match_5_v")
-DECIDED = (True, True, False, False, True)   # the deck's sequence: match, match, mismatch, mismatch, match
-COMPARATOR_PRINTS = DECISIONS + (
-    "comparator_input_gm_over_id", "comparator_latch_n_gm_ratio", "comparator_latch_p_gm_ratio",
-    "comparator_delay_match_ps", "comparator_delay_mismatch_ps",
-    "comparator_energy_match_hold_fj", "comparator_energy_mismatch_hold_fj",
-    "comparator_energy_match_toggle_fj", "comparator_energy_mismatch_toggle_fj",
-    "comparator_kick_ref_match_fc", "comparator_kick_ref_mismatch_fc",
-    "comparator_kick_ml_match_fc", "comparator_kick_ml_mismatch_fc",
-    "comparator_strobe_cap_ff", "comparator_input_cap_ff")
-DETECTOR_PRINTS = ("detector_tail_ua", "detector_latency_ps", "detector_energy_fj")
+def larger_magnitude(first, second):
+    """The one of two signed values that is larger in magnitude, with its sign."""
+    return first if abs(first) >= abs(second) else second
 
 
-def detector_offset_mv(mismatch, input_w, input_l, load_w, length):
-    """The amplifier's pair and its mirror load, the load taken at equal transconductance."""
-    pair = mismatch["pmos_avt_mv_um"] / math.sqrt(input_w * input_l)
-    load = mismatch["nmos_avt_mv_um"] / math.sqrt(load_w * length)
-    return math.sqrt(2 * (pair ** 2 + load ** 2))
+def _positive(values, names, where):
+    for name in names:
+        if values[name] <= 0:
+            raise ComparatorError(f"{name} = {values[name]} in {where} is not positive")
 
 
-def _comparator(text, where):
+def comparator_values(text, vdd, where):
+    """A comparator run's values, refused where a decision is wrong or a figure has no sense."""
     values = printed(text, COMPARATOR_PRINTS, where)
-    # MATCH sits at a rail after each decision: above 0.8 V for a match, under 0.1 V otherwise
-    for name, match in zip(DECISIONS, DECIDED):
+    for name, match in DECIDED.items():
         level = values[name]
-        if (match and level < 0.8) or (not match and level > 0.1):
-            raise ComparatorError(f"{where}: decision {name} reads {level:.3g} V, "
-                                  f"expected a {'match' if match else 'mismatch'}")
+        if (match and level < (1 - RAIL_FRACTION) * vdd) or (not match and level > RAIL_FRACTION * vdd):
+            raise ComparatorError(f"{where}: MATCH reads {level:.3g} V after decision {name.split('_')[2]}, "
+                                  f"which should be a {'match' if match else 'mismatch'}")
+    _positive(values, [name for name in COMPARATOR_PRINTS if name.endswith(("_ps", "_fj", "_ff"))]
+              + ["comparator_input_gm_over_id", "comparator_latch_n_gm_ratio", "comparator_latch_p_gm_ratio"], where)
     return values
 
 
+def detector_values(text, where):
+    values = printed(text, DETECTOR_PRINTS, where)
+    _positive(values, DETECTOR_PRINTS, where)
+    return values
+
+
+# FIGURES
 def figures(condition, sizes, logs, mismatch):
+    """Flat comparator_, detector_ and nsense_ figures of one condition from the printed logs."""
     where = lambda name: f"the {name} run at {condition.name}"
     for name, _ in jobs(condition, sizes):
         if name not in logs:
             raise ComparatorError(f"no output of the {name} run at {condition.name}")
-    single = _comparator(logs["comparator"], where("comparator"))
-    double = _comparator(logs["comparator_2x"], where("comparator_2x"))
-    fast = printed(logs["detector"], DETECTOR_PRINTS, where("detector"))
-    slow = printed(logs["detector_slow"], DETECTOR_PRINTS, where("detector_slow"))
-    trip = printed(logs["nsense"], ("nsense_trip_v",), where("nsense"))["nsense_trip_v"]
+    single = comparator_values(logs["comparator"], condition.vdd, where("comparator"))
+    double = comparator_values(logs["comparator_2x"], condition.vdd, where("comparator_2x"))
+    fast = detector_values(logs["detector"], where("detector"))
+    slow = detector_values(logs["detector_slow"], where("detector_slow"))
+    trip = printed(logs["nsense"], NSENSE_PRINTS, where("nsense"))["nsense_trip_v"]
+    if not 0 < trip < condition.vdd:
+        raise ComparatorError(f"nsense_trip_v = {trip} V in {where('nsense')} is outside the supply")
 
-    part = sizes.part("comparator", "input_w", "input_l", "latch_n_w", "latch_p_w", "l")
-    detector = sizes.part("detector", "input_w", "input_l", "load_w", "l")
+    detector = sizes.part("detector", "strobe_load_ff", "input_w", "input_l", "load_w", "load_l")
+    needed = STROBE_INPUTS * single["comparator_strobe_cap_ff"] + STROBE_WIRE_FF
+    if abs(detector["strobe_load_ff"] - needed) > STROBE_LOAD_TOLERANCE * needed:
+        raise ComparatorError(
+            f"[detector] strobe_load_ff = {detector['strobe_load_ff']:g} fF, but {STROBE_INPUTS} strobe inputs of "
+            f"{single['comparator_strobe_cap_ff']:.3g} fF and {STROBE_WIRE_FF:g} fF of wire make {needed:.1f} fF "
+            f"at {condition.name}")
 
-    def offset(values, scale):
-        latches = (("nmos", part["latch_n_w"] * scale, part["l"], values["comparator_latch_n_gm_ratio"]),
-                   ("pmos", part["latch_p_w"] * scale, part["l"], values["comparator_latch_p_gm_ratio"]))
-        return offset_sigma_mv(mismatch, ("pmos", part["input_w"] * scale, part["input_l"]),
-                               1 / values["comparator_input_gm_over_id"], latches)
+    comparator = sizes.part("comparator", "input_w", "input_l", "latch_n_w", "latch_p_w", "l")
 
-    def mean(values, first, second):
-        return (values[first] + values[second]) / 2
+    def comparator_offset(values, scale):
+        return offset_sigma_mv(
+            mismatch, ("pmos", comparator["input_w"] * scale, comparator["input_l"]),
+            1 / values["comparator_input_gm_over_id"],
+            [("nmos", comparator["latch_n_w"] * scale, comparator["l"], values["comparator_latch_n_gm_ratio"]),
+             ("pmos", comparator["latch_p_w"] * scale, comparator["l"], values["comparator_latch_p_gm_ratio"])])
 
-    found = {
-        "comparator_energy_fj": mean(single, "comparator_energy_match_hold_fj", "comparator_energy_mismatch_hold_fj"),
-        "comparator_energy_2x_fj": mean(double, "comparator_energy_match_hold_fj",
-                                        "comparator_energy_mismatch_hold_fj"),
-        "comparator_energy_toggle_fj": mean(single, "comparator_energy_match_toggle_fj",
-                                            "comparator_energy_mismatch_toggle_fj"),
-        "comparator_energy_toggle_2x_fj": mean(double, "comparator_energy_match_toggle_fj",
-                                               "comparator_energy_mismatch_toggle_fj"),
-        "comparator_kickback_fc": max(abs(single["comparator_kick_ref_match_fc"]),
-                                      abs(single["comparator_kick_ref_mismatch_fc"])),
-        "comparator_kickback_ml_fc": max(abs(single["comparator_kick_ml_match_fc"]),
-                                         abs(single["comparator_kick_ml_mismatch_fc"])),
+    def mean(values, kind):
+        return (values[f"comparator_energy_match_{kind}_fj"] + values[f"comparator_energy_mismatch_{kind}_fj"]) / 2
+
+    return {
+        "comparator_energy_fj": mean(single, "hold"),
+        "comparator_energy_toggle_fj": mean(single, "toggle"),
+        "comparator_energy_2x_fj": mean(double, "hold"),
+        "comparator_energy_toggle_2x_fj": mean(double, "toggle"),
+        "comparator_kickback_fc": larger_magnitude(single["comparator_kick_ref_match_fc"],
+                                                   single["comparator_kick_ref_mismatch_fc"]),
+        "comparator_kickback_ml_fc": larger_magnitude(single["comparator_kick_ml_match_fc"],
+                                                      single["comparator_kick_ml_mismatch_fc"]),
         "comparator_delay_ps": max(single["comparator_delay_match_ps"], single["comparator_delay_mismatch_ps"]),
         "comparator_input_cap_ff": single["comparator_input_cap_ff"],
         "comparator_strobe_cap_ff": single["comparator_strobe_cap_ff"],
-        "comparator_offset_mv": offset(single, 1.0),
-        "comparator_offset_2x_mv": offset(double, 2.0),
+        "comparator_offset_mv": comparator_offset(single, 1.0),
+        "comparator_offset_2x_mv": comparator_offset(double, 2.0),
         "detector_latency_ps": fast["detector_latency_ps"],
         "detector_latency_slow_ps": slow["detector_latency_ps"],
-        "detector_energy_fj": fast["detector_energy_fj"],
+        "detector_trip_v": fast["detector_trip_v"],
         "detector_tail_ua": fast["detector_tail_ua"],
-        "detector_offset_mv": detector_offset_mv(mismatch, detector["input_w"], detector["input_l"],
-                                                 detector["load_w"], detector["l"]),
+        "detector_energy_fj": fast["detector_energy_fj"],
+        "detector_offset_mv": offset_sigma_mv(
+            mismatch, ("pmos", detector["input_w"], detector["input_l"]), 1 / fast["detector_input_gm_over_id"],
+            [("nmos", detector["load_w"], detector["load_l"], fast["detector_load_gm_ratio"])]),
         "nsense_trip_v": trip,
     }
-    for key, value in found.items():
-        if not value > 0:
-            raise ComparatorError(f"{key} = {value} at {condition.name} is not positive")
-    return found
