@@ -7,11 +7,11 @@ CONFIG := signoff/tcam.toml
 export PDK := ihp-sg13g2
 
 .DEFAULT_GOAL := all
-.PHONY: all venv size build signoff test stability devices clean
+.PHONY: all venv size search build signoff test stability devices periphery clean
 
 # KIT
 # Fail at parse time, before any step runs, when a goal that reads the kit has none.
-ifneq ($(filter all build signoff test stability devices,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all build signoff test stability devices periphery,$(or $(MAKECMDGOALS),all)),)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds the $(PDK) kit)
 endif
@@ -64,14 +64,26 @@ stability: $(INSTALLED)
 	$(VENV)/bin/python -m tcam.stability --samples 200
 
 # Device table of the sizing loop, every condition of the specification (outside CI)
-# First-cut sizes and the predicted figures, from the device table and the equations
+# The predicted figures of the committed sizes, from the device table and the equations. The sizes
+# file is left as it is, since the periphery circuits are built and benched on it.
 size: $(INSTALLED)
+	$(VENV)/bin/tcam size --limits signoff/tcam.limits.toml --config $(CONFIG) --sizes $(SIZES) \
+	    --devices design/device_table.toml --lines design/line_caps.toml --generations 0 \
+	    --report design/prediction.md --figures design/prediction.toml
+
+# A new search of the sizing variables over the equations, which rewrites the sizes file (outside CI)
+search: $(INSTALLED)
 	$(VENV)/bin/tcam size --limits signoff/tcam.limits.toml --config $(CONFIG) --sizes $(SIZES) \
 	    --devices design/device_table.toml --lines design/line_caps.toml --out-sizes $(SIZES) \
 	    --report design/prediction.md --figures design/prediction.toml
 
 devices: $(INSTALLED)
 	$(VENV)/bin/tcam devices --limits signoff/tcam.limits.toml --sizes $(SIZES) --out design/device_table.toml
+
+# Periphery benches at every condition they name, mismatch samples included (outside CI)
+periphery: $(INSTALLED)
+	$(VENV)/bin/tcam periphery --limits signoff/tcam.limits.toml --sizes $(SIZES) --lines design/line_caps.toml \
+	    --prediction design/prediction.toml --report design/periphery.md
 
 clean:
 	rm -rf build

@@ -47,6 +47,7 @@ def test_full_build(tmp_path, capsys):
     names = ("tcam_cell", "tcam_dummy", "tcam_tile", "tcam_core")
     expected = [tmp_path / "spice" / f"{name}.spice" for name in names]
     expected += [tmp_path / "gds" / f"{name}.gds" for name in names]
+    expected.append(tmp_path / "spice" / "periphery.spice")
     assert sorted(printed) == sorted(str(path) for path in expected)
     for path in expected:
         assert path.stat().st_size > 0

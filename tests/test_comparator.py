@@ -338,3 +338,35 @@ def test_sense_trip_against_its_devices_apart(runs):
     trip = comparator.printed(logs["nsense"], comparator.NSENSE_PRINTS, "the tt run")["nsense_trip_v"]
     check = comparator.printed(logs["check"], ("check_trip_v",), "the check run")["check_trip_v"]
     assert trip == pytest.approx(check, abs=0.002)
+
+
+# PERIPHERY NETLIST IN A CHARACTERIZATION DECK
+def test_render_writes_the_periphery_subcircuits_in_place_of_their_include(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.lib cornerMOSlv.lib mos_tt\n.include periphery.spice\n.temp {temp}\nV1 a 0 {vdd}\n"
+                    "Xcomparator ml vref strobeb match a 0 tcam_comparator\n.end\n")
+    sizes = spec.load_sizes(ROOT / "design" / "sizes.toml")
+    single = comparator.render(deck, tt(), sizes, {})
+    double = comparator.render(deck, tt(), sizes, {}, width_scale=2.0)
+    assert ".include periphery.spice" not in single and ".subckt tcam_comparator" in single
+    assert ".subckt tcam_bias" not in single
+    width = sizes.part("comparator", "input_w")["input_w"]
+    widths = lambda text: {float(value) for value in re.findall(r"w=([0-9.]+)u", text.split(".subckt tcam_comparator")[1]
+                                                                  .split(".ends")[0])}
+    assert width in widths(single) and 2 * width in widths(double) and width not in widths(double)
+
+
+def test_render_refuses_two_includes_of_the_periphery(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.lib cornerMOSlv.lib mos_tt\n.include periphery.spice\n.include periphery.spice\n"
+                    ".temp {temp}\nV1 a 0 {vdd}\n.end\n")
+    with pytest.raises(ComparatorError, match="2 times"):
+        comparator.render(deck, tt(), spec.load_sizes(ROOT / "design" / "sizes.toml"), {})
+
+
+def test_render_refuses_a_subcircuit_that_the_periphery_lacks(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.lib cornerMOSlv.lib mos_tt\n.include periphery.spice\n.temp {temp}\nV1 a 0 {vdd}\n"
+                    "Xother a 0 tcam_nokit\n.end\n")
+    with pytest.raises(ComparatorError, match="no subcircuit tcam_nokit"):
+        comparator.render(deck, tt(), spec.load_sizes(ROOT / "design" / "sizes.toml"), {})

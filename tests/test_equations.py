@@ -35,7 +35,7 @@ DEVICE = {
 MISMATCH = {"nmos_avt_mv_um": 3.9, "nmos_abeta_pct_um": 0.5, "pmos_avt_mv_um": 2.2, "pmos_abeta_pct_um": 0.33}
 LINES = {"sl_rise_ff": 25.0, "ml_match_ff": 40.0, "dummy_pct": 0.0}
 PARTS = Parts(charge_l=0.5, switch_w=0.5, precharge_w=0.3, share_w=0.6, replica_w=0.4, replica_stacks=8,
-              buffer_current_ua=2.0, vref_cap_pf=0.7, detector_input_w=0.6, detector_input_l=0.26)
+              vref_cap_pf=0.7)
 DESIGN = Design(compare_w=0.4, vref=0.25, k=0.6, lead_columns=4, detector_fraction=0.7, comparator_scale=1.0,
                 charge_w=1.0, driver_p_w=1.0)
 TT = Corner("tt", "tt", 1.08, 27.0)
@@ -43,7 +43,7 @@ TT = Corner("tt", "tt", 1.08, 27.0)
 # HAND CALCULATION
 # Periphery on the match line: precharge drain 0.32 fF, switch drain 0.488 fF, comparator 1 fF, wire 1 fF
 C_ML = 40 + (0.3 * 0.34 + 0.1 * 2 * 0.64 + 0.3 * 0.3) + (0.5 * 0.34 + 0.1 * 2 * 0.84 + 0.3 * 0.5) + 1.0 + 1.0
-C_DUMMY = C_ML + 4 * 40 / 16 + 0.6 * 0.26 / 0.13          # four lead columns and the detector's input
+C_DUMMY = C_ML + 4 * 40 / 16 + 1.5                        # four lead columns and the detector
 LEVEL = 0.6 * 0.25
 R_STACK = 0.15 / 30e-6                                     # 30 uA at 0.15 V
 CURRENT = LEVEL / R_STACK
@@ -88,9 +88,9 @@ def test_kick_against_hand():
 
 
 def test_delay_against_hand():
-    # release buffer: 17 x (0.3 + 0.5) fF of gates and two wires of 8 fF from a 2 fF input, two stages
+    # release buffer: 17 x (0.3 + 0.5) fF of gates and two wires of 8 fF from the 10.9 fF pin, one stage
     load = 17 * 0.8 + 16
-    release = 2 * 20 * math.sqrt(load / 2) / 4
+    release = 20 * (load / 10.9) / 4
     figures = predict()
     assert figures.release_ps == pytest.approx(release, rel=1e-6)
     assert figures.delay_ns == pytest.approx((release + STROBE * 1e12 + 60) / 1000, rel=1e-6)
@@ -101,8 +101,9 @@ def test_delay_against_hand():
 def test_replica_release_adds_the_search_line():
     setup, replica = predict(), predict(Design(**{**DESIGN.__dict__, "release": "replica"}))
     c_sl = equations.loads(DESIGN, DEVICE, LINES, PARTS)[0]
-    settle = math.log(50) * 0.75 * 1.08 / (200e-6 * 1.0) * c_sl * 1e-15 * 1e12
-    assert replica.release_ps - setup.release_ps == pytest.approx(2 * 20 + 100 + settle, rel=1e-6)
+    # two FO4 of flop, 2.6 FO4 of share pulse and 2.55 time constants of the line
+    settle = 2.55 * 0.75 * 1.08 / (200e-6 * 1.0) * c_sl * 1e-15 * 1e12
+    assert replica.release_ps - setup.release_ps == pytest.approx(2 * 20 + 2.6 * 20 + settle, rel=1e-6)
     assert replica.search_time_ns == pytest.approx(replica.delay_ns, rel=1e-9)
 
 
@@ -116,14 +117,13 @@ def test_match_line_energy_against_hand():
 def test_search_line_energy_against_hand():
     figures = predict()
     c_sl = figures.c_sl_ff
-    # the equalizer: 0.6 um nMOS at 500 uA/um, 0.75 x 1.08 V / 300 uA across half the line for 100 ps
-    tau = 0.5 * 0.75 * 1.08 / 300e-6 * c_sl * 1e-15
-    start = (1 - math.exp(-100e-12 / tau)) * 0.54
+    # a changing column's lines share to 0.39 of the supply, as the driver bench measured
+    start = 0.39 * 1.08
     shared = 8 * c_sl * 1.08 * (1.08 - start)
     unmasked = 1 * c_sl * 1.08 ** 2
     assert figures.energy_fj["search lines"] == pytest.approx(shared + unmasked, rel=1e-6)
-    # charge sharing saves close to half of a full swing
-    assert shared < 0.6 * 8 * c_sl * 1.08 ** 2
+    # sharing can save at most half of a full swing
+    assert 0.5 * 8 * c_sl * 1.08 ** 2 < shared < 8 * c_sl * 1.08 ** 2
 
 
 def test_energy_per_bit_is_the_sum_over_256_cells():
@@ -140,9 +140,9 @@ def test_comparator_energy_scales_between_characterized_sizes():
 
 
 def test_bias_energy_against_hand():
-    # two branches at I_ML / 8 and a 2 uA buffer over a 2 ns cycle
+    # the bias cell and its buffer draw a third of I_ML, over a 2 ns cycle
     figures = predict()
-    static = 2 * CURRENT / 8 + 2e-6
+    static = 0.33 * CURRENT
     assert figures.energy_fj["bias and V_ref buffer"] == pytest.approx(static * 1.08 * 2e-9 * 1e15, rel=1e-6)
 
 

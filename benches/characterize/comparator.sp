@@ -58,7 +58,9 @@ Cload match 0 2f
 * SUPPLY, REFERENCE AND STROBE
 * Decision k starts when STROBE_B falls at first + (k - 1) period and ends when
 * it rises again after high.
-.param first = 0.6n period = 2n high = 1.4n edge = 30p
+* The first strobe waits 1.2 ns: at ff_hot one at 0.6 ns decided a match as a mismatch,
+* since the latch had not yet left the state it starts in.
+.param first = 1.2n period = 2n high = 1.4n edge = 30p
 .csparam first = {first}
 .csparam period = {period}
 .csparam high = {high}

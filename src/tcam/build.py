@@ -29,6 +29,8 @@ def core_spice(sizes):
 
 
 def write_netlists(sizes, folder):
+    from tcam import periphery
+
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cell = cell_spice(sizes)
@@ -41,6 +43,9 @@ def write_netlists(sizes, folder):
         tile.CORE: netlist.netlist_file("array core with its dummy word, written by tcam.build from design/sizes.toml",
                                         [cell, dummy, core_spice(sizes)]),
     }
+    # A sizes file of the array cells alone, as the tile cases use, has no periphery to write.
+    if sizes.periphery:
+        files["periphery"] = periphery.netlist_text(sizes)
     paths = []
     for name, text in files.items():
         path = folder / f"{name}.spice"

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 from tcam import build, devices, equations, kit, montecarlo, simulate, sizing, spec
+from tcam.periphery.bench import BenchError
 
 
 def build_views(args):
@@ -17,6 +18,8 @@ def build_views(args):
 
 
 def size(args):
+    if args.generations < 0:
+        raise sizing.SizingError(f"--generations {args.generations}: give 0 or more")
     limits = spec.load_limits(args.limits)
     sizes = spec.load_sizes(args.sizes)
     table = devices.load_table(args.devices)
@@ -39,10 +42,15 @@ def size(args):
                f"Device table {args.devices}, measured lines {args.lines}, start from {args.sizes}.",
                f"Differential evolution, seed {sizing.SEED}, {args.generations} generations of "
                f"{sizing.POPULATION} per variable, for each sense input and release."]
-    args.out_sizes.write_text(spec.sizes_text(chosen, header))
+    written = [args.report, args.figures]
+    if args.generations == 0:
+        sources[-1] = f"The sizes of {args.sizes} as they stand, without a search."
+    else:
+        args.out_sizes.write_text(spec.sizes_text(chosen, header))
+        written.insert(0, args.out_sizes)
     args.report.write_text(sizing.prediction_md(outcome, inputs, sources))
     args.figures.write_text(sizing.prediction_toml(outcome, inputs))
-    for path in (args.out_sizes, args.report, args.figures):
+    for path in written:
         print(f"wrote {path}")
     return 0
 
@@ -52,6 +60,34 @@ def device_table(args):
     for note in notes:
         print(f"tcam: note: {note}", file=sys.stderr)
     print(path)
+    return 0
+
+
+def periphery_benches(args):
+    from tcam import periphery
+    from tcam.periphery import bench
+
+    limits = spec.load_limits(args.limits)
+    sizes = spec.load_sizes(args.sizes)
+    lines = equations.load_lines(args.lines)
+    prediction = bench.load_prediction(args.prediction)
+    benches = periphery.benches()
+    if args.only:
+        unknown = sorted(set(args.only) - {item.name for item in benches})
+        if unknown:
+            raise bench.BenchError(f"no bench named {', '.join(unknown)}; the benches are "
+                                   f"{', '.join(item.name for item in benches)}")
+        benches = tuple(item for item in benches if item.name in args.only)
+    conditions = limits.conditions()
+    grouped = bench.run(benches, conditions, sizes, lines, args.runs, args.quick, args.workers)
+    found = bench.figures(benches, conditions, sizes, grouped)
+    table = bench.rows(benches, found, prediction, sizes)
+    print("\n".join(bench.table_lines(table)))
+    if args.report:
+        header = [f"Periphery benches, written by `tcam periphery` (src/tcam/periphery/bench.py) from {args.sizes}",
+                  f"and {args.lines}, against the prediction in {args.prediction}.", ""]
+        args.report.write_text("\n".join(header + bench.table_lines(table)) + "\n")
+        print(f"wrote {args.report}")
     return 0
 
 
@@ -84,11 +120,29 @@ def make_parser():
                          help="device table (%(default)s)")
     command.add_argument("--lines", type=Path, default=Path("design/line_caps.toml"),
                          help="measured line capacitances (%(default)s)")
-    command.add_argument("--generations", type=int, default=sizing.GENERATIONS, help="search generations per option (%(default)s)")
+    command.add_argument("--generations", type=int, default=sizing.GENERATIONS,
+                         help="search generations per option (%(default)s); 0 predicts the sizes as they stand "
+                              "and leaves the sizes file alone")
     command.add_argument("--out-sizes", type=Path, default=Path("design/sizes.toml"), help="(%(default)s)")
     command.add_argument("--report", type=Path, default=Path("design/prediction.md"), help="(%(default)s)")
     command.add_argument("--figures", type=Path, default=Path("design/prediction.toml"), help="(%(default)s)")
     command.set_defaults(run=size)
+
+    command = commands.add_parser("periphery", help="run the periphery benches and set them beside the prediction")
+    command.add_argument("--limits", type=Path, default=Path("signoff/tcam.limits.toml"),
+                         help="specification (%(default)s)")
+    command.add_argument("--sizes", type=Path, default=Path("design/sizes.toml"), help="sizes file (%(default)s)")
+    command.add_argument("--lines", type=Path, default=Path("design/line_caps.toml"),
+                         help="measured line capacitances (%(default)s)")
+    command.add_argument("--prediction", type=Path, default=Path("design/prediction.toml"),
+                         help="predicted figures (%(default)s)")
+    command.add_argument("--only", nargs="+", metavar="BENCH", help="run these benches only")
+    command.add_argument("--quick", action="store_true", help="the conditions and seeds that `make test` runs")
+    command.add_argument("--runs", type=Path, default=Path("build/periphery"), help="run folders (%(default)s)")
+    command.add_argument("--workers", type=int, default=simulate.MAX_WORKERS,
+                         help="ngspice runs at a time (%(default)s)")
+    command.add_argument("--report", type=Path, help="also write the table to this file")
+    command.set_defaults(run=periphery_benches)
 
     return parser
 
@@ -101,7 +155,7 @@ def main(argv=None):
 
     try:
         return args.run(args)
-    except (spec.SizesError, spec.LimitsError, devices.DeviceTableError, equations.EquationsError,
+    except (BenchError, spec.SizesError, spec.LimitsError, devices.DeviceTableError, equations.EquationsError,
             sizing.SizingError, montecarlo.MonteCarloError, kit.KitError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"tcam: error: {message}", file=sys.stderr)

@@ -1,5 +1,6 @@
 """Characterization of the match-line comparator, the dummy-line detector and the nMOS sense input."""
 
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -9,7 +10,7 @@ from tcam import kit, simulate, spec
 DECK_FOLDER = Path(__file__).resolve().parents[2] / "benches" / "characterize"
 MODEL_LINE = re.compile(r"^\.lib\s+cornerMOSlv\.lib\s+mos_tt\s*$", re.IGNORECASE | re.MULTILINE)
 SIZE_FIELD = re.compile(r"\{(comparator|detector)\.([a-z0-9_]+)\}")
-VALUE_FIELD = re.compile(r"\{(vdd|temp|vref|vdet|slope)\}")
+VALUE_FIELD = re.compile(r"\{(vdd|temp|vref|vdet|slope|cycle)\}")
 
 
 class ComparatorError(Exception):
@@ -52,7 +53,51 @@ def render(deck, condition, sizes, values, width_scale=1.0):
             number *= width_scale
         return _size_text(key, number)
 
-    return SIZE_FIELD.sub(size, VALUE_FIELD.sub(value, text))
+    text = SIZE_FIELD.sub(size, VALUE_FIELD.sub(value, text))
+    return _inline_periphery(text, deck, sizes, width_scale)
+
+
+PERIPHERY_INCLUDE = re.compile(r"^\.include\s+periphery\.spice\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def _inline_periphery(text, deck, sizes, width_scale):
+    """The deck with its include of the periphery netlist replaced by the subcircuits it instances.
+
+    The device table runs a deck as one text, so the subcircuits that the block is built
+    from are written into it. The comparator widths take the deck's width scale.
+    """
+    found = PERIPHERY_INCLUDE.findall(text)
+    if not found:
+        return text
+    if len(found) > 1:
+        raise ComparatorError(f"{deck} includes periphery.spice {len(found)} times")
+    from tcam import periphery
+
+    if width_scale != 1.0:
+        tables = {name: dict(values) for name, values in sizes.periphery.items()}
+        tables["comparator"] = {key: value * width_scale if key.endswith("_w") else value
+                                for key, value in tables.get("comparator", {}).items()}
+        sizes = dataclasses.replace(sizes, periphery=tables)
+
+    used = set(re.findall(r"^X\S*\s.*?\b(tcam_\w+)\s*$", text, flags=re.MULTILINE))
+    if not used:
+        raise ComparatorError(f"{deck} includes periphery.spice but instances none of its subcircuits")
+    written, failures = [], []
+    for module in periphery.MODULES:
+        try:
+            subckts = module.subckts(sizes)
+        except spec.SizesError as error:
+            failures.append(str(error))
+            continue
+        for item in subckts:
+            name = item.split()[1]
+            if name in used:
+                written.append(item)
+                used.discard(name)
+    if used:
+        reason = f" ({'; '.join(failures)})" if failures else ""
+        raise ComparatorError(f"{deck}: the sizes give no subcircuit {', '.join(sorted(used))}{reason}")
+    return PERIPHERY_INCLUDE.sub(lambda match: "\n".join(written).rstrip("\n"), text)
 
 
 # OFFSET
@@ -118,7 +163,8 @@ def jobs(condition, sizes):
     found = [("comparator", render(DECK_FOLDER / "comparator.sp", condition, sizes, vref)),
              ("comparator_2x", render(DECK_FOLDER / "comparator.sp", condition, sizes, vref, width_scale=2.0))]
     for name, slope in SLOPES.items():
-        found.append((name, render(DECK_FOLDER / "detector.sp", condition, sizes, {"vdet": VDET_V, "slope": slope})))
+        values = {"vdet": VDET_V, "slope": slope, "cycle": sizes.part("sense", "cycle_ns")["cycle_ns"] * 1e-9}
+        found.append((name, render(DECK_FOLDER / "detector.sp", condition, sizes, values)))
     found.append(("nsense", render(DECK_FOLDER / "nsense.sp", condition, sizes, {})))
     return found
 
@@ -139,6 +185,14 @@ NSENSE_PRINTS = ("nsense_trip_v",)
 DECIDED = {"comparator_match_1_v": True, "comparator_match_2_v": True, "comparator_match_3_v": False,
            "comparator_match_4_v": False, "comparator_match_5_v": True}
 RAIL_FRACTION = 0.1   # a decided MATCH sits within this fraction of the supply from its rail
+
+# MISMATCH RUNS OF THE PERIPHERY BENCHES
+# The Pelgrom sum of offset_sigma_mv leaves out the hold latch and the reset devices; over 40
+# samples the comparator_offset bench gave 18.8 mV at tt and 22.5 mV at ff_hot against its
+# 15.2 and 18.7 mV, so the sum is scaled by their mean ratio. The auto-zeroed detector stores
+# its first inverter's offset; the detector_offset bench gave 2.5 mV at tt and 3.0 mV at ff_hot.
+COMPARATOR_OFFSET_SCALE = 1.22
+DETECTOR_OFFSET_MV = 3.0
 
 
 def printed(text, names, where):
@@ -190,7 +244,7 @@ def figures(condition, sizes, logs, mismatch):
     if not 0 < trip < condition.vdd:
         raise ComparatorError(f"nsense_trip_v = {trip} V in {where('nsense')} is outside the supply")
 
-    detector = sizes.part("detector", "strobe_load_ff", "input_w", "input_l", "load_w", "load_l")
+    detector = sizes.part("detector", "strobe_load_ff")
     needed = STROBE_INPUTS * single["comparator_strobe_cap_ff"] + STROBE_WIRE_FF
     if abs(detector["strobe_load_ff"] - needed) > STROBE_LOAD_TOLERANCE * needed:
         raise ComparatorError(
@@ -201,7 +255,7 @@ def figures(condition, sizes, logs, mismatch):
     comparator = sizes.part("comparator", "input_w", "input_l", "latch_n_w", "latch_p_w", "l")
 
     def comparator_offset(values, scale):
-        return offset_sigma_mv(
+        return COMPARATOR_OFFSET_SCALE * offset_sigma_mv(
             mismatch, ("pmos", comparator["input_w"] * scale, comparator["input_l"]),
             1 / values["comparator_input_gm_over_id"],
             [("nmos", comparator["latch_n_w"] * scale, comparator["l"], values["comparator_latch_n_gm_ratio"]),
@@ -229,8 +283,6 @@ def figures(condition, sizes, logs, mismatch):
         "detector_trip_v": fast["detector_trip_v"],
         "detector_tail_ua": fast["detector_tail_ua"],
         "detector_energy_fj": fast["detector_energy_fj"],
-        "detector_offset_mv": offset_sigma_mv(
-            mismatch, ("pmos", detector["input_w"], detector["input_l"]), 1 / fast["detector_input_gm_over_id"],
-            [("nmos", detector["load_w"], detector["load_l"], fast["detector_load_gm_ratio"])]),
+        "detector_offset_mv": DETECTOR_OFFSET_MV,
         "nsense_trip_v": trip,
     }

@@ -18,20 +18,32 @@ UNMASKED_COLUMNS = 1.0
 MATCHING_WORDS = 1.0
 OUTPUTS_CHANGING = 2.0
 
-# ESTIMATES OF WIRING AND SMALL LOGIC
-# Stated estimates until the periphery is drawn and its benches measure them.
+# ESTIMATES OF WIRING
+# Stated estimates until the array and its periphery are drawn.
 ML_WIRE_FF = 1.0           # match line from the array edge to its periphery
 CONTROL_WIRE_FF = 8.0      # one control line along 17 rows of 2.35 um, about 0.2 fF/um
-CLOCK_INPUT_FF = 2.0       # the block's CLK pin into the first buffer
-FLOP_CLOCK_FF = 1.5        # clock input of each column's sampling flop
-FLOP_DATA_FF = 1.0         # internal nodes of a flop whose bit changes
-PULSE_LOGIC_FF = 2.0       # change detector and pulse gate of one column's equalizer
-SELF_LOAD = 0.5            # a buffer's own capacitance as a share of its load
+CLK_WIRE_FF = 18.0         # clk along 16 columns of 5.7 um, about 0.2 fF/um
 JUNCTION_LENGTH_UM = 0.34  # source and drain length the kit assumes when ad and pd are not given
 
+# MEASURED ON THE PERIPHERY BENCHES
+# Figures of `tcam periphery` at tt that replace the first prediction's estimates (doc/periphery.md).
+# Energies are per cycle, as capacitance times the supply squared.
+CLOCK_INPUT_FF = 10.9      # the CLK pin: the release inverter, the charge-off NAND and the clk buffer
+CLK_PIN_FF = 1.61          # one search-line driver's clk input
+FLOP_CLOCK_FF = 3.74       # a driver that keeps its bit, from its own supply
+FLOP_DATA_FF = 5.2         # a driver's latches and output stage when its line changes, beyond its input gates
+PULSE_LOGIC_FF = 21.5      # change flag, line enables and equalizer gates of a changing column
+SHARE_LINE_FF = 133.0      # the share-pulse generator and its line across 16 columns
+SHARED_LEVEL = 0.39        # level of a changing column's lines after sharing, over the supply
+SELF_LOAD = 0.35           # the clock buffers' own capacitance as a share of their load
+BIAS_STATIC_SHARE = 0.33   # static current of the bias cell and its V_ref buffer over I_ML
+CANCEL_FF = 4.25           # a charge device's kick cancel, its inverter and its load on chgb
+DETECTOR_LOAD_FF = 1.5     # the auto-zeroed detector on the dummy line, from the line's crossing time
+
 # TIMING
-SHARE_PS = 100.0           # equalizer pulse of a changing column
-SETTLE_TAUS = math.log(50) # a line from half supply to within 1% of the rail
+SHARE_FO4 = 2.6            # share pulse, the shortest that reaches full swing on its line, in FO4 delays
+DRIVE_SETTLE_TAUS = 2.55   # far end of a search line within 10% of its rail, after the pulse
+SETTLE_TAUS = math.log(50) # the dummy line from its level to within 1% of ground in precharge
 FLOP_STAGES = 2            # sampling flop clock to output, in FO4 delays
 CHARGE_OFF_STAGES = 1      # strobe to the charge switches' gates, in FO4 delays
 RACE_HOLD_PS = 50.0        # race phase kept open past the comparators' decision
@@ -169,20 +181,16 @@ class Parts:
     precharge_w: float
     share_w: float
     replica_w: float
-    replica_stacks: int
-    buffer_current_ua: float
+    replica_stacks: int       # replica stacks under the bias cell's V_ref tap
     vref_cap_pf: float
-    detector_input_w: float
-    detector_input_l: float
 
 
 def parts_from_sizes(sizes):
     charge = sizes.part("charge", "l", "switch_w")
-    bias = sizes.part("bias", "replica_w", "replica_stacks", "buffer_current_ua", "vref_cap_pf")
-    detector = sizes.part("detector", "input_w", "input_l")
+    bias = sizes.part("bias", "replica_w", "vref_stacks", "vref_cap_pf")
     return Parts(charge["l"], charge["switch_w"], sizes.part("precharge", "w")["w"],
-                 sizes.part("driver", "share_w")["share_w"], bias["replica_w"], int(bias["replica_stacks"]),
-                 bias["buffer_current_ua"], bias["vref_cap_pf"], detector["input_w"], detector["input_l"])
+                 sizes.part("driver", "share_w")["share_w"], bias["replica_w"], int(bias["vref_stacks"]),
+                 bias["vref_cap_pf"])
 
 
 # DEVICE FIGURES
@@ -285,7 +293,7 @@ def loads(design, device, lines, parts):
     c_ml = lines["ml_match_ff"] + periphery
     column = lines["ml_match_ff"] / BITS
     c_dummy = (lines["ml_match_ff"] * (1 + lines["dummy_pct"] / 100) + design.lead_columns * column
-               + periphery + gate_ff(device, "pmos", parts.detector_input_w, parts.detector_input_l))
+               + periphery + DETECTOR_LOAD_FF)
     c_sl = (lines["sl_rise_ff"] + drain_ff(device, "pmos", design.driver_p_w)
             + drain_ff(device, "nmos", design.driver_p_w / 2) + 2 * drain_ff(device, "nmos", parts.share_w))
     return c_sl, c_ml, c_dummy
@@ -372,8 +380,8 @@ def predict(design, condition, device, lines, parts, cycle_ns=None, mismatch=Non
         + 2 * CONTROL_WIRE_FF
     release_ps = stage_delay_ps(device, release_load, CLOCK_INPUT_FF)
     driver_ohm = 0.75 * vdd / (_row(device, "pmos_idsat_ua_per_um") * design.driver_p_w * 1e-6)
-    settle_ps = SETTLE_TAUS * driver_ohm * c_sl * 1e-15 * 1e12
-    drive_ps = FLOP_STAGES * fo4 + SHARE_PS + settle_ps
+    settle_ps = DRIVE_SETTLE_TAUS * driver_ohm * c_sl * 1e-15 * 1e12
+    drive_ps = (FLOP_STAGES + SHARE_FO4) * fo4 + settle_ps
     if design.release == "replica":
         release_ps += drive_ps
     if design.sense == "nsense":
@@ -457,15 +465,14 @@ def energy_terms(design, device, parts, figures, c_sl, race, charge_off_ps, chan
     square = vdd * vdd
     terms = {}
 
-    # Search lines: a changing column is shared to half supply first, an unmasked one cannot be
-    share = 1 - math.exp(-SHARE_PS / (0.5 * (0.75 * vdd / (_row(device, "nmos_idsat_ua_per_um") * parts.share_w * 1e-6))
-                                     * c_sl * 1e-15 * 1e12))
-    start = share * vdd / 2
+    # Search lines: a changing column is shared first, an unmasked one cannot be
+    start = SHARED_LEVEL * vdd
     terms["search lines"] = changing * c_sl * vdd * (vdd - start) + UNMASKED_COLUMNS * c_sl * square
     driver_in = gate_ff(device, "pmos", design.driver_p_w) + gate_ff(device, "nmos", design.driver_p_w / 2)
     terms["search-line drivers"] = (changing + UNMASKED_COLUMNS) * (driver_in + FLOP_DATA_FF) * square \
         + BITS * FLOP_CLOCK_FF * square
-    terms["equalizer control"] = changing * (2 * gate_ff(device, "nmos", parts.share_w) + PULSE_LOGIC_FF) * square
+    terms["equalizer control"] = (changing * (2 * gate_ff(device, "nmos", parts.share_w) + PULSE_LOGIC_FF)
+                                  + SHARE_LINE_FF) * square
 
     # Match lines: every line draws its charge current from the release to the charge-off
     match = line_charge_fc(a, 0.0, figures.c_ml_ff, charge_off_ps, b)
@@ -486,11 +493,12 @@ def energy_terms(design, device, parts, figures, c_sl, race, charge_off_ps, chan
     release_load = LINES * (gate_ff(device, "nmos", parts.precharge_w) + gate_ff(device, "pmos", parts.switch_w)) \
         + 2 * CONTROL_WIRE_FF
     strobe_extra = LINES * _row(device, "comparator_strobe_cap_ff") * (design.comparator_scale - 1.0) * square
-    terms["control"] = (1 + SELF_LOAD) * (release_load + CLOCK_INPUT_FF) * square \
+    clock_load = release_load + CLOCK_INPUT_FF + CLK_WIRE_FF + BITS * CLK_PIN_FF
+    terms["control"] = ((1 + SELF_LOAD) * clock_load + LINES * CANCEL_FF) * square \
         + _row(device, "detector_energy_fj") + strobe_extra
 
-    # Bias cell: replica branch and reference branch at I_ML over the stack count, and the buffer
-    static_ua = 2 * figures.i_ml_ua / parts.replica_stacks + parts.buffer_current_ua
+    # Bias cell and its V_ref buffer, in proportion to I_ML
+    static_ua = BIAS_STATIC_SHARE * figures.i_ml_ua
     terms["bias and V_ref buffer"] = static_ua * vdd * figures.cycle_ns * 1e-6 * 1e-9 * 1e15
     if design.release == "replica":
         terms["replica search line"] = c_sl * square + driver_in * square

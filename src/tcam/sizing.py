@@ -203,6 +203,9 @@ def snapped(design):
 
 
 def optimise(inputs, base, required, generations=GENERATIONS, label="sizing"):
+    if generations == 0:
+        design = snapped(base)
+        return design, score(design, inputs, required)
     bounds = [(low, high) for _, low, high, _ in VARIABLES]
     integrality = [name in ("lead_columns", "comparator_scale") for name, *_ in VARIABLES]
 

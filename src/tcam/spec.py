@@ -14,7 +14,7 @@ MIN_COMPARE_W = 0.4
 RATIO_TOLERANCE = 0.01
 
 # Tables of the circuits around the cell, written by `tcam size`
-PERIPHERY = ("sense", "charge", "precharge", "comparator", "detector", "driver", "bias", "replica")
+PERIPHERY = ("sense", "charge", "precharge", "comparator", "detector", "driver", "bias", "replica", "clock")
 
 
 class SizesError(Exception):
@@ -341,6 +341,7 @@ TABLE_NOTES = {
     "driver": "Search-line driver with its equalizer",
     "bias": "Bias cell: the replica stack keeps its own width, so the halved-cell fault does not reach it",
     "replica": "Replica search line",
+    "clock": "Release and clock buffers",
 }
 KEY_NOTES = {
     ("storage", "cell_ratio"): "(pull_down_w / pull_down_l) / (access_w / access_l), read stability",

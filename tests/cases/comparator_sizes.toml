@@ -69,17 +69,39 @@ l = 0.13
 [detector]
 input_w = 3.00
 input_l = 0.13
-load_w = 0.80
-load_l = 0.22
-tail_w = 0.70
-tail_l = 0.14
-inverter_n_w = 1.00
-inverter_p_w = 1.00
-strobe_n_w = 4.00
-strobe_p_w = 2.40
+load_w = 1.60
+load_l = 0.50
+tail_w = 3.00
+tail_l = 0.50
+inverter_n_w = 0.15
+inverter_p_w = 1.00  # switching point near 0.57 V, so the coupling capacitor is inverted
+strobe_n_w = 2.00
+strobe_p_w = 1.20
 l = 0.13
-tail_current_ua = 30.00  # bias current into a diode of the tail's own size
+tail_current_ua = 3.60  # first inverter shorted at its switching point, tt
 strobe_load_ff = 47.00  # 17 comparator strobe inputs and 10 fF of wire
+enable_w = 1.00
+foot_w = 2.00
+reset_w = 0.15
+keeper_w = 0.15
+nand_n_w = 0.30
+nand_p_w = 0.30
+mirror_switch_w = 1.00
+mirror_reset_w = 0.30
+coupling_w = 2.00
+coupling_l = 0.50
+clock_n_w = 0.30
+clock_p_w = 0.60
+sample_w = 0.30
+connect_w = 1.00
+cancel_w = 0.75
+second_n_w = 0.15
+second_p_w = 0.50
+third_n_w = 0.60
+third_p_w = 0.40
+fourth_n_w = 0.40
+fourth_p_w = 1.50
+reset_p_w = 0.30  # its charge at the release lifts the input, which takes up the first inverter's lag on a slow ramp
 
 # Search-line driver with its equalizer
 [driver]
@@ -92,6 +114,4 @@ l = 0.13
 [bias]
 replica_w = 0.40
 replica_l = 0.13
-replica_stacks = 8
-buffer_current_ua = 2.00
 vref_cap_pf = 0.70

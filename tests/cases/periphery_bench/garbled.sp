@@ -1,0 +1,16 @@
+Deck whose print is not a number
+
+.lib cornerMOSlv.lib mos_tt
+.include periphery.spice
+.temp {temp}
+Vvdd vdd 0 {vdd}
+Rload vdd 0 1k
+
+.control
+set num_threads=1
+op
+echo "known_energy_fj = a lot"
+echo "known_label = 1"
+.endc
+
+.end

@@ -1,0 +1,13 @@
+Known answers for the bias bench's measurements: a 5 uA sink on the bias supply, V_ref charged through 500 ns onto 1 pF
+
+Vsupply vdd 0 pwl(0 0 1u 1.08)
+Vbias_supply bias_vdd 0 pwl(0 0 1u 1.08)
+Isink bias_vdd 0 5u
+Vstep step 0 pwl(0 0 1u 0 1.000001u 0.15)
+Rcharge step vref 500k
+Ccharge vref 0 1p
+Vdet vdet 0 0.1
+Vbias vbias 0 0.42
+Vline line 0 0.1
+Iprobe 0 probe pulse(0 100u 10.2u 10p 10p 70p 1)
+Vprobe probe vref 0

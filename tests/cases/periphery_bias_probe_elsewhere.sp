@@ -1,0 +1,14 @@
+A capacitance probe that misses vref: the charge goes onto a node of its own
+
+Vsupply vdd 0 pwl(0 0 1u 1.08)
+Vbias_supply bias_vdd 0 pwl(0 0 1u 1.08)
+Isink bias_vdd 0 5u
+Vstep step 0 pwl(0 0 1u 0 1.000001u 0.15)
+Rcharge step vref 500k
+Ccharge vref 0 1p
+Vdet vdet 0 0.1
+Vbias vbias 0 0.42
+Vline line 0 0.1
+Iprobe 0 probe pulse(0 100u 10.2u 10p 10p 70p 1)
+Vprobe probe elsewhere 0
+Celsewhere elsewhere 0 1p

@@ -1,0 +1,145 @@
+from pathlib import Path
+
+import pytest
+
+from tcam import devices, equations, simulate, spec
+from tcam.periphery import bench, detector
+from tcam.periphery.bench import BenchError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SIZES = ROOT / "design" / "sizes.toml"
+LIMITS = ROOT / "signoff" / "tcam.limits.toml"
+TABLE = ROOT / "design" / "device_table.toml"
+DECK = bench.BENCH_FOLDER / "detector_offset.sp"
+BENCH = next(item for item in detector.BENCHES if item.name == "detector_offset")
+
+
+def sizes():
+    return spec.load_sizes(SIZES)
+
+
+def condition(name="tt"):
+    return next(item for item in spec.load_limits(LIMITS).conditions() if item.name == name)
+
+
+def vdet():
+    sense = sizes().part("sense", "vref", "detector_fraction")
+    return sense["detector_fraction"] * sense["vref"]
+
+
+def floor():
+    sigma = detector.inverter_sigma_mv(sizes(), devices.load_table(TABLE).mismatch)
+    return vdet() - detector.EARLY_SIGMAS * sigma / 1000
+
+
+def sample(trip, fell=1.0):
+    return {"detector_offset_fell": fell, "detector_offset_trip_v": trip}
+
+
+def figures(runs):
+    return detector.offset_figures(condition(), runs, sizes(), TABLE)
+
+
+def known_deck(start="1.08", end="0", at="10.7e-9"):
+    text = (CASES / "periphery_detector_offset_known.sp").read_text()
+    text = text.replace("{strobe_start}", start).replace("{strobe_end}", end)
+    text = text.replace("{strobe_at - 10p}", f"{{{at} - 10p}}").replace("{strobe_at + 10p}", f"{{{at} + 10p}}")
+    return text + bench.control_section(DECK) + ".end\n"
+
+
+def run_known(tmp_path, text):
+    outputs = simulate.run_batch({"known": (tmp_path / "known", text)}, BenchError, workers=1)
+    return simulate.printed(outputs["known"], detector.OFFSET_PRINTS, BenchError, "the known-answer deck")
+
+
+# BENCH ENTRY
+def test_forty_seeds_at_tt_and_ff_hot_and_two_quick():
+    assert BENCH.conditions == ("tt", "ff_hot")
+    assert BENCH.seeds == tuple(range(1, 41))
+    assert BENCH.quick == ("tt",) and BENCH.quick_seeds == (1, 2)
+
+
+def test_prediction_is_the_formula_sigma():
+    assert detector.offset_predicted("tt", {"sigma": {"detector_mv": 11.48}, "v_detector": 0.1}, sizes()) == \
+        {"detector_sigma_mv": 11.48}
+
+
+def test_inverter_sigma_from_the_kit_coefficients():
+    mismatch = {"nmos_avt_mv_um": 3.9, "pmos_avt_mv_um": 2.2}
+    s = sizes().part("detector", "inverter_n_w", "inverter_p_w", "l")
+    n = 3.9 / (s["inverter_n_w"] * s["l"]) ** 0.5
+    p = 2.2 / (s["inverter_p_w"] * s["l"]) ** 0.5
+    assert detector.inverter_sigma_mv(sizes(), mismatch) == pytest.approx((n * n + p * p) ** 0.5 / 2)
+
+
+# MEASUREMENT LINES
+def test_known_ramp_and_trip_level(tmp_path):
+    values = run_known(tmp_path, known_deck())
+    assert values["detector_offset_fell"] == 1
+    assert values["detector_offset_trip_v"] == pytest.approx(0.102, abs=0.0005)
+
+
+@pytest.mark.parametrize("start, end", [("0", "1.08"), ("1.08", "1.08"), ("0", "0")],
+                         ids=["rising", "never falls", "low from the start"])
+def test_a_strobe_that_does_not_fall_is_refused(tmp_path, start, end):
+    values = run_known(tmp_path, known_deck(start, end))
+    assert values["detector_offset_fell"] == 0
+    with pytest.raises(BenchError, match="low at the release or never fell"):
+        figures([values, sample(vdet())])
+
+
+def test_a_fire_at_the_release_is_refused(tmp_path):
+    values = run_known(tmp_path, known_deck(at="0.6e-9"))
+    assert values["detector_offset_trip_v"] == pytest.approx(0.001, abs=0.0005)
+    with pytest.raises(BenchError, match="below"):
+        figures([sample(vdet()), values])
+
+
+# FIGURES
+def test_mean_sigma_and_count():
+    found = figures([sample(0.100), sample(0.104), sample(0.108)])
+    assert found["detector_trip_mean_v"] == pytest.approx(0.104)
+    assert found["detector_sigma_mv"] == pytest.approx(4.0)
+    assert found["detector_offset_samples"] == 3
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_is_the_larger_distance_from_vdet_in_either_order(order):
+    trips = [vdet() + 0.020, vdet() - 0.030][::order]
+    assert figures([sample(trip) for trip in trips])["detector_trip_worst_mv"] == pytest.approx(30.0)
+    trips = [vdet() - 0.020, vdet() + 0.030][::order]
+    assert figures([sample(trip) for trip in trips])["detector_trip_worst_mv"] == pytest.approx(30.0)
+
+
+def test_early_fire_limit():
+    assert 0 < floor() < vdet()
+    figures([sample(vdet()), sample(floor() + 1e-6)])
+    with pytest.raises(BenchError, match="below"):
+        figures([sample(vdet()), sample(floor() - 1e-6)])
+
+
+def test_one_sample_has_no_sigma():
+    with pytest.raises(BenchError, match="two or more"):
+        figures([sample(vdet())])
+
+
+@pytest.mark.parametrize("case, message", [
+    ("periphery_detector_offset_missing.out", "0 'detector_offset_trip_v' lines"),
+    ("periphery_detector_offset_garbled.out", "not a number"),
+])
+def test_missing_or_garbled_print_fails(case, message):
+    with pytest.raises(BenchError, match=message):
+        simulate.printed((CASES / case).read_text(), detector.OFFSET_PRINTS, BenchError, case)
+
+
+# BENCH
+def test_quick_run_at_tt(tmp_path):
+    conditions = spec.load_limits(LIMITS).conditions()
+    lines = equations.load_lines(ROOT / "design" / "line_caps.toml")
+    grouped = bench.run((BENCH,), conditions, sizes(), lines, tmp_path, quick=True, workers=1)
+    assert len(grouped["detector_offset"]["tt"]) == 2
+    found = bench.figures((BENCH,), conditions, sizes(), grouped)["detector_offset"]["tt"]
+    assert vdet() < found["detector_trip_mean_v"] < vdet() + 0.03
+    assert 0 < found["detector_sigma_mv"] < 20
+    assert found["detector_trip_worst_mv"] < 40

@@ -35,6 +35,7 @@ make test
 | `build` | `tcam build --sizes design/sizes.toml --out build`, netlists to `build/spice` and layouts to `build/gds` |
 | `signoff` | `signoff run signoff/tcam.toml`, then prints `signoff/pending` |
 | `test` | `python -m pytest -q` in `.venv` |
+| `periphery` | `tcam periphery`: runs every periphery bench in `benches/periphery` at each condition it names, with its mismatch samples, and sets each figure beside the equations' prediction; writes `design/periphery.md`, outside CI (doc/periphery.md) |
 | `stability` | read and write margins of the storage cell under mismatch at eight corners (doc/storage_stability.md), about 7 minutes on two cores, outside CI |
 | `clean` | removes `build` |
 
@@ -69,6 +70,6 @@ The whole prediction of the committed sizes is in `design/prediction.md`.
 | `tests/cases` | small input files for the unit tests |
 | `tests/fixtures` | reference files the tests compare against |
 | `tests/faults` | planted faults that the checks must catch |
-| `doc` | design notes: the cell (cell.md), the review table (design_review.rst), the storage-cell study (storage_stability.md), CI time (ci_time.md) |
+| `doc` | design notes: the cell (cell.md), the periphery (periphery.md), the review table (design_review.rst), the storage-cell study (storage_stability.md), CI time (ci_time.md) |
 
 Some of these folders are not filled in yet. The work that is still open is listed on `signoff/pending`.
