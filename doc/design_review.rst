@@ -73,12 +73,12 @@ The figures in the failing-case column are quoted from the design review and fro
      - Each of the 17 pMOS-input latches kicks about 0.67 fC into V_ref per strobe. Through 5 kOhm and 8 fF, V_ref climbs from 0.25 V to 0.45 to 0.48 V and every matching word reads as a mismatch. With 0.7 pF and a bias gated to the race, about 30 searches after power-up are wrong.
      - Breaks function and the errors rows.
      - V_ref is held on at least 0.7 pF and driven by a small always-on replica buffer whose static current is counted in the energy (the architecture plan, section "Match-line sensing").
-     - Pending: the power-up case of the search bench, which prints how many searches pass before the outputs are right, and the errors rows (``project:array``, ``tcam:spec:search_errors_mc*``).
+     - Exists, partly: the bias cell holds V_ref on four pMOS capacitors, 0.79 pF at tt as the bias bench measures it (its figures refuse less than 0.7 pF), behind an always-on buffer. V_ref settles within 1% 173 ns after the end of a 1 us supply ramp at tt and 253 ns at ss_hot (doc/periphery.md, ``make periphery``). Pending: the power-up case of the search bench, which prints how many searches pass before the outputs are right, and the errors rows (``project:array``, ``tcam:spec:search_errors_mc*``).
    * - R13
      - Match lines charged up to the strobe draw 307 fJ. With 224 fJ of search lines and the probes' comparator (196 fJ) and control (122 fJ) figures, a search takes 849 fJ, or 3.32 fJ per bit.
      - Breaks the energy row.
      - The budget shows both the target terms (2.6 fJ per bit) and the probe-based total (3.3 fJ per bit). The equations derive the comparator and control terms from decks and report every term at every corner (the architecture plan, section "Budget").
-     - Exists, partly: the equations take the comparator and detector terms from the decks in benches/characterize and print every term at every corner; tests/test_equations.py checks the match-line, search-line and bias terms against hand calculations. Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
+     - Exists, partly: the equations take the comparator and detector terms from the decks in benches/characterize, and the driver, clock, bias and kick-cancel terms from the periphery benches (doc/periphery.md). They print every term at every corner, 5.9 fJ per bit on the committed sizes (design/prediction.md). tests/test_equations.py checks the match-line, search-line and bias terms against hand calculations. Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
    * - R14
      - The plan came to 140 CPU minutes, 70 on two cores. The locked 0.9 V rows ran at all four corners and the locked mc row fixed its cases, so neither fallback was open.
      - Breaks CI.
@@ -108,7 +108,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - On the extracted 16 by 16 tile at tt a changing column's search line takes 41.8 fF and a matching match line 49.8 fF, against 24 and 40 fF in the budget. Search lines at 50% toggling then draw about 390 fJ and match lines about 357 fJ, and with the probes' comparator and control figures and the replica line a search takes about 1,080 fJ, 4.2 fJ per bit. Charge sharing alone leaves it above 3.5 fJ.
      - Breaks the energy row.
      - Four levers together: separated search lines (R20), a denser cell, conditional charge sharing of the search lines (a column going from masked to searched cannot share, and is counted so), and a lower match-line swing with comparator and control terms taken from decks. The equations print each energy term from the measured capacitances (the architecture plan, section "The drawn cell").
-     - Exists, partly: the denser cell and the separated search lines, with the own rows line_search_ff (at most 28 fF) and line_match_ff (at most 44 fF) on the extracted core, which read 25.6 to 26.4 fF and 43.5 to 43.7 fF over the four corners in ``signoff run signoff/tcam.toml`` (doc/cell.md). The equations print each term from these lines (design/prediction.md, `make size` at commit d8b691e): 3.57 to 3.72 fJ per bit, over the row, with match lines (350 to 383 fJ) and search lines (185 to 202 fJ) the largest. Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
+     - Exists, partly: the denser cell and the separated search lines, with the own rows line_search_ff (at most 28 fF) and line_match_ff (at most 44 fF) on the extracted core, which read 25.6 to 26.4 fF and 43.5 to 43.7 fF over the four corners in ``signoff run signoff/tcam.toml`` (doc/cell.md). The equations print each term from these lines (design/prediction.md, `make size` at commit d8b691e): 3.57 to 3.72 fJ per bit, over the row, with match lines (350 to 383 fJ) and search lines (185 to 202 fJ) the largest. The driver bench shows that conditional charge sharing costs 269 to 289 fJ more per mean search than the same driver without it, since the share pulse and the change logic outweigh the 11.6 fJ saved per changing column (doc/periphery.md). Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
    * - R20
      - SL and SLB run side by side with 0.771 fF of coupling per cell. In a column whose search bit changes one rises while the other falls, so the driver charges that coupling through twice the supply: 11.4 fF per column in the 16 by 16 array, seen as about 23 fF of the 41.8 fF. The same netlist with the coupling moved to a grounded shield gives about 30 fF.
      - Breaks the energy row.

@@ -51,3 +51,8 @@ def test_full_build(tmp_path, capsys):
     assert sorted(printed) == sorted(str(path) for path in expected)
     for path in expected:
         assert path.stat().st_size > 0
+
+
+def test_size_refuses_negative_generations(capsys):
+    assert main(["size", "--generations", "-1"]) == 2
+    assert "give 0 or more" in capsys.readouterr().err

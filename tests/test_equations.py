@@ -88,9 +88,9 @@ def test_kick_against_hand():
 
 
 def test_delay_against_hand():
-    # release buffer: 17 x (0.3 + 0.5) fF of gates and two wires of 8 fF from the 10.9 fF pin, one stage
+    # release buffer: 17 x (0.3 + 0.5) fF of gates and two wires of 8 fF from the 14.1 fF pin, one stage
     load = 17 * 0.8 + 16
-    release = 20 * (load / 10.9) / 4
+    release = 20 * (load / 14.1) / 4
     figures = predict()
     assert figures.release_ps == pytest.approx(release, rel=1e-6)
     assert figures.delay_ns == pytest.approx((release + STROBE * 1e12 + 60) / 1000, rel=1e-6)

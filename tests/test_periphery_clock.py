@@ -91,9 +91,9 @@ def test_prediction_by_hand():
     precharge, switch = sizes.part("precharge", "w")["w"], sizes.part("charge", "switch_w")["switch_w"]
     found = clock.expected(device, sizes, 1.2, 150.0)
     # 17 precharge and switch gates and two wires of 8 fF, 18 fF of clk wire and 16 driver clk inputs
-    # of 1.61 fF, and 35% more for the buffers themselves
+    # of 1.61 fF, 35% more for the buffers themselves, and the 17 kick-cancel inverters on chgb
     load = 17 * (2.0 * precharge + 1.6 * switch) + 16.0 + 18.0 + 16 * 1.61
-    assert found["clock_energy_fj"] == pytest.approx(1.35 * load * 1.44, rel=1e-9)
+    assert found["clock_energy_fj"] == pytest.approx((1.35 * load + 17 * 1.39) * 1.44, rel=1e-9)
     assert found["clock_charge_off_ps"] == 40.0 and found["clock_release_ps"] == 150.0
     prediction = bench.predicted_at(bench.load_prediction(ROOT / "design" / "prediction.toml"), "tt")
     assert clock.predicted("tt", prediction, sizes, ROOT / "design" / "device_table.toml")["clock_release_ps"] \

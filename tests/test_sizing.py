@@ -96,6 +96,14 @@ def test_search_repeats_with_its_seed():
     assert first[0].compare_w >= 0.4
 
 
+def test_no_generations_keeps_the_design():
+    found = inputs()
+    required = montecarlo.required_sigma()
+    design, score = sizing.optimise(found, stand_in.DESIGN, required, generations=0)
+    assert design == sizing.snapped(stand_in.DESIGN)
+    assert score == sizing.score(design, found, required)
+
+
 def test_score_holds_our_own_rows():
     # a wider compare device breaks the measured match-line row of the drawn cell
     found = inputs()

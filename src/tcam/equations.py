@@ -28,7 +28,7 @@ JUNCTION_LENGTH_UM = 0.34  # source and drain length the kit assumes when ad and
 # MEASURED ON THE PERIPHERY BENCHES
 # Figures of `tcam periphery` at tt that replace the first prediction's estimates (doc/periphery.md).
 # Energies are per cycle, as capacitance times the supply squared.
-CLOCK_INPUT_FF = 10.9      # the CLK pin: the release inverter, the charge-off NAND and the clk buffer
+CLOCK_INPUT_FF = 14.1      # the CLK pin: the release inverter, the charge-off NAND and the clk buffer
 CLK_PIN_FF = 1.61          # one search-line driver's clk input
 FLOP_CLOCK_FF = 3.74       # a driver that keeps its bit, from its own supply
 FLOP_DATA_FF = 5.2         # a driver's latches and output stage when its line changes, beyond its input gates
@@ -37,7 +37,8 @@ SHARE_LINE_FF = 133.0      # the share-pulse generator and its line across 16 co
 SHARED_LEVEL = 0.39        # level of a changing column's lines after sharing, over the supply
 SELF_LOAD = 0.35           # the clock buffers' own capacitance as a share of their load
 BIAS_STATIC_SHARE = 0.33   # static current of the bias cell and its V_ref buffer over I_ML
-CANCEL_FF = 4.25           # a charge device's kick cancel, its inverter and its load on chgb
+CANCEL_CHGB_FF = 1.39      # a charge device's kick-cancel inverter as a load on chgb
+CANCEL_FF = 2.86           # the same inverter driving its cancel capacitor
 DETECTOR_LOAD_FF = 1.5     # the auto-zeroed detector on the dummy line, from the line's crossing time
 
 # TIMING
@@ -494,7 +495,7 @@ def energy_terms(design, device, parts, figures, c_sl, race, charge_off_ps, chan
         + 2 * CONTROL_WIRE_FF
     strobe_extra = LINES * _row(device, "comparator_strobe_cap_ff") * (design.comparator_scale - 1.0) * square
     clock_load = release_load + CLOCK_INPUT_FF + CLK_WIRE_FF + BITS * CLK_PIN_FF
-    terms["control"] = ((1 + SELF_LOAD) * clock_load + LINES * CANCEL_FF) * square \
+    terms["control"] = ((1 + SELF_LOAD) * clock_load + LINES * (CANCEL_CHGB_FF + CANCEL_FF)) * square \
         + _row(device, "detector_energy_fj") + strobe_extra
 
     # Bias cell and its V_ref buffer, in proportion to I_ML

@@ -90,7 +90,8 @@ def expected(device, sizes, vdd, release_ps):
     load = release_load_ff(device, sizes) + equations.CLK_WIRE_FF + equations.BITS * equations.CLK_PIN_FF
     return {"clock_release_ps": release_ps,
             "clock_charge_off_ps": equations.CHARGE_OFF_STAGES * device["fo4_ps"],
-            "clock_energy_fj": (1 + equations.SELF_LOAD) * load * vdd * vdd,
+            "clock_energy_fj": ((1 + equations.SELF_LOAD) * load + equations.LINES * equations.CANCEL_CHGB_FF)
+                               * vdd * vdd,
             "clock_input_ff": equations.CLOCK_INPUT_FF}
 
 

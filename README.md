@@ -24,12 +24,13 @@ make
 make test
 ```
 
-`make` runs the main job on the default 16x16 specification. It first sizes the periphery from the equations (`tcam size`, below), then builds every layout and netlist (the cell, the dummy cell, a 2x2 tile and the 16x16 core with its dummy word) and then runs `signoff run signoff/tcam.toml`, which also measures the search-line and match-line capacitances of the extracted core (`benches/line_caps.sp`). `make test` runs the unit tests, which must all pass. Both create the Python environment in `.venv` on first use.
+`make` runs the main job on the default 16x16 specification. It first predicts every figure of the committed sizes from the equations (`tcam size`, below), then builds every layout and netlist (the periphery, the cell, the dummy cell, a 2x2 tile and the 16x16 core with its dummy word) and then runs `signoff run signoff/tcam.toml`, which also measures the search-line and match-line capacitances of the extracted core (`benches/line_caps.sp`). `make test` runs the unit tests, which must all pass. Both create the Python environment in `.venv` on first use.
 
 | Target | Action |
 | --- | --- |
 | `all` | `size`, `build`, then `signoff` (default) |
-| `size` | `tcam size`: chooses the sizes from the equations, prints the predicted figures, writes `design/sizes.toml`, `design/prediction.md` and `design/prediction.toml` |
+| `size` | `tcam size --generations 0`: prints the predicted figures of the committed sizes and writes `design/prediction.md` and `design/prediction.toml`; the sizes file is left alone |
+| `search` | `tcam size`: searches the sizing variables over the equations and also rewrites `design/sizes.toml`, outside CI |
 | `devices` | `tcam devices`: characterizes the kit devices, the comparator and the detector at every condition of the specification and writes `design/device_table.toml` |
 | `venv` | creates `.venv` and installs the package into it, once |
 | `build` | `tcam build --sizes design/sizes.toml --out build`, netlists to `build/spice` and layouts to `build/gds` |
@@ -43,18 +44,9 @@ The Makefile picks the first Python 3.11 or newer that can create a virtual envi
 
 ## Sizing from equations
 
-`make size` predicts every figure before any simulation of the array. It reads the specification, the device table (`design/device_table.toml`, written by `make devices` through spicelib, one ngspice run per folder) and the line capacitances of the extracted core at three compare widths (`design/line_caps.toml`). Then it prints, at every corner, each binding row against its limit, every energy term, the mismatch sigmas with the predicted yield over 40 and 1,000 samples, and the margin of the planted fault (compare widths halved). SciPy's differential evolution (fixed seed, fixed number of generations) chooses the variables with the largest least slack over the rows, once for each sense input (clocked comparator or ML-gated nMOS) and each release (stated setup time or replica search line), and the summary says which was chosen and why. SciPy is used here because the equations take milliseconds, and the count of generations fixes the work. At commit d8b691e the output began like this:
+`make size` predicts every figure before any simulation of the array. It reads the specification, the device table (`design/device_table.toml`, written by `make devices` through spicelib, one ngspice run per folder) and the line capacitances of the extracted core at three compare widths (`design/line_caps.toml`). Then it prints, at every corner, each binding row against its limit, every energy term, the mismatch sigmas with the predicted yield over 40 and 1,000 samples, and the margin of the planted fault (compare widths halved). It evaluates the committed sizes as they stand, once for each sense input (clocked comparator or ML-gated nMOS) and each release (stated setup time or replica search line), and the summary says which is better and why. `make search` also moves the sizing variables: SciPy's differential evolution (fixed seed, fixed number of generations) chooses those with the largest least slack over the rows and rewrites `design/sizes.toml`. SciPy is used here because the equations take milliseconds, and the count of generations fixes the work. The search does not know how the bias cell sets V_ref, k and the detector's trip point (doc/periphery.md), so `make size` leaves the sizes alone.
 
-```
-| variable | value |
-|---|---|
-| compare_w | 0.4 |
-...
-- Sense input: clocked comparator against V_ref (least slack -25.5%) over the ML-gated nMOS sense input (least slack -66.1%).
-- Cannot meet: search_energy at tt, best figure 3.653 (-21.8%).
-```
-
-The whole prediction of the committed sizes is in `design/prediction.md`.
+The equations take the periphery's capacitances, energies and timing from the benches of `make periphery` (doc/periphery.md). On the committed sizes the prediction misses search_energy at every corner (5.9 fJ per bit against 3), search_delay at ss_hot (1.69 ns against 1.5) and search_errors_mc at every corner. The whole prediction of the committed sizes is in `design/prediction.md`.
 
 ## Repository
 

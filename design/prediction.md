@@ -21,15 +21,15 @@ Chosen variables
 | sense input | comparator |
 | release | setup |
 
-- Sense input: clocked comparator against V_ref (least slack -97.5%) over the ML-gated nMOS sense input (least slack -163.6%).
-- Release: stated search setup time (least slack -97.5%) over the replica search-line release (least slack -104.9%).
-- Search setup: SEARCH and MASK are sampled at CLK falling, and the search lines settle 1.36 ns later, inside the 1.80 ns precharge phase of the 3.60 ns cycle.
-- Least slack: search_energy at ff_cold, -97.5% (5.925).
-- Cannot meet: search_delay at ss_hot, best figure 1.712 (-14.1%).
-- Cannot meet: search_energy at tt, best figure 5.91 (-97.0%).
-- Cannot meet: search_energy at ss_hot, best figure 5.857 (-95.2%).
-- Cannot meet: search_energy at ff_cold, best figure 5.925 (-97.5%).
-- Cannot meet: search_energy at ff_hot, best figure 5.867 (-95.6%).
+- Sense input: clocked comparator against V_ref (least slack -98.1%) over the ML-gated nMOS sense input (least slack -164.0%).
+- Release: stated search setup time (least slack -98.1%) over the replica search-line release (least slack -105.5%).
+- Search setup: SEARCH and MASK are sampled at CLK falling, and the search lines settle 1.36 ns later, inside the 1.75 ns precharge phase of the 3.50 ns cycle.
+- Least slack: search_energy at ff_cold, -98.1% (5.942).
+- Cannot meet: search_delay at ss_hot, best figure 1.687 (-12.5%).
+- Cannot meet: search_energy at tt, best figure 5.927 (-97.6%).
+- Cannot meet: search_energy at ss_hot, best figure 5.875 (-95.8%).
+- Cannot meet: search_energy at ff_cold, best figure 5.942 (-98.1%).
+- Cannot meet: search_energy at ff_hot, best figure 5.885 (-96.2%).
 - Cannot meet: search_errors_mc at tt, best figure 3.192 (-27.6%).
 - Cannot meet: search_errors_mc at ss_hot, best figure 3.192 (-27.6%).
 - Cannot meet: search_errors_mc at ff_cold, best figure 3.16 (-28.3%).
@@ -40,8 +40,8 @@ Predicted rows, from the equations before any simulation of the array
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | least slack |
 |---|---|---|---|---|---|---|
-| search_delay (ns) | <= 1.5 | 1.32 | 1.71 (miss) | 1.01 | 1.04 | -14.1% |
-| search_energy (fJ/bit) | <= 3 | 5.91 (miss) | 5.86 (miss) | 5.93 (miss) | 5.87 (miss) | -97.5% |
+| search_delay (ns) | <= 1.5 | 1.3 | 1.69 (miss) | 0.996 | 1.02 | -12.5% |
+| search_energy (fJ/bit) | <= 3 | 5.93 (miss) | 5.87 (miss) | 5.94 (miss) | 5.88 (miss) | -98.1% |
 | sense_margin (mV) | >= 150 | 211 | 210 | 194 | 153 | +2.0% |
 | search_errors_mc (sigma) | >= 4.41 sigma | 3.19 (miss) | 3.19 (miss) | 3.16 (miss) | 2.8 (miss) | -36.5% |
 | line_search_ff (fF) | <= 28 | 26 | 25.6 | 26.4 | 26.4 | +5.6% |
@@ -50,12 +50,12 @@ Predicted rows, from the equations before any simulation of the array
 
 | figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| search time from the sampling edge (ns) | 3.12 | 3.51 | 2.81 | 2.84 |
+| search time from the sampling edge (ns) | 3.05 | 3.44 | 2.75 | 2.77 |
 | search lines settled after the sampling edge (ns) | 1.08 | 1.36 | 0.825 | 0.837 |
 | lead, matching line over V_ref (mV) | 152 | 151 | 133 | 89.5 |
 | mismatch side, V_ref over the single mismatch (mV) | 59.2 | 59.3 | 60.4 | 63.6 |
 | kick at the decision, match line less V_ref (mV) | -2.59 | -2.58 | -2.84 | -3.15 |
-| energy, every pair toggling (fJ/bit) | 7.86 | 7.79 | 7.89 | 7.83 |
+| energy, every pair toggling (fJ/bit) | 7.87 | 7.81 | 7.91 | 7.85 |
 | C_SL, rising search line with driver (fF) | 28 | 27.7 | 28.4 | 28.4 |
 | C_ML, matching line with periphery (fF) | 46.2 | 46.3 | 46.2 | 46.3 |
 | dummy line with lead (fF) | 47.4 | 47.6 | 47.5 | 47.6 |
@@ -63,15 +63,15 @@ Predicted rows, from the equations before any simulation of the array
 | I_ML at 0.15 V (uA) | 19.3 | 14.7 | 22.8 | 18 |
 | V_ref (V) | 0.15 | 0.15 | 0.15 | 0.15 |
 | detector trip point (V) | 0.102 | 0.102 | 0.102 | 0.102 |
-| release, CLK to the precharge off (ps) | 90.8 | 111 | 73.4 | 72.1 |
+| release, CLK to the precharge off (ps) | 70.2 | 86.2 | 56.8 | 55.7 |
 | race, release to the detector trip (ps) | 250 | 328 | 211 | 267 |
 | detector latency (ps) | 481 | 628 | 369 | 354 |
 | matching line at the strobe (mV) | 305 | 304 | 286 | 243 |
 | single mismatch at the strobe (mV) | 93.4 | 93.3 | 92.5 | 89.6 |
 | precharge phase needed (ns) | 1.08 | 1.36 | 0.825 | 0.837 |
-| race phase needed (ns) | 1.37 | 1.76 | 1.06 | 1.09 |
+| race phase needed (ns) | 1.35 | 1.74 | 1.05 | 1.07 |
 
-Energy by term, mean search of the sequence (half the pairs change), cycle 3.60 ns
+Energy by term, mean search of the sequence (half the pairs change), cycle 3.50 ns
 
 | term (fJ) | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
@@ -80,10 +80,10 @@ Energy by term, mean search of the sequence (half the pairs change), cycle 3.60 
 | equalizer control | 378.0 | 377.0 | 379.0 | 378.4 |
 | match lines | 294.6 | 292.9 | 276.8 | 232.8 |
 | comparators | 145.3 | 147.2 | 149.1 | 170.3 |
-| control | 337.3 | 332.8 | 346.2 | 361.5 |
-| bias and V_ref buffer | 24.7 | 18.9 | 29.3 | 23.1 |
-| total (fJ per search) | 1512.9 | 1499.4 | 1516.9 | 1502.0 |
-| per bit (fJ) | 5.910 | 5.857 | 5.925 | 5.867 |
+| control | 342.3 | 337.8 | 351.3 | 366.5 |
+| bias and V_ref buffer | 24.0 | 18.3 | 28.5 | 22.5 |
+| total (fJ per search) | 1517.3 | 1503.9 | 1521.1 | 1506.4 |
+| per bit (fJ) | 5.927 | 5.875 | 5.942 | 5.885 |
 
 Monte Carlo prediction from the kit's mismatch coefficients
 
@@ -118,10 +118,10 @@ Stretch rows at 0.9 V (gate nothing)
 
 | row | condition | predicted |  |
 |---|---|---|---|
-| search_delay_0v9 | tt_0v9 | 2.35 | missed |
-| search_delay_0v9 | ss_hot_0v9 | 3.02 | missed |
-| search_energy_0v9 | tt_0v9 | 4.32 | missed |
-| search_energy_0v9 | ss_hot_0v9 | 4.27 | missed |
+| search_delay_0v9 | tt_0v9 | 2.32 | missed |
+| search_delay_0v9 | ss_hot_0v9 | 2.98 | missed |
+| search_energy_0v9 | tt_0v9 | 4.33 | missed |
+| search_energy_0v9 | ss_hot_0v9 | 4.29 | missed |
 | sense_margin_0v9 | tt_0v9 | 251 | met |
 | sense_margin_0v9 | ss_hot_0v9 | 246 | met |
 | search_errors_0v9 | tt_0v9 | 0 | met |
