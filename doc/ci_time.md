@@ -13,7 +13,7 @@ CI must end within 60 minutes. The figures below come from `CI=true HOME=$(mktem
 |---|---|
 | line capacitance bench on the extracted 16 by 16 core, one corner (`signoff sim signoff/tcam.toml line_caps --corner tt`) | 29 s |
 
-The sign-off runs its four line-capacitance runs side by side, and DRC, LVS and extraction of all four cells took 16, 8 and 8 s of wall time. The unit tests run one test at a time, and most of their 291 s goes in the periphery benches at tt (the slowest, in a run of `make test` alone: comparator 46 s, charge 32 s, clock 15 s, detector 13 s). A test runs at most three ngspice runs side by side, so CI fits 60 minutes on two cores with room to spare.
+The sign-off runs its four line-capacitance runs side by side, and DRC, LVS and extraction of all four cells took 16, 8 and 8 s of wall time. The unit tests run one test at a time, and most of their 291 s goes in the periphery benches at tt (the slowest in one `pytest --durations` run while other simulations shared the machine: comparator 46 s, charge 32 s, clock 15 s, detector 13 s). A test runs at most three ngspice runs side by side, so CI fits 60 minutes on two cores with room to spare.
 
 `make periphery`, outside CI, ran its 186 runs in 25 minutes of wall time on three workers (75 CPU minutes). The two 40-sample mismatch benches take most of it.
 
