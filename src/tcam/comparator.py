@@ -210,14 +210,19 @@ def _positive(values, names, where):
             raise ComparatorError(f"{name} = {values[name]} in {where} is not positive")
 
 
-def comparator_values(text, vdd, where):
-    """A comparator run's values, refused where a decision is wrong or a figure has no sense."""
-    values = printed(text, COMPARATOR_PRINTS, where)
+def check_decisions(values, vdd, where, error=ComparatorError):
+    """Refuses a run whose MATCH is off its rail or on the wrong one after any decision."""
     for name, match in DECIDED.items():
         level = values[name]
         if (match and level < (1 - RAIL_FRACTION) * vdd) or (not match and level > RAIL_FRACTION * vdd):
-            raise ComparatorError(f"{where}: MATCH reads {level:.3g} V after decision {name.split('_')[2]}, "
-                                  f"which should be a {'match' if match else 'mismatch'}")
+            raise error(f"{where}: MATCH reads {level:.3g} V after decision {name.split('_')[2]}, "
+                        f"which should be a {'match' if match else 'mismatch'}")
+
+
+def comparator_values(text, vdd, where):
+    """A comparator run's values, refused where a decision is wrong or a figure has no sense."""
+    values = printed(text, COMPARATOR_PRINTS, where)
+    check_decisions(values, vdd, where)
     _positive(values, [name for name in COMPARATOR_PRINTS if name.endswith(("_ps", "_fj", "_ff"))]
               + ["comparator_input_gm_over_id", "comparator_latch_n_gm_ratio", "comparator_latch_p_gm_ratio"], where)
     return values

@@ -1,9 +1,8 @@
 """Match-line charge device: hold-down nMOS, pMOS current source and its switch."""
 
-import tomllib
 from pathlib import Path
 
-from tcam import kit, netlist
+from tcam import devices, kit, netlist
 from tcam.periphery.bench import Bench, BenchError
 
 PORTS = ("ml", "pre", "chgb", "vbias", "vdd", "vss")
@@ -45,10 +44,9 @@ DEVICE_TABLE = Path(__file__).resolve().parents[3] / "design" / "device_table.to
 
 def comparator_input_ff(condition, table=DEVICE_TABLE):
     try:
-        rows = tomllib.loads(Path(table).read_text())["condition"]
-        return next(row["comparator_input_cap_ff"] for row in rows if row["name"] == condition.name)
-    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError, StopIteration):
-        raise BenchError(f"{table} gives no comparator_input_cap_ff at {condition.name}") from None
+        return devices.load_table(table).condition(condition.name)["comparator_input_cap_ff"]
+    except devices.DeviceTableError as error:
+        raise BenchError(f"{table} gives no comparator_input_cap_ff at {condition.name}: {error}") from None
 
 
 def line_fields(condition, sizes, lines):

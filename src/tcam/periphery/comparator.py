@@ -3,7 +3,7 @@
 import math
 
 from tcam import devices, equations, kit
-from tcam.comparator import DECIDED, RAIL_FRACTION, STROBE_WIRE_FF, larger_magnitude
+from tcam.comparator import DECIDED, STROBE_WIRE_FF, check_decisions, larger_magnitude
 from tcam.netlist import Device, subckt
 from tcam.periphery.bench import Bench, BenchError
 
@@ -74,21 +74,12 @@ def fields(condition, sizes, lines, table_path="design/device_table.toml"):
             "strobe_wire_ff": STROBE_WIRE_FF}
 
 
-def decisions(values, vdd, where):
-    """Refuses a run whose MATCH is off its rail or on the wrong one after any decision."""
-    for name, match in DECIDED.items():
-        level = values[name]
-        if (match and level < (1 - RAIL_FRACTION) * vdd) or (not match and level > RAIL_FRACTION * vdd):
-            raise BenchError(f"{where}: MATCH reads {level:.3g} V after decision {name.split('_')[2]}, "
-                             f"which should be a {'match' if match else 'mismatch'}")
-
-
 def figures(condition, runs, sizes):
     if len(runs) != 1:
         raise BenchError(f"the comparator bench has {len(runs)} runs at {condition.name}, expected one")
     values = runs[0]
     where = f"the comparator bench at {condition.name}"
-    decisions(values, condition.vdd, where)
+    check_decisions(values, condition.vdd, where, BenchError)
     for name in ("comparator_delay_match_ps", "comparator_delay_mismatch_ps", "comparator_strobe_fall_ps",
                  "comparator_energy_match_hold_fj", "comparator_energy_mismatch_hold_fj",
                  "comparator_energy_match_toggle_fj", "comparator_energy_mismatch_toggle_fj",

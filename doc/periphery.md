@@ -37,7 +37,7 @@ Each circuit is shown working alone on its own ngspice bench in `benches/periphe
 
 ## Results
 
-All figures come from one `make periphery` run on the sizes of this commit (186 runs, 25 minutes on three workers), and the predictions come from `make size` on the same sizes. The whole table, every condition included, is `design/periphery.md`. The list below has the main figures at tt and at the worst condition of each circuit. Its "off" column is (bench minus prediction) over the prediction.
+All figures come from one `make periphery` run on the sizes of commit bd076cd (186 runs, 25 minutes on three workers), and the predictions come from `make size` on the same sizes. The whole table, every condition included, is `design/periphery.md`. The list below has the main figures at tt and at the worst condition of each circuit. Its "off" column is (bench minus prediction) over the prediction.
 
 | circuit | figure | tt | worst condition | prediction at tt / worst | off, worst |
 |---|---|---|---|---|---|
