@@ -1,9 +1,9 @@
 Design review
 =============
 
-The ternary CAM is a 16 by 16 NOR array whose match lines race on a current into clocked comparators, strobed when a storage-free dummy word crosses its detector (the architecture plan, section "Match-line sensing"). The table below is the project's review table. It holds the failing cases found by reading the plan, R1 to R10 in the design review, round 1, R11 to R14 in round 2 after the match line was reworked and R15 to R20 in round 3 after the first cell was drawn, together with three further cases S1 to S3 from a second reading of the plan. Each row gives the case, its severity, the fix now in the plan or the reason none is needed, and the test or run in this repository that covers it.
+The ternary CAM is a 16 by 16 NOR array whose match lines race on a current into clocked comparators, strobed when a storage-free dummy word crosses its detector (the architecture plan, section "Match-line sensing"). The table below is the project's review table. It holds the failing cases found by reading the plan, R1 to R10 in the design review, round 1, R11 to R14 in round 2 after the match line was reworked and R15 to R20 in round 3 after the first cell was drawn, R21 to R25 in round 4 on the lean periphery, R26 to R29 in round 5 on the selective race and R30 to R34 in round 6 on the auto-zeroed word sense and the block probe, together with three further cases S1 to S3 from a second reading of the plan. Each row gives the case, its severity, the fix now in the plan or the reason none is needed, and the test or run in this repository that covers it.
 
-The figures in the failing-case column are quoted from the design review and from the plan's probe results. They came from decks outside this repository (schematic decks, and for R19 and R20 the extracted 16 by 16 tile of the plan's section "The drawn cell") and were not rerun here. Only S1 and S2 were checked by runs of our own, named in their rows. A cover marked pending is not built yet, and the named row of signoff/pending keeps the case open until it is.
+The figures in the failing-case column are quoted from the design review and from the plan's probe results. They came from decks outside this repository (schematic decks, and for R19 and R20 the extracted 16 by 16 tile of the plan's section "The drawn cell") and were not rerun here. Only S1 and S2 were checked by runs of our own, named in their rows. A cover marked pending is not built yet, and a cover marked later names the issue that brings it, and the named row of signoff/pending keeps the case open until it is.
 
 .. list-table::
    :header-rows: 1
@@ -78,7 +78,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - Match lines charged up to the strobe draw 307 fJ. With 224 fJ of search lines and the probes' comparator (196 fJ) and control (122 fJ) figures, a search takes 849 fJ, or 3.32 fJ per bit.
      - Breaks the energy row.
      - The budget shows both the target terms (2.6 fJ per bit) and the probe-based total (3.3 fJ per bit). The equations derive the comparator and control terms from decks and report every term at every corner (the architecture plan, section "Budget").
-     - Exists, partly: the equations take the comparator and detector terms from the decks in benches/characterize, and the driver, clock, bias and kick-cancel terms from the periphery benches (doc/periphery.md). They print every term at every corner, 5.9 fJ per bit on the committed sizes (design/prediction.md). tests/test_equations.py checks the match-line, search-line and bias terms against hand calculations. Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
+     - Exists, partly: the equations take the comparator and detector terms from the decks in benches/characterize, and the driver, clock, bias and storage-leakage terms from the periphery benches and the device table (doc/periphery.md). They print every term at every corner beside the lean periphery's budget, 3.96 fJ per bit at tt on the committed sizes (design/prediction.md, doc/energy.md). tests/test_equations.py checks the match-line, search-line and bias terms against hand calculations. Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
    * - R14
      - The plan came to 140 CPU minutes, 70 on two cores. The locked 0.9 V rows ran at all four corners and the locked mc row fixed its cases, so neither fallback was open.
      - Breaks CI.
@@ -108,12 +108,82 @@ The figures in the failing-case column are quoted from the design review and fro
      - On the extracted 16 by 16 tile at tt a changing column's search line takes 41.8 fF and a matching match line 49.8 fF, against 24 and 40 fF in the budget. Search lines at 50% toggling then draw about 390 fJ and match lines about 357 fJ, and with the probes' comparator and control figures and the replica line a search takes about 1,080 fJ, 4.2 fJ per bit. Charge sharing alone leaves it above 3.5 fJ.
      - Breaks the energy row.
      - Four levers together: separated search lines (R20), a denser cell, conditional charge sharing of the search lines (a column going from masked to searched cannot share, and is counted so), and a lower match-line swing with comparator and control terms taken from decks. The equations print each energy term from the measured capacitances (the architecture plan, section "The drawn cell").
-     - Exists, partly: the denser cell and the separated search lines, with the own rows line_search_ff (at most 28 fF) and line_match_ff (at most 44 fF) on the extracted core, which read 25.6 to 26.4 fF and 43.5 to 43.7 fF over the four corners in ``signoff run signoff/tcam.toml`` (doc/cell.md). The equations print each term from these lines (design/prediction.md, `make size` at commit d8b691e): 3.57 to 3.72 fJ per bit, over the row, with match lines (350 to 383 fJ) and search lines (185 to 202 fJ) the largest. The driver bench shows that conditional charge sharing costs 269 to 289 fJ more per mean search than the same driver without it, since the share pulse and the change logic outweigh the 11.6 fJ saved per changing column (doc/periphery.md). Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
+     - Exists, partly: the denser cell and the separated search lines, with the own rows line_search_ff (at most 28 fF) and line_match_ff (at most 44 fF) on the extracted core, which read 25.6 to 26.4 fF and 43.5 to 43.7 fF over the four corners in ``signoff run signoff/tcam.toml`` (doc/cell.md). The equations print each term from these lines (design/prediction.md, `make size` at commit d8b691e): 3.57 to 3.72 fJ per bit, over the row, with match lines (350 to 383 fJ) and search lines (185 to 202 fJ) the largest. The first periphery's driver bench showed that conditional charge sharing cost 269 to 289 fJ more per mean search than the same driver without it, since the share pulse and the change logic outweighed the 11.6 fJ saved per changing column, so sharing is withdrawn and the driver is one latch per column (doc/energy.md, attempt 1). Pending: energy_fj_per_bit with its terms from the search bench (``tcam:spec:search_energy*``).
    * - R20
      - SL and SLB run side by side with 0.771 fF of coupling per cell. In a column whose search bit changes one rises while the other falls, so the driver charges that coupling through twice the supply: 11.4 fF per column in the 16 by 16 array, seen as about 23 fF of the 41.8 fF. The same netlist with the coupling moved to a grounded shield gives about 30 fF.
      - Breaks the energy row.
      - SL and SLB never run side by side: a bitline or supply track lies between them, or they are spaced so that their coupling stays under 0.1 fF per cell in the extracted cell.
      - Exists: SLB's contact and track lie left of the compare column and SL's right of it (tests/test_layout.py checks the order and the spacing), the extracted cell has 0.079 fF between SL and SLB, and the own row line_search_ff measures the rising line of a changing column on the extracted core (doc/cell.md). Pending: the energy row it feeds (``tcam:spec:search_energy*``).
+   * - R21
+     - With the detector made faster and its trip left where it is, 17 lines draw 19.3 uA for 500 ps, 177 fJ at tt, and at that strobe the matching line is at 167 mV and the single mismatch at 80 mV, a margin of 87 mV. The margin fixes the strobe instant, so a faster detector does not shorten the race. Placed for 150 mV at the worst corner the term is 250 fJ at tt and 265 fJ at ff 125 C, above the draft budget's 190 fJ.
+     - Breaks the energy row.
+     - The match-line term is budgeted from its floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off) at the worst corner, the margin being the larger of 150 mV and the mismatch row's need and I_ML lowered to the delay limit. The budget carries 250 fJ at tt and 265 fJ at the worst corner (the architecture plan, section "The lean periphery").
+     - Exists: ``tcam size`` prints the floor beside the match-line term at every corner (design/prediction.md), and tests/test_equations.py checks the floor against a hand calculation and the choice of the larger margin. With the first comparator's sigmas the need is 201 mV at ff_hot and the floor 263 fJ there (doc/energy.md, attempt 2). Pending: the match-line term simulated on the array (``tcam:spec:search_energy*``, issue 11).
+   * - R22
+     - The device table gives 18.3 mV at 8.1 fJ and 13.0 mV at 16.1 fJ for the comparator scaled as a whole, so a 9 mV comparator costs about 34 fJ a decision, and a 6.2 fJ comparator holds only 2.9 sigma a side at ff 125 C.
+     - Breaks the mismatch or the energy row.
+     - The comparator is sized together with the strobe instant from one bench of several sizings, and the equations choose the cheapest pair that holds 4.41 sigma a side at every corner.
+     - Later: the strobe and decision issue (issue 19) brings the sizing bench with its Pelgrom comparison. The comparator is unchanged here, and design/prediction.md still predicts 2.8 to 3.2 sigma.
+   * - R23
+     - At ff 125 C the comparators, the auto-zeroed detector stage, the search lines, bias and match lines each draw more than at tt, and the 256 storage cells leak 10 to 13 fJ a cycle, so with every tt term on target the worst corner was 3.27 fJ per bit.
+     - Breaks the energy row at ff 125 C.
+     - The budget is written at tt and at each term's worst corner, storage leakage included, and a static detector stage is powered only near the race.
+     - Exists: the equations give every term at every corner beside both budget columns (design/prediction.md), with a storage-leakage term from the device table's off currents of the pull-down, pull-up and access devices and the gate current of the conducting pair (``make devices``). A one-cell deck (benches/characterize/storage_cell.sp) agrees with the table's sum within 2.1% at tt and 0.07% at ff_hot, and tests/test_devices.py runs it at tt. The leakage is 13.6 fJ at ff_hot. Pending: the detector's power window (issue 19) and the search bench's energy at the four corners (issue 11).
+   * - R24
+     - From the bench figures the release takes 0.10 ns, a pin buffer about 0.12 ns, the race to a strobe placed for 150 mV 0.71 to 0.73 ns and the comparator about 0.42 ns once its hold stage sets on the first edge, 1.35 to 1.37 ns at ss 125 C, so a race current cut by 44% breaks the 1.5 ns row.
+     - Breaks the delay row if the race current is cut.
+     - The delay budget is rebuilt from the benches with the pin buffer and the hold stage measured, and the race current may fall by about 15% at most.
+     - Exists: ``tcam size`` prints the delay by part at every corner (pin buffer, release, race to the strobe, comparator to MATCH), and the clock bench measures the pin buffer and the release at the four corners (doc/periphery.md): 73 ps and 131 ps at ss_hot. The prediction is 1.81 ns at ss_hot, with the detector's latency and the comparator as today. Later: the detector and comparator of issue 19, and the search bench's delay (issue 11).
+   * - R25
+     - A 0.3 um search device with a 0.6 um data device breaks the 0.4 um floor that the committed-sizes test holds, and halved it loses less current (1.43 against 1.68), so the fault lowers the margin less.
+     - Breaks the committed-sizes test or the fault's catch.
+     - The 0.4 um floor goes as a size chosen for the fault's sake. The search device's bound becomes 0.3 um, the equations predict the faulted result of every candidate, the choice is made on the rows alone, and the [[fault]] entry names the row that the prediction says will fail.
+     - Later: the cell's-share issue (issue 20) and the mismatch bench and planted fault issue (issue 22).
+   * - R26
+     - Each strobe kicks about 1.15 fC into V_ref. With only the dummy and one word racing, V_ref moves by about 23 mV net, and the vbias kick falls from 1.05 to about 1.01 of DC with two lines, while the equations count 17 kicks.
+     - Breaks the mismatch row, unseen by CI.
+     - Each comparator samples V_ref onto a local capacitor, the vbias capacitance is sized for 2 to 17 closing switches, and a one-word race goes into the equations, the structured run and the mc bench.
+     - Exists, in part: the charge bench runs a race with 2 and with 17 switches closing at the four corners and fails outside 0.95 to 1.05 of DC. With 28 MOS capacitors on vbias (3.6 pF at tt) it reads 1.003 to 1.006 with 2 and 1.038 to 1.050 with 17 (doc/periphery.md). Later: the local V_ref capacitors and the one-word race (issue 21).
+   * - R27
+     - A stopped word saves less than the plan claimed, and on uniform ternary data one gate column stops about 5.0 words, so the mean is 3.10 fJ per bit.
+     - Breaks the energy row at the worst corner.
+     - The energy run's statistics are fixed before scoring, the equations count the saving on the stopped fraction that the run gives, and the number of gate columns is a sizing variable.
+     - Later: the selective race issue (issue 21) and doc/energy.md, attempt 3.
+   * - R28
+     - A single mismatch in every bit position needs near-copy stored words, where almost every word passes the gate column, and random stored words need 33 searches a corner, about 54 minutes of CI on eight cores.
+     - Breaks the energy row or the CI limit.
+     - The search bench has a structured run and an energy run of 12 random searches with the fixed statistics, both in the CI table.
+     - Later: the search bench (issue 11) and the selective race (issue 21), with doc/ci_time.md.
+   * - R29
+     - At ss 125 C a gated word's MATCH would fall 0.25 to 0.7 ns before the rising edge at which the previous result must still stand.
+     - Breaks the pin contract and the model check.
+     - The gate is sampled at the release and a stopped word's hold latch is cleared at the strobe, so every MATCH changes only after the rising edge.
+     - Later: the selective race issue (issue 21), the structured search run and the model bench.
+   * - R30
+     - Refilling 16 coupling plates of an auto-zeroed word sense every precharge takes about 5.8 uA from V_ref at a 3.8 ns cycle, against the buffer's 0.76 to 1.36 uA, and V_ref fell below the single-mismatch level after five searches.
+     - Breaks search_errors and the mismatch row at every corner.
+     - The auto-zeroed word sense is withdrawn.
+     - Exists: no word sense of that kind is built; each word has the StrongARM comparator (doc/periphery.md). Later: V_ref's drift printed by the structured run (issue 11).
+   * - R31
+     - The auto-zeroed stage cannot settle in a short power window (0.6 to 0.8 ns time constant), and a tail left on all cycle costs about 190 fJ for 17 lines.
+     - Breaks search_errors, or the energy row at the worst corner.
+     - Withdrawn with R30.
+     - Exists: as R30.
+   * - R32
+     - On the real line slope the starved stage decided 62 to 78 mV above its level with a spread of 17 to 26 mV, while the detector's committed trip sigma of 2.5 to 3.0 mV came from a 10 mV per ns ramp.
+     - Breaks the mismatch row at ff 125 C.
+     - The detector's trip point and spread are measured on the dummy line's own slope at every corner, and the strobe's sigma in the equations comes from that run.
+     - Later: the detector bench on the real slope (issue 19). Until then the equations' strobe sigma rests on the slow ramp's figure.
+   * - R33
+     - The whole-block probe ran at 11.3 to 15.4 s per simulated ns with 211 to 480 s of operating point, above the CI table's 10 s per ns.
+     - Breaks the 60-minute CI limit.
+     - The CI table is priced at 12 s per ns with an operating point of at most 10 s, every block bench starts in precharge with .ic and .nodeset, and each bench is timed at ss 125 C.
+     - Later: the array issue (issue 11), with doc/ci_time.md.
+   * - R34
+     - The probe's V_ref fell 0.45 mV a search under the strobe kicks and had not settled after five searches, while an mc window started from an operating point sees V_ref at DC.
+     - CI can pass a design that fails the mismatch row.
+     - The structured run prints V_ref's drift, which must stay under 1 mV before the mc windows may start from the operating point; otherwise each mc run carries one search ahead of its windows.
+     - Later: the structured search run (issue 11) and the mismatch bench (issue 22).
    * - S1
      - The mismatch row runs 40 fixed-seed samples, and the plan priced it at each of the four corners, 160 runs. The sign-off tool runs samples at the typical corner unless a row lists its own corners (``signoff help spec``, section on [[spec]]), and the locked row listed none, so it ran 40 samples at tt only, as our own row tile_truth_errors_mc (10 samples, no corners key) showed in ``signoff run signoff/tcam.toml``, where all ten runs were at tt. Our first reading of the tool was right, but it left the row unchecked at ss_hot, ff_cold and ff_hot, which the specification's table binds like every other row.
      - Breaks the errors row at three of the four corners.

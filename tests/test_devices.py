@@ -59,7 +59,7 @@ def test_every_deck_renders_at_every_condition():
             section = f".lib cornerMOSlv.lib mos_{condition.process}"
             assert text.count(section) == 1, (condition.name, job)
             assert f".temp {condition.temp:g}\n" in text
-            assert not re.search(r"\{(vdd|temp|compare_w|half_w|charge_l)\}", text)
+            assert not re.search(r"\{(vdd|temp|compare_w|half_w|charge_l|(pull_down|pull_up|access)_[wl])\}", text)
 
 
 def test_deck_takes_the_sizes():
@@ -67,6 +67,10 @@ def test_deck_takes_the_sizes():
     assert "w=0.4u l=0.13u" in text["stack"] and "w=0.2u l=0.13u" in text["stack"]
     assert "l=0.5u" in text["charge"]
     assert ".param supply = 0.9\n" in text["fo4"]
+    leakage = text["leakage"]
+    assert "Xpull_down pull_down 0 0 0 sg13_lv_nmos w=0.4u l=0.13u" in leakage
+    assert "Xpull_up pull_up sup sup sup sg13_lv_pmos w=0.15u l=0.13u" in leakage
+    assert "Xaccess access 0 0 0 sg13_lv_nmos w=0.26u l=0.13u" in leakage
 
 
 @pytest.mark.parametrize("case, message", [
@@ -89,6 +93,7 @@ def test_condition_from_good_logs():
     assert row["charge_gm_over_id"][0] == 29.322 and row["charge_ua_per_um_drain_0v35"][-1] == 16.6092
     assert row["fo4_ps"] == pytest.approx((97.3217 + 100.307) / 2)
     assert row["charge_l_um"] == 0.5
+    assert row["storage_leak_pull_down_na"] == 0.00746884 and row["storage_leak_gate_na"] == 0.00488359
     assert set(row) == set(devices.CONDITION_KEYS) | set(devices.SCALARS) | set(devices.LISTS)
 
 
@@ -108,6 +113,18 @@ def test_bad_stack_log_refused(case, message):
     with pytest.raises(DeviceTableError, match=message) as caught:
         devices.condition_figures(TT, spec.load_sizes(SIZES), logs)
     assert "the stack run of tt" in str(caught.value)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("devices_leakage_missing.out", "printed 0 'storage_leak_gate_na' lines"),
+    ("devices_leakage_garbled.out", "storage_leak_access_na = '0.0044085x'.*not a number"),
+])
+def test_bad_leakage_log_refused(case, message):
+    logs = good_logs()
+    logs["leakage"] = (CASES / case).read_text()
+    with pytest.raises(DeviceTableError, match=message) as caught:
+        devices.condition_figures(TT, spec.load_sizes(SIZES), logs)
+    assert "the leakage run of tt" in str(caught.value)
 
 
 def test_stack_agreement_just_inside():
@@ -195,6 +212,7 @@ def test_missing_condition():
     ("devices_table_garbled.toml", "not valid TOML"),
     ("devices_table_nokit.toml", "nokit"),
     ("devices_table_missing_key.toml", "condition 'tt' has no 'fo4_ps'"),
+    ("devices_table_no_leakage.toml", "condition 'tt' has no 'storage_leak_gate_na'"),
     ("devices_table_text.toml", "nmos_vth_v = '0.4519' is not a number"),
     ("devices_table_bool.toml", "pmos_cgg_ff_per_um = True is not a number"),
     ("devices_table_negative.toml", "nmos_cov_ff_per_um = -0.5971 is not positive"),
@@ -374,6 +392,56 @@ def test_failed_run_leaves_no_table(tmp_path, monkeypatch):
     with pytest.raises(DeviceTableError, match=r"tt/stack/deck.sp: Error: unknown subckt.*sg13_lv_nmos_absent"):
         devices.generate(CASES / "devices_limits_tt.toml", SIZES, out, tmp_path / "runs", decks)
     assert not out.exists() and not list(tmp_path.glob("table.toml*"))
+
+
+# STORAGE LEAKAGE CHECK
+def good_leakage():
+    return devices.printed_values((CASES / "devices_leakage_good.out").read_text(), devices.STORAGE_FIGURES, "case")
+
+
+def storage_cell(case):
+    return devices.storage_cell_figures(TT, good_leakage(), (CASES / case).read_text(), "the case")
+
+
+def test_storage_cell_good():
+    figures = storage_cell("devices_storage_cell_good.out")
+    assert figures["storage_table_na"] == pytest.approx(0.01878569)
+    assert figures["storage_cell_na"] == pytest.approx(0.0145739 + 0.00440853 + 0.000196773)
+    assert figures["storage_cell_over_table"] == pytest.approx(1.0209, abs=1e-4)
+    assert figures["storage_cell_over_off"] == pytest.approx(1.3796, abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["devices_storage_cell_over_inside.out", "devices_storage_cell_under_inside.out"])
+def test_storage_cell_just_inside(case):
+    assert abs(storage_cell(case)["storage_cell_over_table"] - 1) < devices.STORAGE_CELL_AGREEMENT
+
+
+@pytest.mark.parametrize("case, message", [
+    ("devices_storage_cell_over_outside.out", "draws 0.02068 nA from its supply and bitlines, .* give 0.01879 nA"),
+    ("devices_storage_cell_under_outside.out", "draws 0.01689 nA from its supply and bitlines, .* give 0.01879 nA"),
+    ("devices_storage_cell_bitline_over.out", "draws 0.004854 nA from its bitline, .* give 0.004409 nA"),
+    ("devices_storage_cell_bitline_under.out", "draws 0.003963 nA from its bitline, .* give 0.004409 nA"),
+    ("devices_storage_cell_low_node.out", "did not hold its zero, its nodes sit at 0.1081 V and 1.08 V"),
+    ("devices_storage_cell_high_node.out", "did not hold its zero, its nodes sit at 2.073e-08 V and 0.9719 V"),
+    ("devices_storage_cell_missing.out", "printed 0 'storage_cell_high_v' lines"),
+    ("devices_storage_cell_garbled.out", "storage_cell_supply_na = '0.0145739x'.*not a number"),
+])
+def test_storage_cell_refused(case, message):
+    with pytest.raises(DeviceTableError, match=message) as caught:
+        storage_cell(case)
+    assert "the case" in str(caught.value)
+
+
+@pytest.mark.spice
+def test_storage_cell_check_at_tt(tmp_path):
+    # The 10 % agreement refuses a table sum off by a factor of 2 and passes the cell's own
+    # high-side access leakage, 2.1 % of the sum at tt.
+    figures = devices.check_storage_leakage(TT, spec.load_sizes(SIZES), tmp_path)
+    assert abs(figures["storage_cell_over_table"] - 1) < devices.STORAGE_CELL_AGREEMENT
+    assert figures["storage_cell_bitline_na"] == pytest.approx(figures["storage_leak_access_na"], rel=1e-3)
+    row = committed().condition("tt")
+    for name in devices.STORAGE_FIGURES:
+        assert row[name] == devices.rounded(figures[name]), name
 
 
 # COMMAND LINE

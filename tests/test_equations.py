@@ -31,11 +31,13 @@ DEVICE = {
     "comparator_offset_mv": 10.0, "comparator_offset_2x_mv": 7.0,
     "detector_latency_ps": 50.0, "detector_latency_slow_ps": 70.0, "detector_energy_fj": 20.0,
     "detector_offset_mv": 5.0, "detector_tail_ua": 10.0, "nsense_trip_v": 0.45,
+    "storage_leak_pull_down_na": 0.4, "storage_leak_pull_up_na": 0.25, "storage_leak_access_na": 0.25,
+    "storage_leak_gate_na": 0.1,
 }
 MISMATCH = {"nmos_avt_mv_um": 3.9, "nmos_abeta_pct_um": 0.5, "pmos_avt_mv_um": 2.2, "pmos_abeta_pct_um": 0.33}
 LINES = {"sl_rise_ff": 25.0, "ml_match_ff": 40.0, "dummy_pct": 0.0}
-PARTS = Parts(charge_l=0.5, switch_w=0.5, precharge_w=0.3, share_w=0.6, replica_w=0.4, replica_stacks=8,
-              vref_cap_pf=0.7)
+PARTS = Parts(charge_l=0.5, switch_w=0.5, precharge_w=0.3, replica_w=0.4, replica_stacks=8, vref_cap_pf=0.7,
+              strobe_load_ff=10.0)
 DESIGN = Design(compare_w=0.4, vref=0.25, k=0.6, lead_columns=4, detector_fraction=0.7, comparator_scale=1.0,
                 charge_w=1.0, driver_p_w=1.0)
 TT = Corner("tt", "tt", 1.08, 27.0)
@@ -63,9 +65,9 @@ def test_loads_against_hand():
     c_sl, c_ml, c_dummy = equations.loads(DESIGN, DEVICE, LINES, PARTS)
     assert c_ml == pytest.approx(C_ML, rel=1e-9)
     assert c_dummy == pytest.approx(C_DUMMY, rel=1e-9)
-    # driver pMOS 1 um and nMOS 0.5 um drains, two equalizer drains of 0.6 um
+    # driver pMOS 1 um and nMOS 0.5 um drains
     drain = lambda w: w * 0.34 + 0.1 * 2 * (w + 0.34) + 0.3 * w
-    assert c_sl == pytest.approx(25 + drain(1.0) + drain(0.5) + 2 * drain(0.6), rel=1e-9)
+    assert c_sl == pytest.approx(25 + drain(1.0) + drain(0.5), rel=1e-9)
 
 
 def test_race_against_hand():
@@ -88,22 +90,27 @@ def test_kick_against_hand():
 
 
 def test_delay_against_hand():
-    # release buffer: 17 x (0.3 + 0.5) fF of gates and two wires of 8 fF from the 14.1 fF pin, one stage
-    load = 17 * 0.8 + 16
-    release = 20 * (load / 14.1) / 4
+    # the pin buffer and the release stage behind it, each a fixed number of FO4 delays
+    release = equations.RELEASE_FO4 * 20
+    pin = equations.PIN_BUFFER_FO4 * 20
     figures = predict()
     assert figures.release_ps == pytest.approx(release, rel=1e-6)
-    assert figures.delay_ns == pytest.approx((release + STROBE * 1e12 + 60) / 1000, rel=1e-6)
-    # the word is sampled at CLK falling, half a cycle before the race
-    assert figures.search_time_ns == pytest.approx(figures.delay_ns + 1.0, rel=1e-6)
+    assert figures.pin_buffer_ps == pytest.approx(pin, rel=1e-9)
+    assert figures.decide_ps == 60
+    assert figures.delay_ns == pytest.approx((pin + release + STROBE * 1e12 + 60) / 1000, rel=1e-6)
+    # the word is set up to CLK rising by the lines' settling time
+    c_sl = equations.loads(DESIGN, DEVICE, LINES, PARTS)[0]
+    settle = equations.DRIVE_SETTLE_TAUS * 0.75 * 1.08 / (200e-6 * 1.0) * c_sl * 1e-15 * 1e12
+    assert figures.drive_ps == pytest.approx(equations.DRIVER_STAGES * 20 + settle, rel=1e-6)
+    assert figures.search_time_ns == pytest.approx(figures.delay_ns + figures.drive_ps / 1000, rel=1e-6)
 
 
 def test_replica_release_adds_the_search_line():
     setup, replica = predict(), predict(Design(**{**DESIGN.__dict__, "release": "replica"}))
     c_sl = equations.loads(DESIGN, DEVICE, LINES, PARTS)[0]
-    # two FO4 of flop, 2.6 FO4 of share pulse and 2.55 time constants of the line
-    settle = 2.55 * 0.75 * 1.08 / (200e-6 * 1.0) * c_sl * 1e-15 * 1e12
-    assert replica.release_ps - setup.release_ps == pytest.approx(2 * 20 + 2.6 * 20 + settle, rel=1e-6)
+    # the driver's stages and the line's settling time constants
+    settle = equations.DRIVE_SETTLE_TAUS * 0.75 * 1.08 / (200e-6 * 1.0) * c_sl * 1e-15 * 1e12
+    assert replica.release_ps - setup.release_ps == pytest.approx(equations.DRIVER_STAGES * 20 + settle, rel=1e-6)
     assert replica.search_time_ns == pytest.approx(replica.delay_ns, rel=1e-9)
 
 
@@ -117,13 +124,63 @@ def test_match_line_energy_against_hand():
 def test_search_line_energy_against_hand():
     figures = predict()
     c_sl = figures.c_sl_ff
-    # a changing column's lines share to 0.39 of the supply, as the driver bench measured
-    start = 0.39 * 1.08
-    shared = 8 * c_sl * 1.08 * (1.08 - start)
-    unmasked = 1 * c_sl * 1.08 ** 2
-    assert figures.energy_fj["search lines"] == pytest.approx(shared + unmasked, rel=1e-6)
-    # sharing can save at most half of a full swing
-    assert 0.5 * 8 * c_sl * 1.08 ** 2 < shared < 8 * c_sl * 1.08 ** 2
+    # eight changing columns and one unmasked, each charging one full line from VDD
+    assert figures.energy_fj["search lines"] == pytest.approx(9 * c_sl * 1.08 ** 2, rel=1e-6)
+    drivers = (16 * equations.DRIVER_KEEP_FF + 9 * equations.DRIVER_CHANGE_FF) * 1.08 ** 2
+    assert figures.energy_fj["search-line drivers"] == pytest.approx(drivers, rel=1e-6)
+
+
+def test_control_and_detector_energy_against_hand():
+    figures = predict()
+    square = 1.08 ** 2
+    # 17 precharge gates of 0.3 fF and 17 switch gates of 0.5 fF at the switches' share, two wires of 8 fF
+    release = 17 * (0.3 + equations.SWITCH_GATE_SHARE * 0.5) + 16
+    clock = (release + equations.CLK_WIRE_FF + 16 * equations.DRIVER_CLK_FF + equations.CLOCK_INTERNAL_FF) * square
+    # the 10 fF strobe net moves from the detector's bench figure into the clock term, with the charge-off input
+    strobe = (10 + equations.CHARGE_OFF_STROBE_FF) * square
+    assert figures.energy_fj["clock, release and strobe"] == pytest.approx(clock + strobe, rel=1e-6)
+    assert figures.energy_fj["detector"] == pytest.approx(20 - 10 * square, rel=1e-6)
+
+
+def test_storage_leakage_against_hand():
+    # 512 storage cells of 1 nA in all at 1.08 V over the 2 ns cycle: 1.106 fJ
+    assert predict().energy_fj["storage leakage"] == pytest.approx(512 * 1e-9 * 1.08 * 2e-9 * 1e15, rel=1e-9)
+    assert predict(cycle=4.0).energy_fj["storage leakage"] == pytest.approx(2.2118, rel=1e-4)
+
+
+def test_storage_leakage_needs_its_rows():
+    device = dict(DEVICE)
+    del device["storage_leak_access_na"]
+    with pytest.raises(EquationsError, match="storage_leak_access_na"):
+        equations.predict(DESIGN, TT, device, LINES, PARTS, 2.0)
+
+
+def test_match_line_floor_against_hand():
+    figures = predict(mismatch=MISMATCH)
+    need = 4.41 * (figures.sigma["lead_mv"] + figures.sigma["mismatch_side_mv"])
+    margin = max(150.0, need) / 1000
+    # delay limit far off: the current is lowered in proportion to the longer race
+    slack = 1000 * (3.0 - figures.delay_ns)
+    current = figures.i_ml_ua * figures.strobe_ps / (figures.strobe_ps + slack)
+    hand = 17 * 1.08 * (figures.c_ml_ff * (figures.v_mismatch + margin) + current * 20 * 1e-3)
+    assert equations.match_line_floor_fj(figures, DEVICE, 4.41, 3.0) == pytest.approx(hand, rel=1e-9)
+    # a delay already past its limit keeps the current
+    past = 17 * 1.08 * (figures.c_ml_ff * (figures.v_mismatch + margin) + figures.i_ml_ua * 20 * 1e-3)
+    assert equations.match_line_floor_fj(figures, DEVICE, 4.41, 0.01) == pytest.approx(past, rel=1e-9)
+
+
+def test_match_line_floor_takes_the_larger_margin():
+    figures = predict(mismatch=MISMATCH)
+    total = figures.sigma["lead_mv"] + figures.sigma["mismatch_side_mv"]
+    at_row = equations.match_line_floor_fj(figures, DEVICE, 140.0 / total, 3.0)
+    past_row = equations.match_line_floor_fj(figures, DEVICE, 160.0 / total, 3.0)
+    # 140 mV of need keeps the 150 mV row, and 160 mV lifts it by 10 mV on 17 lines
+    assert past_row - at_row == pytest.approx(17 * 1.08 * figures.c_ml_ff * 0.010, rel=1e-6)
+
+
+def test_match_line_floor_needs_the_sigmas():
+    with pytest.raises(EquationsError, match="mismatch sigmas"):
+        equations.match_line_floor_fj(predict(), DEVICE, 4.41, 1.5)
 
 
 def test_energy_per_bit_is_the_sum_over_256_cells():

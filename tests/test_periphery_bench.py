@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from tcam import equations, spec
-from tcam.periphery import bench
-from tcam.periphery.bench import Bench, BenchError
+from tcam.benches import bench
+from tcam.benches.bench import Bench, BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "periphery_bench"

@@ -1,11 +1,12 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
 
 import pytest
 
-from tcam import equations, kit, simulate, spec
-from tcam.periphery import bench, bias
+from tcam import equations, kit, periphery, simulate, spec
+from tcam.benches import bench, bias
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -33,33 +34,38 @@ def test_quick_run_at_tt_settles_near_the_target(tmp_path):
     assert 0.55 < found["k"] < 0.75
     assert 0 < found["static_ua"] < 10
     assert 0 <= found["startup_ns"] < 200
-    assert 0 <= found["bias_startup_ns"] < 200
+    assert 0 <= found["bias_startup_ns"] < 3000
     assert sizes().part("bias", "vref_cap_pf")["vref_cap_pf"] <= found["vref_cap_pf"] < 1.5
+    assert 2 < found["vbias_cap_pf"] < 6
 
 
 def test_known_sink_charging_time_and_capacitor(tmp_path):
     values = simulate.printed(known_run(tmp_path, "periphery_bias_known.sp"), BENCH.prints, bench.BenchError, "known")
     assert values["static_ua"] == pytest.approx(5.0, rel=0.01)
     assert values["startup_ns"] == pytest.approx(500 * math.log(100), rel=0.02)
-    assert values["bias_startup_ns"] == 0
+    assert values["bias_startup_ns"] == pytest.approx(250 * math.log(100), rel=0.02)
     assert values["k"] == pytest.approx(0.1 / 0.15, rel=0.01)
     assert values["vref_cap_pf"] == pytest.approx(1.0, rel=0.01)
+    assert values["vbias_cap_pf"] == pytest.approx(2.0, rel=0.01)
 
 
-def test_probe_that_misses_vref_fails(tmp_path):
+@pytest.mark.parametrize("case", ["periphery_bias_probe_elsewhere.sp", "periphery_bias_probe_bias_elsewhere.sp"])
+def test_probe_that_misses_its_node_fails(tmp_path, case):
     with pytest.raises(bench.BenchError, match="divide"):
-        simulate.printed(known_run(tmp_path, "periphery_bias_probe_elsewhere.sp"), BENCH.prints, bench.BenchError,
-                         "elsewhere")
+        simulate.printed(known_run(tmp_path, case), BENCH.prints, bench.BenchError, "elsewhere")
 
 
-def test_unsettled_vref_prints_no_number(tmp_path):
-    output = known_run(tmp_path, "periphery_bias_unsettled.sp")
-    with pytest.raises(bench.BenchError, match="startup_ns = 'unsettled'.*not a number"):
+@pytest.mark.parametrize("case, name", [("periphery_bias_unsettled.sp", "startup_ns"),
+                                        ("periphery_bias_bias_unsettled.sp", "bias_startup_ns")])
+def test_unsettled_node_prints_no_number(tmp_path, case, name):
+    output = known_run(tmp_path, case)
+    with pytest.raises(bench.BenchError, match=f"^{name} = 'unsettled'.*not a number"):
         simulate.printed(output, BENCH.prints, bench.BenchError, "unsettled")
 
 
 @pytest.mark.parametrize("case, message", [
     ("periphery_bias_missing.out", "printed 0 'static_ua' lines"),
+    ("periphery_bias_missing_cap.out", "printed 0 'vbias_cap_pf' lines"),
     ("periphery_bias_garbled.out", "static_ua = '5.2.57'"),
 ])
 def test_bad_print_fails(case, message):
@@ -69,7 +75,7 @@ def test_bad_print_fails(case, message):
 
 def settled(**changes):
     values = {"vref_v": 0.15, "vdet_v": 0.102, "vbias_v": 0.42, "k": 0.65, "static_ua": 5.0, "startup_ns": 150,
-              "bias_startup_ns": 120, "vref_cap_pf": 0.8}
+              "bias_startup_ns": 1900, "vref_cap_pf": 0.8, "vbias_cap_pf": 3.6}
     return {**values, **changes}
 
 
@@ -96,15 +102,33 @@ def test_hold_capacitance_at_its_least():
         bias.settled_figures(condition, [settled(vref_cap_pf=-0.8)], sizes())
 
 
+def test_vbias_capacitance_must_be_positive():
+    condition = spec.Corner("ff_cold", "ff", 1.08, -40.0)
+    assert bias.settled_figures(condition, [settled(vbias_cap_pf=0.001)], sizes())["vbias_cap_pf"] == 0.001
+    for value in (0.0, -3.6):
+        with pytest.raises(bench.BenchError, match="vbias carries .* pF at ff_cold: the probe did not reach it"):
+            bias.settled_figures(condition, [settled(vbias_cap_pf=value)], sizes())
+
+
+def test_vbias_capacitors_have_their_own_sizes():
+    table = dict(sizes().periphery["bias"], bias_cap_w=2.0, bias_cap_l=0.5, bias_cap_devices=3)
+    changed = dataclasses.replace(sizes(), periphery={**sizes().periphery, "bias": table})
+    devices = periphery.bias.bias_devices(changed)
+    capacitors = [device for device in devices if device.name.startswith("bias_cap")]
+    holds = [device for device in devices if device.name.startswith("vref_cap")]
+    assert [(device.w, device.l) for device in capacitors] == [(2.0, 0.5)] * 3
+    assert {(device.w, device.l) for device in holds} == {(table["vref_cap_w"], table["vref_cap_l"])}
+
+
 def test_taps_out_of_order_are_refused():
     table = dict(sizes().periphery["bias"], detector_stacks=21)
     with pytest.raises(spec.SizesError, match="detector_stacks < vref_stacks"):
-        bias.reference_chain(table)
+        periphery.bias.reference_chain(table)
 
 
 def test_chain_taps_and_stack_count():
     table = sizes().periphery["bias"]
-    chain = bias.reference_chain(table)
+    chain = periphery.bias.reference_chain(table)
     assert len(chain) == 2 * table["loop_stacks"]
     below_vref = [device for device in chain if device.source == "reference"]
     below_detector = [device for device in chain if device.source == "vdet"]
@@ -114,7 +138,7 @@ def test_chain_taps_and_stack_count():
 
 def test_output_branch_repeats_the_wide_side():
     table = sizes().periphery["bias"]
-    devices = bias.bias_devices(sizes())
+    devices = periphery.bias.bias_devices(sizes())
     loop = [device for device in devices if device.name.startswith("pair")]
     output = [device for device in devices if device.name.startswith("output_pair")]
     output_chain = [device for device in devices if device.name.startswith("output_stack")]
@@ -127,7 +151,7 @@ def test_output_branch_repeats_the_wide_side():
 
 
 def test_no_ideal_element_in_the_cell():
-    text = bias.subckts(sizes())[0]
+    text = periphery.bias.subckts(sizes())[0]
     body = [line for line in text.splitlines() if not line.startswith(".")]
     assert body and all(re.search(rf"\b({kit.NMOS}|{kit.PMOS})\b", line) for line in body)
     assert " m=" not in text

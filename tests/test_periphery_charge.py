@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from tcam import equations, kit, simulate, spec
-from tcam.periphery import bench, charge
+from tcam import equations, kit, periphery, simulate, spec
+from tcam.benches import bench, charge
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -26,21 +26,11 @@ def test_quick_run_at_tt_carries_the_line_current(tmp_path):
     assert found["i_level_ua"] == pytest.approx(found["i_ml_ua"], rel=0.05)
     assert 0.6 < found["level_ratio"] < 1.2
     assert 100 < found["precharge_ps"] < 2000
-    assert 1 < found["kick_mv"] < 200
-    assert 1.0 <= found["race_current_ratio"] <= 1.05
+    assert 0.1 < found["kick_mv_2"] < found["kick_mv_17"] < 20
+    assert 1.0 <= found["race_current_ratio_2"] < found["race_current_ratio_17"] <= 1.05
     assert 0 <= found["kick_recovery_ns"] < 1
-    assert 0 <= found["hold_recovery_ns"] < 490
-    assert 10 < found["cancel_energy_fj"] < 200
-    assert 10 < found["chgb_energy_fj"] < 200
-
-
-def fixed_inverter_current(tmp_path):
-    text = ("Current of the known deck's fixed inverter device\n.lib cornerMOSlv.lib mos_tt\n"
-            "Vsupply vdd 0 1.08\nVfixed fixed 0 0.54\nXp fixed 0 vdd vdd sg13_lv_pmos w=0.15u l=1u\n"
-            ".control\nset num_threads=1\nop\nlet current = @n.xp.nsg13_lv_pmos[ids]\n"
-            'echo "current = $&current"\n.endc\n.end\n')
-    output = simulate.run_batch({"current": (tmp_path / "current", text)}, bench.BenchError, workers=1)["current"]
-    return simulate.printed(output, ("current",), bench.BenchError, "current")["current"]
+    assert 0 <= found["hold_recovery_ns"] < 1500
+    assert 5 < found["chgb_energy_fj"] < 50
 
 
 def test_known_current_and_discharge(tmp_path):
@@ -55,22 +45,23 @@ def test_known_current_and_discharge(tmp_path):
     assert values["i_level_ua"] == pytest.approx(20.0, rel=0.01)
     # 0.3 V through 1 kOhm onto 0.5 pF to 1 mV, from the switch's threshold at the middle of the edge
     assert values["precharge_ps"] == pytest.approx(500 * math.log(300), rel=0.02)
-    # 40 fF onto 1.04 pF swung by 1.08 V, back through 50 kOhm
+    # 40 fF of kick in all onto 1.04 pF swung by 1.08 V, 10 fF of it in the race of two, back through 50 kOhm
     kick_mv = 1080 * 0.04 / 1.04
-    assert values["kick_mv"] == pytest.approx(kick_mv, rel=0.02)
-    assert values["race_current_ratio"] == pytest.approx(1.0, rel=0.01)
+    assert values["kick_mv_17"] == pytest.approx(kick_mv, rel=0.02)
+    assert values["kick_mv_2"] == pytest.approx(kick_mv / 4, rel=0.02)
+    assert values["race_current_ratio_17"] == pytest.approx(1.0, rel=0.01)
+    assert values["race_current_ratio_2"] == pytest.approx(1.0, rel=0.01)
     assert values["kick_recovery_ns"] == 0
     assert values["hold_recovery_ns"] == pytest.approx(52 * math.log(kick_mv), rel=0.02)
-    # 17 lines, the fixed current over the 1.1 ns window, and 10 fF charged to 1.08 V
-    current = fixed_inverter_current(tmp_path)
-    assert current > 0
-    assert values["cancel_energy_fj"] == pytest.approx(1e15 * 17 * 1.08 * current * 1.1e-9, rel=0.01)
+    # 17 lines and 10 fF charged to 1.08 V
     assert values["chgb_energy_fj"] == pytest.approx(17 * 1.08 * 10 * 1.08, rel=0.01)
 
 
 @pytest.mark.parametrize("case, message", [
     ("periphery_charge_missing.out", "printed 0 'replica_ua' lines"),
+    ("periphery_charge_missing_ratio.out", "printed 0 'race_current_ratio_17' lines"),
     ("periphery_charge_garbled.out", "precharge_ps = 'unsettled'"),
+    ("periphery_charge_garbled_ratio.out", "race_current_ratio_2 = '1.0.05'"),
 ])
 def test_bad_print_fails(case, message):
     with pytest.raises(bench.BenchError, match=re.escape(message)):
@@ -79,8 +70,8 @@ def test_bad_print_fails(case, message):
 
 def line(**changes):
     values = {"i_ml_ua": 19.0, "i_level_ua": 19.0, "replica_ua": 20.0, "level_ratio": 0.95, "precharge_ps": 800,
-              "kick_mv": 25.0, "race_current_ratio": 1.02, "kick_recovery_ns": 0.1, "hold_recovery_ns": 80.0,
-              "cancel_energy_fj": 60.0, "chgb_energy_fj": 40.0}
+              "kick_mv_2": 0.9, "kick_mv_17": 7.5, "race_current_ratio_2": 1.005, "race_current_ratio_17": 1.04,
+              "kick_recovery_ns": 0.1, "hold_recovery_ns": 740.0, "chgb_energy_fj": 9.8}
     return {**values, **changes}
 
 
@@ -90,33 +81,47 @@ def test_negative_current_fails():
         charge.line_figures(condition, [line(i_ml_ua=-19.0)], sizes())
 
 
-def test_negative_kick_figures_fail():
+@pytest.mark.parametrize("name", ["kick_mv_2", "kick_mv_17", "kick_recovery_ns", "hold_recovery_ns", "chgb_energy_fj"])
+def test_negative_kick_and_energy_figures_fail(name):
     condition = spec.Corner("tt", "tt", 1.08, 27.0)
-    assert charge.line_figures(condition, [line(kick_recovery_ns=0.0)], sizes())["kick_recovery_ns"] == 0
-    with pytest.raises(bench.BenchError, match="kick_mv"):
-        charge.line_figures(condition, [line(kick_mv=-0.001)], sizes())
-    with pytest.raises(bench.BenchError, match="hold_recovery_ns"):
-        charge.line_figures(condition, [line(hold_recovery_ns=-1.0)], sizes())
+    assert charge.line_figures(condition, [line(**{name: 0.0})], sizes())[name] == 0
+    with pytest.raises(bench.BenchError, match=f"{name} = -0.001 at tt cannot be negative"):
+        charge.line_figures(condition, [line(**{name: -0.001})], sizes())
 
 
-def test_negative_energy_fails():
-    condition = spec.Corner("tt", "tt", 1.08, 27.0)
-    for name in ("cancel_energy_fj", "chgb_energy_fj"):
-        with pytest.raises(bench.BenchError, match=name):
-            charge.line_figures(condition, [line(**{name: -0.1})], sizes())
-
-
+@pytest.mark.parametrize("name", ["race_current_ratio_2", "race_current_ratio_17"])
 @pytest.mark.parametrize("ratio", [0.95, 1.05])
-def test_race_current_ratio_at_its_limits_passes(ratio):
+def test_race_current_ratio_at_its_limits_passes(name, ratio):
     condition = spec.Corner("tt", "tt", 1.08, 27.0)
-    assert charge.line_figures(condition, [line(race_current_ratio=ratio)], sizes())["race_current_ratio"] == ratio
+    assert charge.line_figures(condition, [line(**{name: ratio})], sizes())[name] == ratio
 
 
+@pytest.mark.parametrize("name", ["race_current_ratio_2", "race_current_ratio_17"])
 @pytest.mark.parametrize("ratio", [0.9499, 1.0501, 1.3])
-def test_race_current_ratio_past_its_limits_fails(ratio):
+def test_race_current_ratio_past_its_limits_fails(name, ratio):
     condition = spec.Corner("ff_hot", "ff", 1.08, 125.0)
-    with pytest.raises(bench.BenchError, match="race_current_ratio = .* at ff_hot is outside 0.95 to 1.05"):
-        charge.line_figures(condition, [line(race_current_ratio=ratio)], sizes())
+    with pytest.raises(bench.BenchError, match=f"^{name} = {ratio:.5g} at ff_hot is outside 0.95 to 1.05"):
+        charge.line_figures(condition, [line(**{name: ratio})], sizes())
+
+
+@pytest.mark.parametrize("two, seventeen, named, passed", [
+    (1.0501, 1.02, "race_current_ratio_2", "race_current_ratio_17"),
+    (1.02, 1.0501, "race_current_ratio_17", "race_current_ratio_2"),
+    (0.9499, 1.0, "race_current_ratio_2", "race_current_ratio_17"),
+    (1.0, 0.9499, "race_current_ratio_17", "race_current_ratio_2"),
+])
+def test_unequal_ratios_name_the_one_outside(two, seventeen, named, passed):
+    condition = spec.Corner("ff_cold", "ff", 1.08, -40.0)
+    with pytest.raises(bench.BenchError) as error:
+        charge.line_figures(condition, [line(race_current_ratio_2=two, race_current_ratio_17=seventeen)], sizes())
+    assert named in str(error.value) and passed not in str(error.value)
+
+
+def test_both_ratios_outside_are_both_named():
+    condition = spec.Corner("ss_hot", "ss", 1.08, 125.0)
+    both = "race_current_ratio_2 = 1.06 and race_current_ratio_17 = 1.3 at ss_hot are outside"
+    with pytest.raises(bench.BenchError, match=both):
+        charge.line_figures(condition, [line(race_current_ratio_2=1.06, race_current_ratio_17=1.3)], sizes())
 
 
 def test_missing_comparator_input_fails(tmp_path):
@@ -127,17 +132,27 @@ def test_missing_comparator_input_fails(tmp_path):
 
 
 def test_source_on_vdd_and_switch_on_the_line():
-    devices = {device.name: device for device in charge.charge_devices(sizes())}
+    devices = {device.name: device for device in periphery.charge.charge_devices(sizes())}
     assert devices["source"].source == "vdd" and devices["source"].gate == "vbias"
     assert devices["switch"].drain == "ml" and devices["switch"].gate == "chgb"
     assert devices["hold"].model == kit.NMOS and devices["hold"].gate == "pre"
 
 
-def test_cancel_channel_rises_as_the_switch_closes():
-    devices = {device.name: device for device in charge.charge_devices(sizes())}
-    cancel = devices["cancel"]
-    assert cancel.model == kit.PMOS and cancel.gate == "vbias"
-    assert cancel.drain == cancel.source == "cancel" and cancel.bulk == "vdd"
-    for name in ("inverter_n", "inverter_p"):
-        assert devices[name].gate == "chgb" and devices[name].drain == "cancel"
-    assert devices["inverter_n"].source == "vss" and devices["inverter_p"].source == "vdd"
+def test_nothing_switched_on_vbias():
+    devices = periphery.charge.charge_devices(sizes())
+    assert sorted(device.name for device in devices) == ["hold", "source", "switch"]
+    on_vbias = [device.name for device in devices if "vbias" in (device.drain, device.gate, device.source)]
+    assert on_vbias == ["source"]
+    text = periphery.charge.subckts(sizes())[0]
+    body = [line for line in text.splitlines() if not line.startswith(".")]
+    assert body and all(re.search(rf"\b({kit.NMOS}|{kit.PMOS})\b", line) for line in body)
+    assert " m=" not in text
+
+
+def test_vbias_capacitors_are_pmos_from_vbias_to_vdd():
+    table = sizes().periphery["bias"]
+    capacitors = [device for device in periphery.bias.bias_devices(sizes()) if device.name.startswith("bias_cap")]
+    assert len(capacitors) == table["bias_cap_devices"]
+    assert all(device.model == kit.PMOS and device.gate == "vbias" and device.drain == device.source == "vdd"
+               and device.bulk == "vdd" for device in capacitors)
+    assert {(device.w, device.l) for device in capacitors} == {(table["bias_cap_w"], table["bias_cap_l"])}

@@ -4,9 +4,9 @@ from pathlib import Path
 
 import pytest
 
-from tcam import equations, kit, simulate, spec
-from tcam.periphery import bench, comparator
-from tcam.periphery.bench import BenchError
+from tcam import equations, kit, periphery, simulate, spec
+from tcam.benches import bench, comparator
+from tcam.benches.bench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -43,7 +43,7 @@ def offset_run(offset, up=None, down=None, faults=0.0, band=0.5):
 
 # SUBCIRCUIT
 def test_subcircuit_ports_and_sizes():
-    text = comparator.subckts(sizes())[0]
+    text = periphery.comparator.subckts(sizes())[0]
     lines = text.splitlines()
     assert lines[0] == ".subckt tcam_comparator ml vref strobeb match vdd vss"
     assert lines[-1] == ".ends tcam_comparator"
@@ -77,7 +77,7 @@ def test_subcircuit_is_the_characterized_circuit():
             nets = ["strobeb" if net == "strobe_b" else net for net in (drain, gate, source, bulk)]
             characterized.add((name, *nets, model, size(w.split("=")[1]), size(l.split("=")[1])))
     built = set()
-    for line in comparator.subckts(sizes())[0].splitlines()[1:-1]:
+    for line in periphery.comparator.subckts(sizes())[0].splitlines()[1:-1]:
         name, drain, gate, source, bulk, model, w, l, _ = line.split()
         built.add((name, drain, gate, source, bulk, model, f"{float(w[2:-1]):g}u", f"{float(l[2:-1]):g}u"))
     assert built == characterized
@@ -89,7 +89,7 @@ def test_subcircuit_refuses_missing_key():
     broken = spec.Sizes(sizes().kit, sizes().storage, sizes().compare, sizes().tile, sizes().array,
                         {**sizes().periphery, "comparator": table})
     with pytest.raises(spec.SizesError, match="hold_p_w"):
-        comparator.subckts(broken)
+        periphery.comparator.subckts(broken)
 
 
 # PRINTED VALUES

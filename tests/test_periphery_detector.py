@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from tcam import simulate, spec
-from tcam.periphery import bench, detector
+from tcam import periphery, simulate, spec
+from tcam.benches import bench, detector
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -28,14 +28,14 @@ def run_known(tmp_path, text):
 # CIRCUITS
 def test_dummy_word_has_a_cell_per_column_and_the_lead():
     sizes = spec.load_sizes(SIZES)
-    text = detector.subckts(sizes)[0]
+    text = periphery.detector.subckts(sizes)[0]
     assert text.startswith(".subckt tcam_dummy_word sl0 ")
     lead = sizes.part("sense", "lead_columns")["lead_columns"]
     assert len(re.findall(r" tcam_dummy$", text, flags=re.MULTILINE)) == sizes.array.bits + lead
 
 
 def test_detector_ports_and_kit_devices_only():
-    text = detector.subckts(spec.load_sizes(SIZES))[1]
+    text = periphery.detector.subckts(spec.load_sizes(SIZES))[1]
     assert text.splitlines()[0] == ".subckt tcam_detector dml vdet clk strobeb vdd vss"
     body = text.splitlines()[1:-1]
     assert body and all(re.search(r" sg13_lv_[np]mos w=\S+u l=\S+u ng=1$", line) for line in body)
@@ -43,7 +43,7 @@ def test_detector_ports_and_kit_devices_only():
 
 
 def test_coupling_capacitor_is_a_mos_device_between_the_plate_and_the_floating_input():
-    text = detector.subckts(spec.load_sizes(SIZES))[1]
+    text = periphery.detector.subckts(spec.load_sizes(SIZES))[1]
     coupling = next(line for line in text.splitlines() if line.startswith("Xcoupling "))
     assert coupling.split()[1:5] == ["plate", "input", "plate", "vss"]
     assert not any(" vbias " in line for line in text.splitlines()[1:-1])

@@ -3,8 +3,8 @@ from pathlib import Path
 import pytest
 
 from tcam import devices, equations, simulate, spec
-from tcam.periphery import bench, detector
-from tcam.periphery.bench import BenchError
+from tcam.benches import bench, detector
+from tcam.benches.bench import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"

@@ -132,3 +132,20 @@ def test_apply_writes_a_loadable_sizes_file(tmp_path):
     assert loaded.periphery["driver"]["n_w"] == pytest.approx(0.55)
     assert loaded.periphery["sense"]["release"] == "setup"
     assert loaded.storage == sizes.storage
+
+
+# REPORT
+def test_report_gives_the_budget_the_floor_and_the_delay_parts():
+    found = inputs()
+    required = montecarlo.required_sigma()
+    choice = sizing.choose(found, stand_in.DESIGN, required, generations=0)
+    result = sizing.outcome(found, choice, required, [])
+    text = "\n".join(sizing.tables(result, found))
+    assert "| search-line drivers |" in text and "| 55 | 60 |" in text
+    assert "| total (fJ per search) |" in text and "| 855 | 931 |" in text
+    assert "| match-line floor (fJ) |" in text
+    for part in ("CLK pin buffer", "release", "race, release to the strobe", "comparator, strobe to MATCH"):
+        assert f"| {part} |" in text
+    # the floor is printed at every corner, and the prediction file carries it
+    assert set(result.floors) == {corner.name for corner in found.limits.corners}
+    assert "match_line_floor_fj = " in sizing.prediction_toml(result, found)

@@ -1,4 +1,4 @@
-Bias cell from a supply ramp to its settled V_ref, with one charge device on one conducting cell stack and a probe of the capacitance on V_ref
+Bias cell from a supply ramp to its settled V_ref, with one charge device on one conducting cell stack and probes of the capacitance on V_ref and vbias
 
 .lib cornerMOSlv.lib mos_tt
 .include periphery.spice
@@ -34,10 +34,13 @@ Xheld14 held14 vdd vdd vbias vdd 0 tcam_ml_charge
 Xheld15 held15 vdd vdd vbias vdd 0 tcam_ml_charge
 Xheld16 held16 vdd vdd vbias vdd 0 tcam_ml_charge
 
-* CAPACITANCE PROBE
-* 8 fC pushed into vref in 90 ps after the cell has settled, too short for the buffer to answer
+* CAPACITANCE PROBES
+* 8 fC pushed into vref in 90 ps after the cell has settled, too short for the buffer to
+* answer, and the same into vbias 100 ns later
 Iprobe 0 probe pulse(0 100u 10.2u 10p 10p 70p 1)
 Vprobe probe vref 0
+Iprobe_bias 0 probe_bias pulse(0 100u 10.3u 10p 10p 70p 1)
+Vprobe_bias probe_bias vbias 0
 
 .control
 set num_threads=1
@@ -80,20 +83,34 @@ if drift > band / 4
 else
   echo "startup_ns = $&startup_ns"
 end
-let outside_bias = (abs(v(vbias) - vbias_v) gt 0.01 * abs(vbias_v)) * early
+* The capacitance on vbias charges from a small current, so vbias is held to the same
+* quarter band as V_ref before its start-up counts.
+let band_bias = 0.01 * abs(vbias_v)
+let highest_bias = vecmax(v(vbias) * late - 1e3 * (1 - late))
+let lowest_bias = vecmin(v(vbias) * late + 1e3 * (1 - late))
+let outside_bias = (abs(v(vbias) - vbias_v) gt band_bias) * early
 let leaving_bias = vecmax(time * outside_bias)
 let bias_startup_ns = 1e9 * (leaving_bias - 1u)
 if bias_startup_ns < 0
   let bias_startup_ns = 0
 end
-echo "bias_startup_ns = $&bias_startup_ns"
+if highest_bias - lowest_bias > band_bias / 4
+  echo "bias_startup_ns = unsettled"
+else
+  echo "bias_startup_ns = $&bias_startup_ns"
+end
 
-* CAPACITANCE ON VREF
+* CAPACITANCE ON VREF AND VBIAS
 meas tran before find v(vref) at=10.2u
 meas tran after find v(vref) at=10.20009u
 meas tran charge integ i(vprobe) from=10.2u to=10.20009u
 let vref_cap_pf = 1e12 * charge / (after - before)
 echo "vref_cap_pf = $&vref_cap_pf"
+meas tran before_bias find v(vbias) at=10.3u
+meas tran after_bias find v(vbias) at=10.30009u
+meas tran charge_bias integ i(vprobe_bias) from=10.3u to=10.30009u
+let vbias_cap_pf = 1e12 * charge_bias / (after_bias - before_bias)
+echo "vbias_cap_pf = $&vbias_cap_pf"
 .endc
 
 .end

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 from tcam import build, devices, equations, kit, montecarlo, simulate, sizing, spec
-from tcam.periphery.bench import BenchError
+from tcam.benches.bench import BenchError
 
 
 def build_views(args):
@@ -64,14 +64,14 @@ def device_table(args):
 
 
 def periphery_benches(args):
-    from tcam import periphery
-    from tcam.periphery import bench
+    from tcam import benches as periphery_benches
+    from tcam.benches import bench
 
     limits = spec.load_limits(args.limits)
     sizes = spec.load_sizes(args.sizes)
     lines = equations.load_lines(args.lines)
     prediction = bench.load_prediction(args.prediction)
-    benches = periphery.benches()
+    benches = periphery_benches.BENCHES
     if args.only:
         unknown = sorted(set(args.only) - {item.name for item in benches})
         if unknown:
@@ -84,7 +84,7 @@ def periphery_benches(args):
     table = bench.rows(benches, found, prediction, sizes)
     print("\n".join(bench.table_lines(table)))
     if args.report:
-        header = [f"Periphery benches, written by `tcam periphery` (src/tcam/periphery/bench.py) from {args.sizes}",
+        header = [f"Periphery benches, written by `tcam periphery` (src/tcam/benches/bench.py) from {args.sizes}",
                   f"and {args.lines}, against the prediction in {args.prediction}.", ""]
         args.report.write_text("\n".join(header + bench.table_lines(table)) + "\n")
         print(f"wrote {args.report}")

@@ -51,7 +51,13 @@ TRANSISTOR_FIGURES = (
     "pmos_cj_ff_per_um2", "pmos_cjsw_ff_per_um",
     "nmos_cov_ff_per_um",
 )
-SCALARS = TRANSISTOR_FIGURES + ("stack_factor", "charge_l_um", "fo4_ps")
+# The storage leakage of a held cell is the off current of one pull-down, one pull-up and
+# one access device, with the gate current of the conducting pull-down and pull-up on top.
+STORAGE_FIGURES = (
+    "storage_leak_pull_down_na", "storage_leak_pull_up_na", "storage_leak_access_na", "storage_leak_gate_na",
+)
+STORAGE_SIZES = ("pull_down_w", "pull_down_l", "pull_up_w", "pull_up_l", "access_w", "access_l")
+SCALARS = TRANSISTOR_FIGURES + ("stack_factor", "charge_l_um", "fo4_ps") + STORAGE_FIGURES
 LISTS = {
     "stack_w_um": len(STACK_W_UM),
     "stack_ua": len(STACK_W_UM),
@@ -76,6 +82,7 @@ PRINTED = {
     "charge": tuple(f"{name}_{k}" for k in range(len(CHARGE_VSG_V))
                     for name in ("charge_ua_per_um", "charge_gm_over_id", "charge_ua_per_um_drain_0v35")),
     "fo4": ("fo4_rise_ps", "fo4_fall_ps"),
+    "leakage": STORAGE_FIGURES,
 }
 
 
@@ -146,8 +153,13 @@ def device_jobs(condition, sizes, decks=DECKS):
         "stack": {"compare_w": compare_w, "half_w": compare_w / 2},
         "charge": {"charge_l": charge_length(sizes)},
         "fo4": {},
+        "leakage": storage_sizes(sizes),
     }
     return [(job, render_deck(Path(decks) / f"{job}.sp", condition, values)) for job, values in fills.items()]
+
+
+def storage_sizes(sizes):
+    return {key: getattr(sizes.storage, key) for key in STORAGE_SIZES}
 
 
 def charge_length(sizes):
@@ -168,7 +180,7 @@ def printed_values(text, names, where):
 
 
 def condition_figures(condition, sizes, logs, runs=RUNS):
-    """One [[condition]] row from the printed output of its four device decks."""
+    """One [[condition]] row from the printed output of its device decks."""
     where = {job: f"the {job} run of {condition.name} ({Path(runs) / condition.name / job})" for job in PRINTED}
     printed = {job: printed_values(logs[job], names, where[job]) for job, names in PRINTED.items()}
     stack, charge, fo4 = printed["stack"], printed["charge"], printed["fo4"]
@@ -191,6 +203,7 @@ def condition_figures(condition, sizes, logs, runs=RUNS):
     for name in ("charge_ua_per_um", "charge_gm_over_id", "charge_ua_per_um_drain_0v35"):
         row[name] = [charge[f"{name}_{k}"] for k in range(len(CHARGE_VSG_V))]
     row["fo4_ps"] = (fo4["fo4_rise_ps"] + fo4["fo4_fall_ps"]) / 2
+    row.update(printed["leakage"])
     return row
 
 
@@ -276,6 +289,56 @@ def characterize(conditions, sizes, mismatch, runs=RUNS, decks=DECKS, workers=si
         row.update(extra)
         rows.append(row)
     return rows
+
+
+# STORAGE LEAKAGE CHECK
+# One 6T cell holds a zero with both bitlines at the supply and the wordline low, and its
+# supply and bitlines must draw the sum of the table's storage currents. The cell also
+# draws on its high-side access device, which the table leaves out. The storage_cell deck
+# against the leakage deck put that at 0.1 % to 4.6 % of the sum over the six conditions
+# of the specification, so a 10 % tolerance holds it and still refuses a sum off by a
+# factor of 2 or a term of a fifth of the sum left out or counted twice.
+STORAGE_CELL_CURRENTS = ("storage_cell_supply_na", "storage_cell_bitline_na", "storage_cell_bitline_b_na")
+STORAGE_CELL_NODES = ("storage_cell_low_v", "storage_cell_high_v")
+STORAGE_CELL_AGREEMENT = 0.1
+STORAGE_CELL_HELD = 0.1   # a held node sits within this fraction of the supply from its rail
+
+
+def storage_jobs(condition, sizes, decks=DECKS):
+    fills = storage_sizes(sizes)
+    return [(job, render_deck(Path(decks) / f"{job}.sp", condition, fills)) for job in ("leakage", "storage_cell")]
+
+
+def storage_cell_figures(condition, leakage, log, where):
+    """The held cell's currents against the table's storage currents; a disagreement raises."""
+    currents = printed_values(log, STORAGE_CELL_CURRENTS, where)
+    nodes = simulate.printed(log, STORAGE_CELL_NODES, DeviceTableError, where)
+    low, high = nodes["storage_cell_low_v"], nodes["storage_cell_high_v"]
+    if low > STORAGE_CELL_HELD * condition.vdd or high < (1 - STORAGE_CELL_HELD) * condition.vdd:
+        raise DeviceTableError(f"{where}: the cell did not hold its zero, its nodes sit at {low:.4g} V and "
+                               f"{high:.4g} V on a {condition.vdd:g} V supply")
+
+    table_na = sum(leakage[name] for name in STORAGE_FIGURES)
+    cell_na = sum(currents.values())
+    compared = (("supply and bitlines", cell_na, table_na),
+                ("bitline", currents["storage_cell_bitline_na"], leakage["storage_leak_access_na"]))
+    for source, drawn, expected in compared:
+        if abs(drawn - expected) > STORAGE_CELL_AGREEMENT * expected:
+            raise DeviceTableError(f"{where}: the cell draws {drawn:.4g} nA from its {source}, the device "
+                                   f"table's storage currents give {expected:.4g} nA")
+
+    off_na = table_na - leakage["storage_leak_gate_na"]
+    return {**currents, "storage_cell_na": cell_na, "storage_table_na": table_na,
+            "storage_cell_over_table": cell_na / table_na, "storage_cell_over_off": cell_na / off_na}
+
+
+def check_storage_leakage(condition, sizes, runs, decks=DECKS, workers=2, timeout=simulate.TIMEOUT):
+    """The storage cell check at one condition, from a leakage run and a cell run."""
+    jobs = {job: (Path(runs) / condition.name / job, text) for job, text in storage_jobs(condition, sizes, decks)}
+    logs = simulate.run_batch(jobs, DeviceTableError, workers, timeout, label="storage leakage")
+    where = {job: f"the {job} run of {condition.name} ({Path(runs) / condition.name / job})" for job in jobs}
+    leakage = printed_values(logs["leakage"], STORAGE_FIGURES, where["leakage"])
+    return {**leakage, **storage_cell_figures(condition, leakage, logs["storage_cell"], where["storage_cell"])}
 
 
 # WRITING

@@ -28,27 +28,43 @@ JUNCTION_LENGTH_UM = 0.34  # source and drain length the kit assumes when ad and
 # MEASURED ON THE PERIPHERY BENCHES
 # Figures of `tcam periphery` at tt that replace the first prediction's estimates (doc/periphery.md).
 # Energies are per cycle, as capacitance times the supply squared.
-CLOCK_INPUT_FF = 14.1      # the CLK pin: the release inverter, the charge-off NAND and the clk buffer
-CLK_PIN_FF = 1.61          # one search-line driver's clk input
-FLOP_CLOCK_FF = 3.74       # a driver that keeps its bit, from its own supply
-FLOP_DATA_FF = 5.2         # a driver's latches and output stage when its line changes, beyond its input gates
-PULSE_LOGIC_FF = 21.5      # change flag, line enables and equalizer gates of a changing column
-SHARE_LINE_FF = 133.0      # the share-pulse generator and its line across 16 columns
-SHARED_LEVEL = 0.39        # level of a changing column's lines after sharing, over the supply
-SELF_LOAD = 0.35           # the clock buffers' own capacitance as a share of their load
+DRIVER_KEEP_FF = 0.01      # a driver whose column keeps its bit, from its own supply
+DRIVER_CHANGE_FF = 4.71    # a driver whose column's lines change, beyond C_SL: 8 changing to 1 unmasked
+DRIVER_CLK_FF = 0.93       # one driver's clk input, charged by the clock block
+SEARCH_PIN_FF = 1.26       # SEARCH[i] pin into its driver
+MASK_PIN_FF = 1.16         # MASK[i] pin into its driver
+CLK_PIN_FF = 2.47          # CLK pin into its buffer
+CLOCK_INTERNAL_FF = 20.7   # the clock block's own nodes, pin buffer included, beyond its output loads
+CHARGE_OFF_STROBE_FF = 3.3 # the charge-off NAND's strobeb input, on the strobe net
+SWITCH_GATE_SHARE = 0.56   # charge drawn by a switch gate on chgb over its table capacitance, since the
+                           # switch turns off with its source near the match line
 BIAS_STATIC_SHARE = 0.33   # static current of the bias cell and its V_ref buffer over I_ML
-CANCEL_CHGB_FF = 1.39      # a charge device's kick-cancel inverter as a load on chgb
-CANCEL_FF = 2.86           # the same inverter driving its cancel capacitor
 DETECTOR_LOAD_FF = 1.5     # the auto-zeroed detector on the dummy line, from the line's crossing time
 
 # TIMING
-SHARE_FO4 = 2.6            # share pulse, the shortest that reaches full swing on its line, in FO4 delays
-DRIVE_SETTLE_TAUS = 2.55   # far end of a search line within 10% of its rail, after the pulse
+PIN_BUFFER_FO4 = 0.6       # the CLK pin buffer, in FO4 delays
+RELEASE_FO4 = 1.1          # pin buffer to the later of pre and chgb falling, each gate on its own net
+DRIVER_STAGES = 1.65       # SEARCH pin edge to the line's drive node, in FO4 delays
+DRIVE_SETTLE_TAUS = 2.1    # far end of a search line within 10% of its rail, after its drive node
 SETTLE_TAUS = math.log(50) # the dummy line from its level to within 1% of ground in precharge
-FLOP_STAGES = 2            # sampling flop clock to output, in FO4 delays
 CHARGE_OFF_STAGES = 1      # strobe to the charge switches' gates, in FO4 delays
 RACE_HOLD_PS = 50.0        # race phase kept open past the comparators' decision
 CYCLE_STEP_NS = 0.1
+
+# BUDGET
+# The lean periphery's energy budget in fJ per mean search, at tt and at each term's worst corner
+# (architecture, "The lean periphery").
+BUDGET_FJ = {
+    "search lines": (265.0, 270.0),
+    "search-line drivers": (55.0, 60.0),
+    "match lines": (250.0, 265.0),
+    "comparators": (140.0, 165.0),
+    "clock, release and strobe": (110.0, 115.0),
+    "detector": (15.0, 20.0),
+    "bias and V_ref buffer": (20.0, 23.0),
+    "storage leakage": (0.0, 13.0),
+}
+MARGIN_FLOOR_MV = 150.0    # the margin row, the least the matching line must lead the single mismatch by
 
 # ML-gated nMOS sense: the matching line overshoots the trip point before the slow
 # input stage turns (architecture, "Probe results")
@@ -180,18 +196,18 @@ class Parts:
     charge_l: float
     switch_w: float
     precharge_w: float
-    share_w: float
     replica_w: float
     replica_stacks: int       # replica stacks under the bias cell's V_ref tap
     vref_cap_pf: float
+    strobe_load_ff: float     # the comparators' strobe inputs and their wire
 
 
 def parts_from_sizes(sizes):
     charge = sizes.part("charge", "l", "switch_w")
     bias = sizes.part("bias", "replica_w", "vref_stacks", "vref_cap_pf")
-    return Parts(charge["l"], charge["switch_w"], sizes.part("precharge", "w")["w"],
-                 sizes.part("driver", "share_w")["share_w"], bias["replica_w"], int(bias["vref_stacks"]),
-                 bias["vref_cap_pf"])
+    return Parts(charge["l"], charge["switch_w"], sizes.part("precharge", "w")["w"], bias["replica_w"],
+                 int(bias["vref_stacks"]), bias["vref_cap_pf"],
+                 sizes.part("detector", "strobe_load_ff")["strobe_load_ff"])
 
 
 # DEVICE FIGURES
@@ -225,13 +241,6 @@ def stack_ua(device, width, volts):
 
 def stack_ohm(device, width, volts):
     return volts / (stack_ua(device, width, volts) * 1e-6)
-
-
-def stage_delay_ps(device, load_ff, input_ff):
-    """A buffer chain of fan-out near four from input_ff to load_ff."""
-    fanout = max(load_ff / input_ff, 1.0)
-    stages = max(1, math.ceil(math.log(fanout) / math.log(4.0) - 1e-9))
-    return stages * _row(device, "fo4_ps") * fanout ** (1.0 / stages) / 4.0
 
 
 def comparator_figure(device, key, scale):
@@ -278,7 +287,9 @@ class Figures:
     kick_mv: float          # match line's kick less the reference's, at the decision
     slope_match: float      # V/ps at the strobe
     slope_mismatch: float
-    drive_ps: float         # sampling edge to the search lines settled, sharing included
+    drive_ps: float         # SEARCH pin edge to the search lines settled, the setup to CLK rising
+    pin_buffer_ps: float = 0.0  # CLK pin buffer, ahead of the release
+    decide_ps: float = 0.0  # strobe to MATCH
     cycle_ns: float = 0.0
     energy_fj: dict = field(default_factory=dict)
     energy_worst_fj: dict = field(default_factory=dict)
@@ -296,7 +307,7 @@ def loads(design, device, lines, parts):
     c_dummy = (lines["ml_match_ff"] * (1 + lines["dummy_pct"] / 100) + design.lead_columns * column
                + periphery + DETECTOR_LOAD_FF)
     c_sl = (lines["sl_rise_ff"] + drain_ff(device, "pmos", design.driver_p_w)
-            + drain_ff(device, "nmos", design.driver_p_w / 2) + 2 * drain_ff(device, "nmos", parts.share_w))
+            + drain_ff(device, "nmos", design.driver_p_w / 2))
     return c_sl, c_ml, c_dummy
 
 
@@ -377,19 +388,18 @@ def predict(design, condition, device, lines, parts, cycle_ns=None, mismatch=Non
     slope_mismatch = (a - (b + 1 / r_stack) * v_mismatch) / (c_ml * 1e-15) * 1e-12
 
     # TIMING
-    release_load = LINES * (gate_ff(device, "nmos", parts.precharge_w) + gate_ff(device, "pmos", parts.switch_w)) \
-        + 2 * CONTROL_WIRE_FF
-    release_ps = stage_delay_ps(device, release_load, CLOCK_INPUT_FF)
+    pin_buffer_ps = PIN_BUFFER_FO4 * fo4
+    release_ps = RELEASE_FO4 * fo4
     driver_ohm = 0.75 * vdd / (_row(device, "pmos_idsat_ua_per_um") * design.driver_p_w * 1e-6)
     settle_ps = DRIVE_SETTLE_TAUS * driver_ohm * c_sl * 1e-15 * 1e12
-    drive_ps = (FLOP_STAGES + SHARE_FO4) * fo4 + settle_ps
+    drive_ps = DRIVER_STAGES * fo4 + settle_ps
     if design.release == "replica":
         release_ps += drive_ps
     if design.sense == "nsense":
         decide_ps = 2 * fo4
     else:
         decide_ps = _row(device, "comparator_delay_ps")
-    delay_ps = release_ps + strobe_ps + decide_ps
+    delay_ps = pin_buffer_ps + release_ps + strobe_ps + decide_ps
     # One device in its linear region, half the resistance of a stack of the same width
     precharge_ohm = stack_ohm(device, max(parts.precharge_w, _row(device, "stack_w_um")[0]), 0.1) / 2
     discharge_ps = SETTLE_TAUS * precharge_ohm * c_dummy * 1e-15 * 1e12
@@ -408,12 +418,13 @@ def predict(design, condition, device, lines, parts, cycle_ns=None, mismatch=Non
         condition.name, vdd, c_sl, c_ml, c_dummy, r_stack, r_replica, current, vref, v_detector,
         release_ps, detect_ps, latency_ps, strobe_ps, delay_ps / 1000, 0.0, precharge_phase, race_phase,
         v_match, v_mismatch, 1000 * (v_match - v_mismatch), 1000 * (v_match - vref) + kick_mv,
-        1000 * (vref - v_mismatch) - kick_mv, kick_mv, slope_match, slope_mismatch, drive_ps)
+        1000 * (vref - v_mismatch) - kick_mv, kick_mv, slope_match, slope_mismatch, drive_ps, pin_buffer_ps,
+        decide_ps)
 
     cycle = cycle_ns if cycle_ns is not None else cycle_for([figures])
     figures.cycle_ns = cycle
-    # The setup scheme samples the word at CLK falling, half a cycle before the race
-    figures.search_time_ns = figures.delay_ns + (cycle / 2 if design.release == "setup" else 0.0)
+    # The setup scheme closes the drivers' latches at CLK rising, with the word set up by the lines' settling
+    figures.search_time_ns = figures.delay_ns + (drive_ps / 1000 if design.release == "setup" else 0.0)
 
     charge_off_ps = strobe_ps + CHARGE_OFF_STAGES * fo4
     figures.energy_fj = energy_terms(design, device, parts, figures, c_sl, (a, b, r_stack), charge_off_ps,
@@ -466,14 +477,9 @@ def energy_terms(design, device, parts, figures, c_sl, race, charge_off_ps, chan
     square = vdd * vdd
     terms = {}
 
-    # Search lines: a changing column is shared first, an unmasked one cannot be
-    start = SHARED_LEVEL * vdd
-    terms["search lines"] = changing * c_sl * vdd * (vdd - start) + UNMASKED_COLUMNS * c_sl * square
-    driver_in = gate_ff(device, "pmos", design.driver_p_w) + gate_ff(device, "nmos", design.driver_p_w / 2)
-    terms["search-line drivers"] = (changing + UNMASKED_COLUMNS) * (driver_in + FLOP_DATA_FF) * square \
-        + BITS * FLOP_CLOCK_FF * square
-    terms["equalizer control"] = (changing * (2 * gate_ff(device, "nmos", parts.share_w) + PULSE_LOGIC_FF)
-                                  + SHARE_LINE_FF) * square
+    # Search lines and their drivers
+    terms["search lines"] = (changing + UNMASKED_COLUMNS) * c_sl * square
+    terms["search-line drivers"] = (BITS * DRIVER_KEEP_FF + (changing + UNMASKED_COLUMNS) * DRIVER_CHANGE_FF) * square
 
     # Match lines: every line draws its charge current from the release to the charge-off
     match = line_charge_fc(a, 0.0, figures.c_ml_ff, charge_off_ps, b)
@@ -490,20 +496,48 @@ def energy_terms(design, device, parts, figures, c_sl, race, charge_off_ps, chan
         toggled = comparator_figure(device, "comparator_energy_toggle_fj", design.comparator_scale)
         terms["comparators"] = LINES * held + outputs_changing * (toggled - held)
 
-    # Control: release buffer onto the precharge and charge-switch gates, strobe by the detector
-    release_load = LINES * (gate_ff(device, "nmos", parts.precharge_w) + gate_ff(device, "pmos", parts.switch_w)) \
-        + 2 * CONTROL_WIRE_FF
-    strobe_extra = LINES * _row(device, "comparator_strobe_cap_ff") * (design.comparator_scale - 1.0) * square
-    clock_load = release_load + CLOCK_INPUT_FF + CLK_WIRE_FF + BITS * CLK_PIN_FF
-    terms["control"] = ((1 + SELF_LOAD) * clock_load + LINES * (CANCEL_CHGB_FF + CANCEL_FF)) * square \
-        + _row(device, "detector_energy_fj") + strobe_extra
+    # Release, clk to the drivers and the strobe net, then the detector less the strobe net it drives
+    release_load = sum(release_loads_ff(device, parts))
+    strobe_extra = LINES * _row(device, "comparator_strobe_cap_ff") * (design.comparator_scale - 1.0)
+    clock_load = release_load + CLK_WIRE_FF + BITS * DRIVER_CLK_FF + CLOCK_INTERNAL_FF
+    strobe = parts.strobe_load_ff + CHARGE_OFF_STROBE_FF + strobe_extra
+    terms["clock, release and strobe"] = (clock_load + strobe) * square
+    terms["detector"] = _row(device, "detector_energy_fj") - parts.strobe_load_ff * square
 
     # Bias cell and its V_ref buffer, in proportion to I_ML
     static_ua = BIAS_STATIC_SHARE * figures.i_ml_ua
     terms["bias and V_ref buffer"] = static_ua * vdd * figures.cycle_ns * 1e-6 * 1e-9 * 1e15
+
+    # Two storage cells per bit, each with one pull-down, one pull-up and one access device off, and
+    # the gate current of the pull-down and pull-up that conduct
+    leak_na = sum(_row(device, f"storage_leak_{name}_na") for name in ("pull_down", "pull_up", "access", "gate"))
+    terms["storage leakage"] = CELLS * 2 * leak_na * 1e-9 * vdd * figures.cycle_ns * 1e-9 * 1e15
     if design.release == "replica":
-        terms["replica search line"] = c_sl * square + driver_in * square
+        terms["replica search line"] = (c_sl + DRIVER_CHANGE_FF) * square
     return terms
+
+
+def release_loads_ff(device, parts):
+    """Switched capacitance of pre and of chgb per cycle, each with its wire along 17 rows."""
+    pre = LINES * gate_ff(device, "nmos", parts.precharge_w) + CONTROL_WIRE_FF
+    chgb = LINES * SWITCH_GATE_SHARE * gate_ff(device, "pmos", parts.switch_w) + CONTROL_WIRE_FF
+    return pre, chgb
+
+
+def match_line_floor_fj(figures, device, required_sigma, delay_limit_ns):
+    """The least match-line energy that the margin allows, 17 VDD (C_ML (V_mm + margin) + I_ML t_off).
+
+    The margin is the margin row or the mismatch row's need, whichever is larger, and I_ML is
+    lowered until the delay meets its limit, which shortens nothing but the charge-off."""
+    if not figures.sigma:
+        raise EquationsError(f"{figures.condition}: the match-line floor needs the mismatch sigmas")
+    need_mv = required_sigma * (figures.sigma["lead_mv"] + figures.sigma["mismatch_side_mv"])
+    margin = max(MARGIN_FLOOR_MV, need_mv) / 1000
+    slack_ps = max(0.0, 1000 * (delay_limit_ns - figures.delay_ns))
+    current_ua = figures.i_ml_ua * figures.strobe_ps / (figures.strobe_ps + slack_ps)
+    off_ps = CHARGE_OFF_STAGES * _row(device, "fo4_ps")
+    charge_fc = figures.c_ml_ff * (figures.v_mismatch + margin) + current_ua * off_ps * 1e-3
+    return LINES * figures.vdd * charge_fc
 
 
 # MISMATCH

@@ -2,7 +2,7 @@
 
 import math
 import tomllib
-from dataclasses import asdict, dataclass, replace
+from dataclasses import asdict, dataclass, field, replace
 from pathlib import Path
 
 from scipy.optimize import differential_evolution
@@ -304,6 +304,7 @@ class Outcome:
     stretch: list           # (row, condition, slack, value), stretch rows
     skipped: list
     required: float
+    floors: dict = field(default_factory=dict)   # corner to the match-line floor, fJ
 
 
 def outcome(inputs, choice, required, skipped):
@@ -322,7 +323,13 @@ def outcome(inputs, choice, required, skipped):
             figures = results[condition]
             value = value_of(check, figures, inputs.lines.at(name, design.compare_w), required)
             stretch.append((check.row, condition, slack(check, value), value))
-    return Outcome(choice, results, faulted, predictions, slacks, stretch, skipped, required)
+    delay = next((check for check in inputs.rows if check.key == "delay_ns" and not check.stretch), None)
+    floors = {}
+    if delay is not None and delay.most is not None:
+        for corner in inputs.limits.corners:
+            device = inputs.table.condition(corner.name)
+            floors[corner.name] = equations.match_line_floor_fj(results[corner.name], device, required, delay.most)
+    return Outcome(choice, results, faulted, predictions, slacks, stretch, skipped, required, floors)
 
 
 def _limit_text(check):
@@ -366,7 +373,7 @@ def tables(outcome, inputs):
     # FIGURES
     figure_rows = [
         ("search time from the sampling edge (ns)", lambda f: f.search_time_ns),
-        ("search lines settled after the sampling edge (ns)", lambda f: f.drive_ps / 1000),
+        ("setup, SEARCH pin to the search lines settled (ns)", lambda f: f.drive_ps / 1000),
         ("lead, matching line over V_ref (mV)", lambda f: f.lead_mv),
         ("mismatch side, V_ref over the single mismatch (mV)", lambda f: f.mismatch_side_mv),
         ("kick at the decision, match line less V_ref (mV)", lambda f: f.kick_mv),
@@ -378,7 +385,8 @@ def tables(outcome, inputs):
         ("I_ML at 0.15 V (uA)", lambda f: f.i_ml_ua),
         ("V_ref (V)", lambda f: f.vref),
         ("detector trip point (V)", lambda f: f.v_detector),
-        ("release, CLK to the precharge off (ps)", lambda f: f.release_ps),
+        ("CLK pin buffer (ps)", lambda f: f.pin_buffer_ps),
+        ("release, pin buffer to the precharge off (ps)", lambda f: f.release_ps),
         ("race, release to the detector trip (ps)", lambda f: f.detect_ps),
         ("detector latency (ps)", lambda f: f.latency_ps),
         ("matching line at the strobe (mV)", lambda f: 1000 * f.v_match),
@@ -388,15 +396,41 @@ def tables(outcome, inputs):
     ]
     table(["figure", *corners], [[name, *(f"{get(results[c]):.3g}" for c in corners)] for name, get in figure_rows])
 
+    # DELAY
+    parts = [("CLK pin buffer", lambda f: f.pin_buffer_ps), ("release", lambda f: f.release_ps),
+             ("race, release to the strobe", lambda f: f.strobe_ps), ("comparator, strobe to MATCH", lambda f: f.decide_ps),
+             ("search delay", lambda f: 1000 * f.delay_ns)]
+    lines.append("Search delay by part, CLK pin to the last MATCH")
+    lines.append("")
+    table(["part (ps)", *corners], [[name, *(f"{get(results[c]):.0f}" for c in corners)] for name, get in parts])
+
     # ENERGY
     terms = list(results[corners[0]].energy_fj)
-    rows = [[term, *(f"{results[c].energy_fj[term]:.1f}" for c in corners)] for term in terms]
-    rows.append(["total (fJ per search)", *(f"{sum(results[c].energy_fj.values()):.1f}" for c in corners)])
-    rows.append(["per bit (fJ)", *(f"{results[c].energy_fj_per_bit:.3f}" for c in corners)])
+    def budget(term, index):
+        return f"{equations.BUDGET_FJ[term][index]:.0f}" if term in equations.BUDGET_FJ else "-"
+    rows = [[term, *(f"{results[c].energy_fj[term]:.1f}" for c in corners), budget(term, 0), budget(term, 1)]
+            for term in terms]
+    totals = [sum(equations.BUDGET_FJ[term][index] for term in terms if term in equations.BUDGET_FJ)
+              for index in (0, 1)]
+    rows.append(["total (fJ per search)", *(f"{sum(results[c].energy_fj.values()):.1f}" for c in corners),
+                 *(f"{total:.0f}" for total in totals)])
+    rows.append(["per bit (fJ)", *(f"{results[c].energy_fj_per_bit:.3f}" for c in corners),
+                 *(f"{total / equations.CELLS:.2f}" for total in totals)])
     lines.append(f"Energy by term, mean search of the sequence (half the pairs change), cycle "
-                 f"{results[corners[0]].cycle_ns:.2f} ns")
+                 f"{results[corners[0]].cycle_ns:.2f} ns, beside the budget of the lean periphery")
     lines.append("")
-    table(["term (fJ)", *corners], rows)
+    table(["term (fJ)", *corners, "budget, tt", "budget, worst corner"], rows)
+
+    # MATCH-LINE FLOOR
+    if outcome.floors:
+        worst = max(outcome.floors, key=outcome.floors.get)
+        lines.append(f"Match-line floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off), margin the larger of "
+                     f"{equations.MARGIN_FLOOR_MV:.0f} mV and the mismatch row's need, I_ML lowered to the delay "
+                     f"limit; worst corner {worst}")
+        lines.append("")
+        table(["figure", *corners],
+              [["match-line floor (fJ)", *(f"{outcome.floors[c]:.1f}" for c in corners)],
+               ["match-line term (fJ)", *(f"{results[c].energy_fj['match lines']:.1f}" for c in corners)]])
 
     # MISMATCH
     rows = []
@@ -465,8 +499,9 @@ def summary(outcome):
     cycle = figures[0].cycle_ns
     if design.release == "setup":
         settle = max(f.drive_ps for f in figures[:4]) / 1000
-        lines.append(f"- Search setup: SEARCH and MASK are sampled at CLK falling, and the search lines settle "
-                     f"{settle:.2f} ns later, inside the {cycle / 2:.2f} ns precharge phase of the {cycle:.2f} ns cycle.")
+        lines.append(f"- Search setup: the drivers' latches are transparent while CLK is low and close at CLK "
+                     f"rising, so SEARCH and MASK are set up {settle:.2f} ns before CLK rising, inside the "
+                     f"{cycle / 2:.2f} ns precharge phase of the {cycle:.2f} ns cycle.")
     else:
         lines.append("- Search setup: SEARCH and MASK are sampled at CLK rising, and the precharge is released "
                      "once the replica search line has settled.")
@@ -535,6 +570,8 @@ def prediction_toml(outcome, inputs):
                     continue
                 lines.append(f"{key} = {spec._value_text(value)}")
             if group == "condition":
+                if name in outcome.floors:
+                    lines.append(f"match_line_floor_fj = {outcome.floors[name]:.6g}")
                 for key, value in figures.energy_fj.items():
                     lines.append(f'energy_fj."{key}" = {value:.6g}')
                 for key, value in figures.sigma.items():

@@ -338,7 +338,7 @@ TABLE_NOTES = {
     "precharge": "Match-line hold-down nMOS",
     "comparator": "StrongARM comparator with pMOS inputs, its hold latch and output buffer",
     "detector": "Dummy-line detector: pMOS-input amplifier, inverter and strobe buffer",
-    "driver": "Search-line driver with its equalizer",
+    "driver": "Search-line driver, one latch per column",
     "bias": "Bias cell: the replica stack keeps its own width, so the halved-cell fault does not reach it",
     "replica": "Replica search line",
     "clock": "Release and clock buffers",

@@ -74,3 +74,7 @@ charge_ua_per_um_drain_0v35 = [0.0375, 0.1484, 0.4545, 1.064, 2.043, 3.427, 5.23
 comparator_delay_ps = 60.0
 detector_latency_ps = 50.0
 fo4_ps = 98.81
+storage_leak_pull_down_na = 0.007469
+storage_leak_pull_up_na = 0.002025
+storage_leak_access_na = 0.004409
+storage_leak_gate_na = 0.004884

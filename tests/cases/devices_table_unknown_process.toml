@@ -72,3 +72,7 @@ charge_ua_per_um = [0.03787, 0.1505, 0.4623, 1.083, 2.077, 3.48, 5.307, 7.564, 1
 charge_gm_over_id = [29.32, 25.34, 19.55, 14.77, 11.5, 9.274, 7.696, 6.531, 5.64, 4.939, 4.374]
 charge_ua_per_um_drain_0v35 = [0.0375, 0.1484, 0.4545, 1.064, 2.043, 3.427, 5.231, 7.461, 10.11, 13.17, 16.61]
 fo4_ps = 98.81
+storage_leak_pull_down_na = 0.007469
+storage_leak_pull_up_na = 0.002025
+storage_leak_access_na = 0.004409
+storage_leak_gate_na = 0.004884

@@ -1,4 +1,4 @@
-Known answers for the bias bench's measurements: a 5 uA sink on the bias supply, V_ref charged through 500 ns onto 1 pF
+Known answers for the bias bench's measurements: a 5 uA sink on the bias supply, V_ref charged through 500 ns onto 1 pF, vbias through 250 ns onto 2 pF
 
 Vsupply vdd 0 pwl(0 0 1u 1.08)
 Vbias_supply bias_vdd 0 pwl(0 0 1u 1.08)
@@ -7,7 +7,11 @@ Vstep step 0 pwl(0 0 1u 0 1.000001u 0.15)
 Rcharge step vref 500k
 Ccharge vref 0 1p
 Vdet vdet 0 0.1
-Vbias vbias 0 0.42
+Vstep_bias step_bias 0 pwl(0 0 1u 0 1.000001u 0.42)
+Rcharge_bias step_bias vbias 125k
+Ccharge_bias vbias 0 2p
 Vline line 0 0.1
 Iprobe 0 probe pulse(0 100u 10.2u 10p 10p 70p 1)
 Vprobe probe vref 0
+Iprobe_bias 0 probe_bias pulse(0 100u 10.3u 10p 10p 70p 1)
+Vprobe_bias probe_bias vbias 0

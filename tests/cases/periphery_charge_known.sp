@@ -1,4 +1,4 @@
-Known answers for the charge bench's measurements: 20 uA into the line, a 0.5 pF line held through 1 kOhm, a 40 fF kick onto vbias, a fixed inverter current and 10 fF on chgb
+Known answers for the charge bench's measurements: 20 uA into the line, a 0.5 pF line held through 1 kOhm, kicks of 10 fF and 40 fF onto vbias, and 10 fF on chgb
 
 .lib cornerMOSlv.lib mos_tt
 .subckt known_bias vref vss
@@ -15,14 +15,14 @@ Shold held 0 pre 0 hold
 Cheld held 0 0.5p
 .ic v(held)=0.3
 Vchgb chgb 0 pwl(0 1.08 10n 1.08 10.02n 0 10.5n 0 10.52n 1.08 200n 1.08 200.02n 0)
-Ckick chgb vbias 40f
+Vchgb_rest chgb_rest 0 pwl(0 1.08 10n 1.08 10.02n 0 10.5n 0 10.52n 1.08 200n 1.08 200.02n 0)
+Ckick chgb vbias 10f
+Ckick_rest chgb_rest vbias 30f
 Cbias vbias 0 1p
 Rbias vbias rest 50k
 Vrest rest 0 0.42
-.subckt known_line drain vdd
-Xinverter_p drain 0 vdd vdd sg13_lv_pmos w=0.15u l=1u
-.ends known_line
-Xline fixed vdd known_line
-Vfixed fixed 0 0.54
 Vchgb_line chgb_line 0 pwl(0 1.08 10n 1.08 10.02n 0 10.5n 0 10.52n 1.08 200n 1.08 200.02n 0)
 Cgates chgb_line 0 10f
+Fcopy chgb_charge 0 vchgb_line 1
+Ccopy chgb_charge 0 1p
+Rcopy chgb_charge 0 1t

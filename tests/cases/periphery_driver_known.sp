@@ -1,4 +1,4 @@
-Known far-end edges, share pulse and supply charges for the measurements of the search-line driver bench
+Known far ends, drive nodes, input charges and supply charges for the measurements of the search-line driver bench
 
 .lib cornerMOSlv.lib mos_tt
 .include periphery.spice
@@ -6,78 +6,98 @@ Known far-end edges, share pulse and supply charges for the measurements of the 
 
 .param period = {period_ns}n
 .param first = {first_ns}n
+.param input = {input_ps}p
+.param hold = {hold_ps}p
+.param turn = {turn_ps}p
+.param last = {last_ps}p
 .param edge = 30p
-.param f2 = {fall_2}n
-.param f3 = {fall_3}n
-.param f5 = {fall_5}n
-.param f6 = {fall_6}n
+.param supply = {vdd}
+.func low(k) {first + (k - 1)*period + input}
+.func high(k) {first + (k - 0.5)*period}
 
-Vclk clk 0 pulse({vdd} 0 {first - edge/2} {edge} {edge} {period/2 - edge} {period_ns}n)
-
-* CLOCK INPUTS
-* 3 fF on the shared driver's clk and 4 fF on the unshared one's
-Vclk_drive clk clk_drive 0
-Cclock_drive clk_drive 0 3f
-Vclk_plain clk clk_plain 0
-Cclock_plain clk_plain 0 4f
-
-* SHARE PULSE
-* 100 ps between its half-supply crossings, 50 ps after every CLK falling edge
-Vshare share 0 pulse(0 {vdd} {first + 40p} 20p 20p 80p {period_ns}n)
+* CLOCK AND INPUTS
+* The bench's own sources, each loaded by a known capacitor: 3 fF on clk, 2 fF on
+* search and 4 fF on mask
+Vclk clk_source 0 pulse({vdd} 0 {first - edge/2} {edge} {edge} {period/2 - edge} {period})
+Vclk_meter clk_source clk 0
+Cclk clk 0 3f
+Vsearch search_source 0 pwl(0 0 {low(3)} 0 {low(3) + edge} {vdd} {low(5)} {vdd} {low(5) + edge} 0
++ {low(7)} 0 {low(7) + edge} {vdd} {low(10)} {vdd} {low(10) + edge} 0
++ {high(10) + hold} 0 {high(10) + hold + edge} {vdd} {high(10) + turn} {vdd} {high(10) + turn + edge} 0
++ {high(10) + last} 0 {high(10) + last + edge} {vdd}
++ {high(11) + hold} {vdd} {high(11) + hold + edge} 0 {high(11) + turn} 0 {high(11) + turn + edge} {vdd}
++ {high(11) + last} {vdd} {high(11) + last + edge} 0
++ {high(12) + hold} 0 {high(12) + hold + edge} {vdd} {high(12) + turn} {vdd} {high(12) + turn + edge} 0
++ {high(12) + last} 0 {high(12) + last + edge} {vdd}
++ {high(13) + hold} {vdd} {high(13) + hold + edge} 0 {high(13) + turn} 0 {high(13) + turn + edge} {vdd}
++ {high(13) + last} {vdd} {high(13) + last + edge} 0)
+Vmask mask_source 0 pwl(0 {vdd} {low(2)} {vdd} {low(2) + edge} 0 {low(6)} 0 {low(6) + edge} {vdd}
++ {low(8)} {vdd} {low(8) + edge} 0 {low(9)} 0 {low(9) + edge} {vdd}
++ {high(10) + hold} {vdd} {high(10) + hold + edge} 0 {high(10) + turn} 0 {high(10) + turn + edge} {vdd}
++ {high(10) + last} {vdd} {high(10) + last + edge} 0
++ {high(13) + hold} 0 {high(13) + hold + edge} {vdd} {high(13) + turn} {vdd} {high(13) + turn + edge} 0
++ {high(13) + last} 0 {high(13) + last + edge} {vdd}
++ {high(14) + hold} {vdd} {high(14) + hold + edge} 0 {high(14) + turn} 0 {high(14) + turn + edge} {vdd}
++ {high(14) + last} {vdd} {high(14) + last + edge} 0)
+Vsearch_meter search_source search 0
+Vmask_meter mask_source mask 0
+Csearch search 0 2f
+Cmask mask 0 4f
 
 * FAR ENDS
-* Linear ramps: a crossing of a tenth of the supply from its rail comes at the
-* ramp's start plus nine tenths of its length. SL reaches 0.17 of the supply
-* 270 ps after the cycle-3 edge, 120 ps after the pulse.
-Vsl sl_far 0 pwl(0 0 {f3 + 100p} 0 {f3 + 1100p} {vdd} {f5 + 100p} {vdd} {f5 + 600p} 0)
-Vslb slb_far 0 pwl(0 0 {f2 + 200p} 0 {f2 + 700p} {vdd} {f3 + 300p} {vdd} {f3 + 1300p} 0
-+ {f5 + 100p} 0 {f5 + 900p} {vdd} {f6 + 100p} {vdd} {f6 + 300p} 0)
-Vplain_sl plain_sl_far sl_far 0
-Vplain_slb plain_slb_far slb_far 0
+* Linear ramps starting 100 ps after the input's half-supply crossing, so a tenth
+* of the supply from the new rail comes 100 ps plus nine tenths of the ramp after
+* it: 550, 640, 730, 460, 820, 370, 910 and 280 ps in the order of the bench's
+* settling figures. SLB dips 0.1 V while held high in cycle 12 and rises 0.05 V
+* while held low in cycle 13.
+Vsl sl_far 0 pwl(0 0
++ {low(3) + 115p} 0 {low(3) + 715p} {vdd}
++ {low(5) + 115p} {vdd} {low(5) + 915p} 0
++ {low(8) + 115p} 0 {low(8) + 1015p} {vdd}
++ {low(9) + 115p} {vdd} {low(9) + 315p} 0
++ {low(11) + 115p} 0 {low(11) + 415p} {vdd}
++ {low(12) + 115p} {vdd} {low(12) + 415p} 0
++ {low(13) + 115p} 0 {low(13) + 415p} {vdd}
++ {low(14) + 115p} {vdd} {low(14) + 415p} 0)
+Vslb slb_far 0 pwl(0 0
++ {low(2) + 115p} 0 {low(2) + 615p} {vdd}
++ {low(3) + 115p} {vdd} {low(3) + 815p} 0
++ {low(5) + 115p} 0 {low(5) + 515p} {vdd}
++ {low(6) + 115p} {vdd} {low(6) + 415p} 0
++ {low(12) + 115p} 0 {low(12) + 415p} {vdd}
++ {high(12) + 500p} {vdd} {high(12) + 550p} {supply - 0.1} {high(12) + 600p} {vdd}
++ {low(13) + 115p} {vdd} {low(13) + 415p} 0
++ {high(13) + 500p} 0 {high(13) + 550p} 0.05 {high(13) + 600p} 0
++ {low(15) + 115p} 0 {low(15) + 415p} {vdd})
+
+* DRIVE NODES
+* Each crosses half supply 150, 160, 120, 170, 180, 110, 190 and 100 ps after the
+* input's half-supply crossing, in the same order.
+.subckt stand_in
+Vsl_drive sl_drive 0 pwl(0 {vdd}
++ {low(3) + 155p} {vdd} {low(3) + 195p} 0
++ {low(5) + 175p} 0 {low(5) + 215p} {vdd}
++ {low(8) + 185p} {vdd} {low(8) + 225p} 0
++ {low(9) + 95p} 0 {low(9) + 135p} {vdd})
+Vslb_drive slb_drive 0 pwl(0 {vdd}
++ {low(2) + 145p} {vdd} {low(2) + 185p} 0
++ {low(3) + 115p} 0 {low(3) + 155p} {vdd}
++ {low(5) + 165p} {vdd} {low(5) + 205p} 0
++ {low(6) + 105p} 0 {low(6) + 145p} {vdd})
+.ends
+Xdriver stand_in
 
 * SUPPLY CHARGES
-* Each window's capacitors are charged through a switch half a nanosecond after
-* its CLK falling edge, so each draws C times the supply squared.
+* Half a nanosecond after its CLK falling edge each window draws a current pulse
+* of C times the supply in charge, so C times the supply squared in energy:
+* 10, 40, 5, 30, 15, 6, 20 and 12 fF in cycles 2 to 9.
 Vdrive vdd_drive 0 {vdd}
-Vplain vdd_plain 0 {vdd}
-Vpulse vdd_pulse 0 {vdd}
-.model closing sw vt=0.5 vh=0.01 ron=10 roff=1e12
-Vwindow_2 window_2 0 pwl(0 0 {f2 + 0.5n} 0 {f2 + 0.51n} 1)
-Vwindow_3 window_3 0 pwl(0 0 {f3 + 0.5n} 0 {f3 + 0.51n} 1)
-Vwindow_4 window_4 0 pwl(0 0 {f3 + period + 0.5n} 0 {f3 + period + 0.51n} 1)
-Vwindow_5 window_5 0 pwl(0 0 {f5 + 0.5n} 0 {f5 + 0.51n} 1)
-Vwindow_6 window_6 0 pwl(0 0 {f6 + 0.5n} 0 {f6 + 0.51n} 1)
-Sdrive_2 vdd_drive drive_2 window_2 0 closing
-Cdrive_2 drive_2 0 10f
-Sdrive_3 vdd_drive drive_3 window_3 0 closing
-Cdrive_3 drive_3 0 40f
-Sdrive_4 vdd_drive drive_4 window_4 0 closing
-Cdrive_4 drive_4 0 5f
-Sdrive_5 vdd_drive drive_5 window_5 0 closing
-Cdrive_5 drive_5 0 30f
-Sdrive_6 vdd_drive drive_6 window_6 0 closing
-Cdrive_6 drive_6 0 15f
-Splain_2 vdd_plain plain_2 window_2 0 closing
-Cplain_2 plain_2 0 8f
-Splain_3 vdd_plain plain_3 window_3 0 closing
-Cplain_3 plain_3 0 50f
-Splain_4 vdd_plain plain_4 window_4 0 closing
-Cplain_4 plain_4 0 5f
-Splain_5 vdd_plain plain_5 window_5 0 closing
-Cplain_5 plain_5 0 50f
-Splain_6 vdd_plain plain_6 window_6 0 closing
-Cplain_6 plain_6 0 9f
-Spulse_4 vdd_pulse pulse_4 window_4 0 closing
-Cpulse_4 pulse_4 0 32f
-Rdrive_2 drive_2 0 1g
-Rdrive_3 drive_3 0 1g
-Rdrive_4 drive_4 0 1g
-Rdrive_5 drive_5 0 1g
-Rdrive_6 drive_6 0 1g
-Rplain_2 plain_2 0 1g
-Rplain_3 plain_3 0 1g
-Rplain_4 plain_4 0 1g
-Rplain_5 plain_5 0 1g
-Rplain_6 plain_6 0 1g
-Rpulse_4 pulse_4 0 1g
+Idrive_2 vdd_drive 0 pwl(0 0 {low(2) + 300p} 0 {low(2) + 400p} {10f*supply/300p} {low(2) + 600p} {10f*supply/300p} {low(2) + 700p} 0)
+Idrive_3 vdd_drive 0 pwl(0 0 {low(3) + 300p} 0 {low(3) + 400p} {40f*supply/300p} {low(3) + 600p} {40f*supply/300p} {low(3) + 700p} 0)
+Idrive_4 vdd_drive 0 pwl(0 0 {low(4) + 300p} 0 {low(4) + 400p} {5f*supply/300p} {low(4) + 600p} {5f*supply/300p} {low(4) + 700p} 0)
+Idrive_5 vdd_drive 0 pwl(0 0 {low(5) + 300p} 0 {low(5) + 400p} {30f*supply/300p} {low(5) + 600p} {30f*supply/300p} {low(5) + 700p} 0)
+Idrive_6 vdd_drive 0 pwl(0 0 {low(6) + 300p} 0 {low(6) + 400p} {15f*supply/300p} {low(6) + 600p} {15f*supply/300p} {low(6) + 700p} 0)
+Idrive_7 vdd_drive 0 pwl(0 0 {low(7) + 300p} 0 {low(7) + 400p} {6f*supply/300p} {low(7) + 600p} {6f*supply/300p} {low(7) + 700p} 0)
+Idrive_8 vdd_drive 0 pwl(0 0 {low(8) + 300p} 0 {low(8) + 400p} {20f*supply/300p} {low(8) + 600p} {20f*supply/300p} {low(8) + 700p} 0)
+Idrive_9 vdd_drive 0 pwl(0 0 {low(9) + 300p} 0 {low(9) + 400p} {12f*supply/300p} {low(9) + 600p} {12f*supply/300p} {low(9) + 700p} 0)
 

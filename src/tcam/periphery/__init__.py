@@ -16,7 +16,3 @@ def subckts(sizes):
 def netlist_text(sizes):
     return netlist.netlist_file("periphery of the ternary CAM, written by tcam.periphery from design/sizes.toml",
                                 subckts(sizes))
-
-
-def benches():
-    return tuple(bench for module in MODULES for bench in module.BENCHES)

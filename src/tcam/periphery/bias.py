@@ -1,7 +1,6 @@
 """Bias cell: a self-biased loop on a replica chain gives vbias, V_ref and the detector's reference."""
 
-from tcam import equations, kit, netlist, spec
-from tcam.periphery.bench import Bench, BenchError
+from tcam import kit, netlist, spec
 
 PORTS = ("vbias", "vref", "vdet", "vdd", "vss")
 
@@ -51,7 +50,8 @@ def bias_devices(sizes):
     bias = sizes.part("bias", "replica_w", "replica_l", "loop_stacks", "vref_stacks", "detector_stacks", "mirror_w", "mirror_l",
                       "pair_w", "pair_l", "pair_ratio", "start_w", "start_l", "start_sense_w", "start_kick_w",
                       "buffer_tail_w", "buffer_input_w", "buffer_input_l", "buffer_load_w", "buffer_load_l",
-                      "vref_cap_w", "vref_cap_l", "vref_cap_devices", "bias_cap_devices", "l")
+                      "vref_cap_w", "vref_cap_l", "vref_cap_devices", "bias_cap_w", "bias_cap_l", "bias_cap_devices",
+                      "l")
     devices = []
 
     # LOOP
@@ -97,50 +97,12 @@ def bias_devices(sizes):
     # pMOS gates held well into inversion by VDD on their channels
     devices += [netlist.Device(f"vref_cap{index}", kit.PMOS, "vdd", "vref", "vdd", "vdd",
                                bias["vref_cap_w"], bias["vref_cap_l"]) for index in range(int(bias["vref_cap_devices"]))]
+    # The vbias capacitors take the charge that the charge devices' sources pull from vbias
+    # as their switches close. They are short so that their channels follow within the race.
     devices += [netlist.Device(f"bias_cap{index}", kit.PMOS, "vdd", "vbias", "vdd", "vdd",
-                               bias["vref_cap_w"], bias["vref_cap_l"]) for index in range(int(bias["bias_cap_devices"]))]
+                               bias["bias_cap_w"], bias["bias_cap_l"]) for index in range(int(bias["bias_cap_devices"]))]
     return devices
 
 
 def subckts(sizes):
     return [netlist.subckt("tcam_bias", PORTS, bias_devices(sizes))]
-
-
-# BENCH
-SETTLED_SHARE = 0.5   # a V_ref further than this from its target means the loop never started
-
-
-def settled_figures(condition, runs, sizes):
-    if len(runs) != 1:
-        raise BenchError(f"the bias bench expects one run at {condition.name}, got {len(runs)}")
-    values = dict(runs[0])
-    target = sizes.part("sense", "vref")["vref"]
-    if abs(values["vref_v"] - target) > SETTLED_SHARE * target:
-        raise BenchError(f"V_ref settled at {values['vref_v']:.4f} V at {condition.name}, "
-                         f"far from its {target} V: the bias loop did not start")
-    least = sizes.part("bias", "vref_cap_pf")["vref_cap_pf"]
-    if not values["vref_cap_pf"] >= least:
-        raise BenchError(f"vref carries {values['vref_cap_pf']:.3f} pF at {condition.name}, "
-                         f"under the {least} pF that [bias] vref_cap_pf asks for")
-    if values["static_ua"] <= 0:
-        raise BenchError(f"the bias cell drew {values['static_ua']:.3g} uA at {condition.name}")
-    cycle_ns = sizes.part("sense", "cycle_ns")["cycle_ns"]
-    values["static_energy_fj"] = values["static_ua"] * condition.vdd * cycle_ns
-    return values
-
-
-def settled_predicted(name, prediction, sizes):
-    return {"vref_v": prediction["vref"], "vdet_v": prediction["v_detector"],
-            "k": sizes.part("sense", "k")["k"],
-            "static_ua": equations.BIAS_STATIC_SHARE * prediction["i_ml_ua"],
-            "static_energy_fj": prediction["energy_fj"]["bias and V_ref buffer"]}
-
-
-BENCHES = (
-    Bench("bias", "bias.sp", ("vref_v", "vdet_v", "vbias_v", "k", "static_ua", "startup_ns", "bias_startup_ns",
-                              "vref_cap_pf"),
-          ("tt", "ss_hot", "ff_cold", "ff_hot", "tt_0v9", "ss_hot_0v9"), figures=settled_figures,
-          predicted=settled_predicted,
-          units={"vref_v": "V", "vdet_v": "V", "vbias_v": "V", "k": "", "static_ua": "uA", "startup_ns": "ns",
-                 "bias_startup_ns": "ns", "vref_cap_pf": "pF", "static_energy_fj": "fJ"}),
-)

@@ -46,7 +46,7 @@ The Makefile picks the first Python 3.11 or newer that can create a virtual envi
 
 `make size` predicts every figure before any simulation of the array. It reads the specification, the device table (`design/device_table.toml`, written by `make devices` through spicelib, one ngspice run per folder) and the line capacitances of the extracted core at three compare widths (`design/line_caps.toml`). Then it prints, at every corner, each binding row against its limit, every energy term, the mismatch sigmas with the predicted yield over 40 and 1,000 samples, and the margin of the planted fault (compare widths halved). It evaluates the committed sizes as they stand, once for each sense input (clocked comparator or ML-gated nMOS) and each release (stated setup time or replica search line), and the summary says which is better and why. `make search` also moves the sizing variables: SciPy's differential evolution (fixed seed, fixed number of generations) chooses those with the largest least slack over the rows and rewrites `design/sizes.toml`. SciPy is used here because the equations take milliseconds, and the count of generations fixes the work. The search does not know how the bias cell sets V_ref, k and the detector's trip point (doc/periphery.md), so `make size` leaves the sizes alone.
 
-The equations take the periphery's capacitances, energies and timing from the benches of `make periphery` (doc/periphery.md). On the committed sizes the prediction misses search_energy at every corner (5.9 fJ per bit against 3), search_delay at ss_hot (1.69 ns against 1.5) and search_errors_mc at every corner. The whole prediction of the committed sizes is in `design/prediction.md`.
+The equations take the periphery's capacitances, energies and timing from the benches of `make periphery` (doc/periphery.md). On the committed sizes the prediction misses search_energy at every corner (3.93 fJ per bit at tt against 3), search_delay at ss_hot (1.81 ns against 1.5) and search_errors_mc at every corner. Each attempt at the energy row, with its terms predicted and benched at the four corners, is recorded in doc/energy.md. The whole prediction of the committed sizes is in `design/prediction.md`.
 
 ## Repository
 
@@ -62,6 +62,6 @@ The equations take the periphery's capacitances, energies and timing from the be
 | `tests/cases` | small input files for the unit tests |
 | `tests/fixtures` | reference files the tests compare against |
 | `tests/faults` | planted faults that the checks must catch |
-| `doc` | design notes: the cell (cell.md), the periphery (periphery.md), the review table (design_review.rst), the storage-cell study (storage_stability.md), CI time (ci_time.md) |
+| `doc` | design notes: the cell (cell.md), the periphery (periphery.md), the review table (design_review.rst), the attempts at the energy row (energy.md), the storage-cell study (storage_stability.md), CI time (ci_time.md) |
 
 Some of these folders are not filled in yet. The work that is still open is listed on `signoff/pending`.

@@ -1,150 +1,180 @@
-Periphery benches, written by `tcam periphery` (src/tcam/periphery/bench.py) from design/sizes.toml
+Periphery benches, written by `tcam periphery` (src/tcam/benches/bench.py) from design/sizes.toml
 and design/line_caps.toml, against the prediction in design/prediction.toml.
 
 | bench | condition | figure | unit | bench value | predicted | off |
 |---|---|---|---|---|---|---|
-| driver | tt | drive_ps | ps | 1076 | 1076 | -0.0% |
-| driver | tt | drive_rise_ps | ps | 1021 | none |  |
-| driver | tt | drive_fall_ps | ps | 1076 | none |  |
-| driver | tt | share_width_ps | ps | 256 | 256.9 | -0.4% |
-| driver | tt | shared_level_v | V | 0.4223 | 0.4212 | +0.3% |
-| driver | tt | energy_pulse_fj | fJ | 155.6 | 155.1 | +0.3% |
-| driver | tt | energy_keep_fj | fJ | 4.359 | 4.362 | -0.1% |
-| driver | tt | energy_clock_fj | fJ | 1.883 | 1.878 | +0.3% |
-| driver | tt | energy_change_fj | fJ | 55.66 | 55.69 | -0.1% |
-| driver | tt | energy_unmask_fj | fJ | 40.64 | 40.57 | +0.2% |
-| driver | tt | energy_mask_fj | fJ | 9.001 | none |  |
-| driver | tt | energy_search_fj | fJ | 741.5 | 741.1 | +0.0% |
-| driver | tt | energy_keep_plain_fj | fJ | 2.425 | none |  |
-| driver | tt | energy_clock_plain_fj | fJ | 2.761 | none |  |
-| driver | tt | energy_change_plain_fj | fJ | 43.17 | 40.57 | +6.4% |
-| driver | tt | energy_unmask_plain_fj | fJ | 38.17 | none |  |
-| driver | tt | energy_mask_plain_fj | fJ | 4.872 | none |  |
-| driver | tt | energy_search_plain_fj | fJ | 466.5 | none |  |
-| driver | tt | sharing_saving_fj | fJ | -275 | none |  |
-| driver | ss_hot | drive_ps | ps | 1407 | 1360 | +3.5% |
-| driver | ss_hot | drive_rise_ps | ps | 1319 | none |  |
-| driver | ss_hot | drive_fall_ps | ps | 1407 | none |  |
-| driver | ss_hot | share_width_ps | ps | 338.6 | 323.7 | +4.6% |
-| driver | ss_hot | shared_level_v | V | 0.4359 | 0.4212 | +3.5% |
-| driver | ss_hot | energy_pulse_fj | fJ | 152.2 | 155.1 | -1.9% |
-| driver | ss_hot | energy_keep_fj | fJ | 4.366 | 4.362 | +0.1% |
-| driver | ss_hot | energy_clock_fj | fJ | 1.823 | 1.878 | -2.9% |
-| driver | ss_hot | energy_change_fj | fJ | 54.69 | 55.3 | -1.1% |
-| driver | ss_hot | energy_unmask_fj | fJ | 40.19 | 40.18 | +0.0% |
-| driver | ss_hot | energy_mask_fj | fJ | 8.924 | none |  |
-| driver | ss_hot | energy_search_fj | fJ | 729 | 737.6 | -1.2% |
-| driver | ss_hot | energy_keep_plain_fj | fJ | 2.432 | none |  |
-| driver | ss_hot | energy_clock_plain_fj | fJ | 2.668 | none |  |
-| driver | ss_hot | energy_change_plain_fj | fJ | 42.62 | 40.18 | +6.1% |
-| driver | ss_hot | energy_unmask_plain_fj | fJ | 37.56 | none |  |
-| driver | ss_hot | energy_mask_plain_fj | fJ | 4.945 | none |  |
-| driver | ss_hot | energy_search_plain_fj | fJ | 460.1 | none |  |
-| driver | ss_hot | sharing_saving_fj | fJ | -268.8 | none |  |
-| driver | ff_cold | drive_ps | ps | 832.2 | 825.1 | +0.9% |
-| driver | ff_cold | drive_rise_ps | ps | 778.2 | none |  |
-| driver | ff_cold | drive_fall_ps | ps | 832.2 | none |  |
-| driver | ff_cold | share_width_ps | ps | 193.9 | 202.3 | -4.1% |
-| driver | ff_cold | shared_level_v | V | 0.4182 | 0.4212 | -0.7% |
-| driver | ff_cold | energy_pulse_fj | fJ | 159.7 | 155.1 | +2.9% |
-| driver | ff_cold | energy_keep_fj | fJ | 4.436 | 4.362 | +1.7% |
-| driver | ff_cold | energy_clock_fj | fJ | 1.986 | 1.878 | +5.8% |
-| driver | ff_cold | energy_change_fj | fJ | 56.77 | 56.18 | +1.0% |
-| driver | ff_cold | energy_unmask_fj | fJ | 41.7 | 41.12 | +1.4% |
-| driver | ff_cold | energy_mask_fj | fJ | 9.242 | none |  |
-| driver | ff_cold | energy_search_fj | fJ | 758.3 | 745.6 | +1.7% |
-| driver | ff_cold | energy_keep_plain_fj | fJ | 2.461 | none |  |
-| driver | ff_cold | energy_clock_plain_fj | fJ | 2.899 | none |  |
-| driver | ff_cold | energy_change_plain_fj | fJ | 43.89 | 41.12 | +6.7% |
-| driver | ff_cold | energy_unmask_plain_fj | fJ | 38.94 | none |  |
-| driver | ff_cold | energy_mask_plain_fj | fJ | 4.9 | none |  |
-| driver | ff_cold | energy_search_plain_fj | fJ | 475.8 | none |  |
-| driver | ff_cold | sharing_saving_fj | fJ | -282.5 | none |  |
-| driver | ff_hot | drive_ps | ps | 871.9 | 837.3 | +4.1% |
-| driver | ff_hot | drive_rise_ps | ps | 799.2 | none |  |
-| driver | ff_hot | drive_fall_ps | ps | 871.9 | none |  |
-| driver | ff_hot | share_width_ps | ps | 201.6 | 201.9 | -0.2% |
-| driver | ff_hot | shared_level_v | V | 0.4555 | 0.4212 | +8.1% |
-| driver | ff_hot | energy_pulse_fj | fJ | 159.7 | 155.1 | +3.0% |
-| driver | ff_hot | energy_keep_fj | fJ | 5.061 | 4.362 | +16.0% (over 10%) |
-| driver | ff_hot | energy_clock_fj | fJ | 1.975 | 1.878 | +5.2% |
-| driver | ff_hot | energy_change_fj | fJ | 57.18 | 56.05 | +2.0% |
-| driver | ff_hot | energy_unmask_fj | fJ | 42.08 | 41.05 | +2.5% |
-| driver | ff_hot | energy_mask_fj | fJ | 9.497 | none |  |
-| driver | ff_hot | energy_search_fj | fJ | 771.8 | 744.4 | +3.7% |
-| driver | ff_hot | energy_keep_plain_fj | fJ | 2.652 | none |  |
-| driver | ff_hot | energy_clock_plain_fj | fJ | 2.888 | none |  |
-| driver | ff_hot | energy_change_plain_fj | fJ | 44.43 | 41.05 | +8.2% |
-| driver | ff_hot | energy_unmask_plain_fj | fJ | 39.19 | none |  |
-| driver | ff_hot | energy_mask_plain_fj | fJ | 5.284 | none |  |
-| driver | ff_hot | energy_search_plain_fj | fJ | 483.3 | none |  |
-| driver | ff_hot | sharing_saving_fj | fJ | -288.5 | none |  |
-| charge | tt | i_ml_ua | uA | 19.97 | 19.26 | +3.7% |
-| charge | tt | i_level_ua | uA | 20 | none |  |
+| driver | tt | drive_ps | ps | 603.1 | 653.3 | -7.7% |
+| driver | tt | drive_rise_ps | ps | 576.9 | none |  |
+| driver | tt | drive_fall_ps | ps | 603.1 | none |  |
+| driver | tt | stage_ps | ps | 163.4 | none |  |
+| driver | tt | stages_fo4 | FO4 | 1.653 | 1.65 | +0.2% |
+| driver | tt | hold_v | V | 0.00161 | none |  |
+| driver | tt | clk_ff | fF | 0.9307 | 0.93 | +0.1% |
+| driver | tt | search_ff | fF | 1.259 | none |  |
+| driver | tt | mask_ff | fF | 1.16 | none |  |
+| driver | tt | clk_gate_ff | fF | 1.313 | none |  |
+| driver | tt | search_gate_ff | fF | 1.17 | none |  |
+| driver | tt | mask_gate_ff | fF | 1.252 | none |  |
+| driver | tt | energy_keep_fj | fJ | 0.01147 | 0.01166 | -1.6% |
+| driver | tt | energy_change_fj | fJ | 37.06 | 36.78 | +0.8% |
+| driver | tt | energy_unmask_fj | fJ | 34.49 | 36.78 | -6.2% |
+| driver | tt | energy_mask_fj | fJ | 2.294 | none |  |
+| driver | tt | energy_masked_fj | fJ | 0.001122 | none |  |
+| driver | tt | c_sl_ff | fF | 26.82 | 26.82 | -0.0% |
+| driver | tt | keep_ff | fF | 0.009836 | 0.01 | -1.6% |
+| driver | tt | change_ff | fF | 4.953 | none |  |
+| driver | tt | unmask_ff | fF | 2.748 | none |  |
+| driver | tt | change_mean_ff | fF | 4.708 | 4.71 | -0.0% |
+| driver | tt | energy_search_fj | fJ | 331.2 | 331.2 | -0.0% |
+| driver | tt | energy_lines_fj | fJ | 281.6 | 281.6 | -0.0% |
+| driver | tt | energy_drivers_fj | fJ | 49.6 | 49.63 | -0.1% |
+| driver | ss_hot | drive_ps | ps | 806.9 | 824.9 | -2.2% |
+| driver | ss_hot | drive_rise_ps | ps | 742.1 | none |  |
+| driver | ss_hot | drive_fall_ps | ps | 806.9 | none |  |
+| driver | ss_hot | stage_ps | ps | 219.8 | none |  |
+| driver | ss_hot | stages_fo4 | FO4 | 1.765 | 1.65 | +7.0% |
+| driver | ss_hot | hold_v | V | 0.00143 | none |  |
+| driver | ss_hot | clk_ff | fF | 0.8926 | 0.93 | -4.0% |
+| driver | ss_hot | search_ff | fF | 1.202 | none |  |
+| driver | ss_hot | mask_ff | fF | 1.111 | none |  |
+| driver | ss_hot | clk_gate_ff | fF | 1.255 | none |  |
+| driver | ss_hot | search_gate_ff | fF | 1.12 | none |  |
+| driver | ss_hot | mask_gate_ff | fF | 1.198 | none |  |
+| driver | ss_hot | energy_keep_fj | fJ | 0.01423 | 0.01166 | +22.0% (over 10%) |
+| driver | ss_hot | energy_change_fj | fJ | 36.57 | 36.41 | +0.4% |
+| driver | ss_hot | energy_unmask_fj | fJ | 33.98 | 36.41 | -6.7% |
+| driver | ss_hot | energy_mask_fj | fJ | 2.325 | none |  |
+| driver | ss_hot | energy_masked_fj | fJ | 0.03081 | none |  |
+| driver | ss_hot | c_sl_ff | fF | 26.5 | 26.5 | -0.0% |
+| driver | ss_hot | keep_ff | fF | 0.0122 | 0.01 | +22.0% (over 10%) |
+| driver | ss_hot | change_ff | fF | 4.848 | none |  |
+| driver | ss_hot | unmask_ff | fF | 2.632 | none |  |
+| driver | ss_hot | change_mean_ff | fF | 4.602 | 4.71 | -2.3% |
+| driver | ss_hot | energy_search_fj | fJ | 326.8 | 327.9 | -0.3% |
+| driver | ss_hot | energy_lines_fj | fJ | 278.2 | 278.2 | -0.0% |
+| driver | ss_hot | energy_drivers_fj | fJ | 48.54 | 49.63 | -2.2% |
+| driver | ff_cold | drive_ps | ps | 467.8 | 497.6 | -6.0% |
+| driver | ff_cold | drive_rise_ps | ps | 429.4 | none |  |
+| driver | ff_cold | drive_fall_ps | ps | 467.8 | none |  |
+| driver | ff_cold | stage_ps | ps | 117.9 | none |  |
+| driver | ff_cold | stages_fo4 | FO4 | 1.515 | 1.65 | -8.2% |
+| driver | ff_cold | hold_v | V | 0.0017 | none |  |
+| driver | ff_cold | clk_ff | fF | 0.9809 | 0.93 | +5.5% |
+| driver | ff_cold | search_ff | fF | 1.335 | none |  |
+| driver | ff_cold | mask_ff | fF | 1.231 | none |  |
+| driver | ff_cold | clk_gate_ff | fF | 1.371 | none |  |
+| driver | ff_cold | search_gate_ff | fF | 1.222 | none |  |
+| driver | ff_cold | mask_gate_ff | fF | 1.308 | none |  |
+| driver | ff_cold | energy_keep_fj | fJ | 0.01146 | 0.01166 | -1.8% |
+| driver | ff_cold | energy_change_fj | fJ | 37.77 | 37.28 | +1.3% |
+| driver | ff_cold | energy_unmask_fj | fJ | 35.19 | 37.28 | -5.6% |
+| driver | ff_cold | energy_mask_fj | fJ | 2.303 | none |  |
+| driver | ff_cold | energy_masked_fj | fJ | -0.03518 | none |  |
+| driver | ff_cold | c_sl_ff | fF | 27.26 | 27.26 | +0.0% |
+| driver | ff_cold | keep_ff | fF | 0.009824 | 0.01 | -1.8% |
+| driver | ff_cold | change_ff | fF | 5.123 | none |  |
+| driver | ff_cold | unmask_ff | fF | 2.911 | none |  |
+| driver | ff_cold | change_mean_ff | fF | 4.877 | 4.71 | +3.5% |
+| driver | ff_cold | energy_search_fj | fJ | 337.5 | 335.8 | +0.5% |
+| driver | ff_cold | energy_lines_fj | fJ | 286.1 | 286.1 | -0.0% |
+| driver | ff_cold | energy_drivers_fj | fJ | 51.38 | 49.63 | +3.5% |
+| driver | ff_hot | drive_ps | ps | 520.3 | 507 | +2.6% |
+| driver | ff_hot | drive_rise_ps | ps | 450.6 | none |  |
+| driver | ff_hot | drive_fall_ps | ps | 520.3 | none |  |
+| driver | ff_hot | stage_ps | ps | 122.6 | none |  |
+| driver | ff_hot | stages_fo4 | FO4 | 1.579 | 1.65 | -4.3% |
+| driver | ff_hot | hold_v | V | 0.00143 | none |  |
+| driver | ff_hot | clk_ff | fF | 0.9939 | 0.93 | +6.9% |
+| driver | ff_hot | search_ff | fF | 1.338 | none |  |
+| driver | ff_hot | mask_ff | fF | 1.248 | none |  |
+| driver | ff_hot | clk_gate_ff | fF | 1.331 | none |  |
+| driver | ff_hot | search_gate_ff | fF | 1.19 | none |  |
+| driver | ff_hot | mask_gate_ff | fF | 1.273 | none |  |
+| driver | ff_hot | energy_keep_fj | fJ | 0.1052 | 0.01166 | +801.7% (over 10%) |
+| driver | ff_hot | energy_change_fj | fJ | 37.83 | 37.23 | +1.6% |
+| driver | ff_hot | energy_unmask_fj | fJ | 35.23 | 37.23 | -5.4% |
+| driver | ff_hot | energy_mask_fj | fJ | 2.364 | none |  |
+| driver | ff_hot | energy_masked_fj | fJ | -0.01649 | none |  |
+| driver | ff_hot | c_sl_ff | fF | 27.21 | 27.21 | -0.0% |
+| driver | ff_hot | keep_ff | fF | 0.09017 | 0.01 | +801.7% (over 10%) |
+| driver | ff_hot | change_ff | fF | 5.226 | none |  |
+| driver | ff_hot | unmask_ff | fF | 3.002 | none |  |
+| driver | ff_hot | change_mean_ff | fF | 4.979 | 4.71 | +5.7% |
+| driver | ff_hot | energy_search_fj | fJ | 339.5 | 335.2 | +1.3% |
+| driver | ff_hot | energy_lines_fj | fJ | 285.6 | 285.6 | +0.0% |
+| driver | ff_hot | energy_drivers_fj | fJ | 53.95 | 49.63 | +8.7% |
+| charge | tt | i_ml_ua | uA | 19.95 | 19.26 | +3.6% |
+| charge | tt | i_level_ua | uA | 19.98 | none |  |
 | charge | tt | replica_ua | uA | 24.91 | none |  |
-| charge | tt | level_ratio |  | 0.8031 | none |  |
-| charge | tt | precharge_ps | ps | 834.5 | none |  |
-| charge | tt | kick_mv | mV | 25.7 | none |  |
-| charge | tt | race_current_ratio |  | 1.021 | none |  |
-| charge | tt | kick_recovery_ns | ns | 0.0932 | none |  |
-| charge | tt | hold_recovery_ns | ns | 75.53 | none |  |
-| charge | tt | cancel_energy_fj | fJ | 56.69 | none |  |
-| charge | tt | chgb_energy_fj | fJ | 37.86 | none |  |
-| charge | ss_hot | i_ml_ua | uA | 16.21 | 14.7 | +10.3% (over 10%) |
-| charge | ss_hot | i_level_ua | uA | 16.25 | none |  |
+| charge | tt | level_ratio |  | 0.8022 | none |  |
+| charge | tt | precharge_ps | ps | 834.2 | none |  |
+| charge | tt | kick_mv_2 | mV | 0.8798 | none |  |
+| charge | tt | kick_mv_17 | mV | 7.456 | none |  |
+| charge | tt | race_current_ratio_2 |  | 1.005 | none |  |
+| charge | tt | race_current_ratio_17 |  | 1.043 | none |  |
+| charge | tt | kick_recovery_ns | ns | 0.0496 | none |  |
+| charge | tt | hold_recovery_ns | ns | 739.7 | none |  |
+| charge | tt | chgb_energy_fj | fJ | 10.03 | none |  |
+| charge | ss_hot | i_ml_ua | uA | 16.21 | 14.7 | +10.2% (over 10%) |
+| charge | ss_hot | i_level_ua | uA | 16.24 | none |  |
 | charge | ss_hot | replica_ua | uA | 19.32 | none |  |
-| charge | ss_hot | level_ratio |  | 0.8408 | none |  |
+| charge | ss_hot | level_ratio |  | 0.8403 | none |  |
 | charge | ss_hot | precharge_ps | ps | 1112 | none |  |
-| charge | ss_hot | kick_mv | mV | 25.32 | none |  |
-| charge | ss_hot | race_current_ratio |  | 1.023 | none |  |
-| charge | ss_hot | kick_recovery_ns | ns | 0.167 | none |  |
-| charge | ss_hot | hold_recovery_ns | ns | 106 | none |  |
-| charge | ss_hot | cancel_energy_fj | fJ | 56.77 | none |  |
-| charge | ss_hot | chgb_energy_fj | fJ | 37.02 | none |  |
-| charge | ff_cold | i_ml_ua | uA | 21.6 | 22.81 | -5.3% |
-| charge | ff_cold | i_level_ua | uA | 21.63 | none |  |
+| charge | ss_hot | kick_mv_2 | mV | 0.9008 | none |  |
+| charge | ss_hot | kick_mv_17 | mV | 7.668 | none |  |
+| charge | ss_hot | race_current_ratio_2 |  | 1.003 | none |  |
+| charge | ss_hot | race_current_ratio_17 |  | 1.038 | none |  |
+| charge | ss_hot | kick_recovery_ns | ns | 0.1008 | none |  |
+| charge | ss_hot | hold_recovery_ns | ns | 926.8 | none |  |
+| charge | ss_hot | chgb_energy_fj | fJ | 9.7 | none |  |
+| charge | ff_cold | i_ml_ua | uA | 21.56 | 22.81 | -5.5% |
+| charge | ff_cold | i_level_ua | uA | 21.59 | none |  |
 | charge | ff_cold | replica_ua | uA | 28.38 | none |  |
-| charge | ff_cold | level_ratio |  | 0.762 | none |  |
-| charge | ff_cold | precharge_ps | ps | 697.5 | none |  |
-| charge | ff_cold | kick_mv | mV | 26.03 | none |  |
-| charge | ff_cold | race_current_ratio |  | 1.031 | none |  |
-| charge | ff_cold | kick_recovery_ns | ns | 0.119 | none |  |
-| charge | ff_cold | hold_recovery_ns | ns | 78.45 | none |  |
-| charge | ff_cold | cancel_energy_fj | fJ | 56.37 | none |  |
-| charge | ff_cold | chgb_energy_fj | fJ | 38.68 | none |  |
-| charge | ff_hot | i_ml_ua | uA | 21.7 | 18.04 | +20.3% (over 10%) |
-| charge | ff_hot | i_level_ua | uA | 21.71 | none |  |
+| charge | ff_cold | level_ratio |  | 0.7605 | none |  |
+| charge | ff_cold | precharge_ps | ps | 697.2 | none |  |
+| charge | ff_cold | kick_mv_2 | mV | 0.8664 | none |  |
+| charge | ff_cold | kick_mv_17 | mV | 7.391 | none |  |
+| charge | ff_cold | race_current_ratio_2 |  | 1.006 | none |  |
+| charge | ff_cold | race_current_ratio_17 |  | 1.05 | none |  |
+| charge | ff_cold | kick_recovery_ns | ns | 0.0496 | none |  |
+| charge | ff_cold | hold_recovery_ns | ns | 674.7 | none |  |
+| charge | ff_cold | chgb_energy_fj | fJ | 10.18 | none |  |
+| charge | ff_hot | i_ml_ua | uA | 21.62 | 18.04 | +19.8% (over 10%) |
+| charge | ff_hot | i_level_ua | uA | 21.63 | none |  |
 | charge | ff_hot | replica_ua | uA | 27.83 | none |  |
-| charge | ff_hot | level_ratio |  | 0.7803 | none |  |
-| charge | ff_hot | precharge_ps | ps | 899.5 | none |  |
-| charge | ff_hot | kick_mv | mV | 28.72 | none |  |
-| charge | ff_hot | race_current_ratio |  | 1.044 | none |  |
-| charge | ff_hot | kick_recovery_ns | ns | 0.1345 | none |  |
-| charge | ff_hot | hold_recovery_ns | ns | 128 | none |  |
-| charge | ff_hot | cancel_energy_fj | fJ | 61.56 | none |  |
-| charge | ff_hot | chgb_energy_fj | fJ | 39.22 | none |  |
-| charge | tt_0v9 | i_ml_ua | uA | 9.452 | 11.89 | -20.5% (over 10%) |
-| charge | tt_0v9 | i_level_ua | uA | 9.479 | none |  |
+| charge | ff_hot | level_ratio |  | 0.7773 | none |  |
+| charge | ff_hot | precharge_ps | ps | 899.3 | none |  |
+| charge | ff_hot | kick_mv_2 | mV | 1.061 | none |  |
+| charge | ff_hot | kick_mv_17 | mV | 9.012 | none |  |
+| charge | ff_hot | race_current_ratio_2 |  | 1.005 | none |  |
+| charge | ff_hot | race_current_ratio_17 |  | 1.046 | none |  |
+| charge | ff_hot | kick_recovery_ns | ns | 0.1008 | none |  |
+| charge | ff_hot | hold_recovery_ns | ns | 848.6 | none |  |
+| charge | ff_hot | chgb_energy_fj | fJ | 9.933 | none |  |
+| charge | tt_0v9 | i_ml_ua | uA | 9.439 | 11.89 | -20.6% (over 10%) |
+| charge | tt_0v9 | i_level_ua | uA | 9.466 | none |  |
 | charge | tt_0v9 | replica_ua | uA | 11.71 | none |  |
-| charge | tt_0v9 | level_ratio |  | 0.8094 | none |  |
+| charge | tt_0v9 | level_ratio |  | 0.8083 | none |  |
 | charge | tt_0v9 | precharge_ps | ps | 1317 | none |  |
-| charge | tt_0v9 | kick_mv | mV | 19.49 | none |  |
-| charge | tt_0v9 | race_current_ratio |  | 1.019 | none |  |
-| charge | tt_0v9 | kick_recovery_ns | ns | 0.2404 | none |  |
-| charge | tt_0v9 | hold_recovery_ns | ns | 76.85 | none |  |
-| charge | tt_0v9 | cancel_energy_fj | fJ | 36.51 | none |  |
-| charge | tt_0v9 | chgb_energy_fj | fJ | 26.41 | none |  |
-| charge | ss_hot_0v9 | i_ml_ua | uA | 8.154 | 9.141 | -10.8% (over 10%) |
-| charge | ss_hot_0v9 | i_level_ua | uA | 8.182 | none |  |
+| charge | tt_0v9 | kick_mv_2 | mV | 0.6435 | none |  |
+| charge | tt_0v9 | kick_mv_17 | mV | 5.483 | none |  |
+| charge | tt_0v9 | race_current_ratio_2 |  | 1.003 | none |  |
+| charge | tt_0v9 | race_current_ratio_17 |  | 1.043 | none |  |
+| charge | tt_0v9 | kick_recovery_ns | ns | 0.1008 | none |  |
+| charge | tt_0v9 | hold_recovery_ns | ns | 956.2 | none |  |
+| charge | tt_0v9 | chgb_energy_fj | fJ | 6.957 | none |  |
+| charge | ss_hot_0v9 | i_ml_ua | uA | 8.148 | 9.141 | -10.9% (over 10%) |
+| charge | ss_hot_0v9 | i_level_ua | uA | 8.177 | none |  |
 | charge | ss_hot_0v9 | replica_ua | uA | 9.636 | none |  |
-| charge | ss_hot_0v9 | level_ratio |  | 0.8492 | none |  |
+| charge | ss_hot_0v9 | level_ratio |  | 0.8486 | none |  |
 | charge | ss_hot_0v9 | precharge_ps | ps | 1750 | none |  |
-| charge | ss_hot_0v9 | kick_mv | mV | 19.65 | none |  |
-| charge | ss_hot_0v9 | race_current_ratio |  | 1.017 | none |  |
-| charge | ss_hot_0v9 | kick_recovery_ns | ns | 0.1889 | none |  |
-| charge | ss_hot_0v9 | hold_recovery_ns | ns | 103.9 | none |  |
-| charge | ss_hot_0v9 | cancel_energy_fj | fJ | 36.86 | none |  |
-| charge | ss_hot_0v9 | chgb_energy_fj | fJ | 24.82 | none |  |
+| charge | ss_hot_0v9 | kick_mv_2 | mV | 0.6703 | none |  |
+| charge | ss_hot_0v9 | kick_mv_17 | mV | 5.676 | none |  |
+| charge | ss_hot_0v9 | race_current_ratio_2 |  | 1.004 | none |  |
+| charge | ss_hot_0v9 | race_current_ratio_17 |  | 1.038 | none |  |
+| charge | ss_hot_0v9 | kick_recovery_ns | ns | 0.1008 | none |  |
+| charge | ss_hot_0v9 | hold_recovery_ns | ns | 1174 | none |  |
+| charge | ss_hot_0v9 | chgb_energy_fj | fJ | 6.768 | none |  |
 | comparator | tt | comparator_delay_ps | ps | 531.3 | 496.1 | +7.1% |
 | comparator | tt | comparator_delay_match_ps | ps | 429 | none |  |
 | comparator | tt | comparator_delay_mismatch_ps | ps | 531.3 | none |  |
@@ -183,58 +213,64 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | comparator_offset | ff_hot | comparator_offset_samples |  | 40 | none |  |
 | bias | tt | vref_v | V | 0.1503 | 0.15 | +0.2% |
 | bias | tt | vdet_v | V | 0.1033 | 0.102 | +1.3% |
-| bias | tt | vbias_v | V | 0.423 | none |  |
-| bias | tt | k |  | 0.6735 | 0.65 | +3.6% |
+| bias | tt | vbias_v | V | 0.4232 | none |  |
+| bias | tt | k |  | 0.6725 | 0.65 | +3.5% |
 | bias | tt | static_ua | uA | 6.638 | 6.356 | +4.4% |
-| bias | tt | startup_ns | ns | 173 | none |  |
-| bias | tt | bias_startup_ns | ns | 175 | none |  |
+| bias | tt | startup_ns | ns | 177 | none |  |
+| bias | tt | bias_startup_ns | ns | 1933 | none |  |
 | bias | tt | vref_cap_pf | pF | 0.7908 | none |  |
-| bias | tt | static_energy_fj | fJ | 27.24 | 24.02 | +13.4% (over 10%) |
+| bias | tt | vbias_cap_pf | pF | 3.611 | none |  |
+| bias | tt | static_energy_fj | fJ | 27.24 | 26.08 | +4.4% |
 | bias | ss_hot | vref_v | V | 0.1521 | 0.15 | +1.4% |
 | bias | ss_hot | vdet_v | V | 0.105 | 0.102 | +3.0% |
-| bias | ss_hot | vbias_v | V | 0.4272 | none |  |
-| bias | ss_hot | k |  | 0.7163 | 0.65 | +10.2% (over 10%) |
+| bias | ss_hot | vbias_v | V | 0.4273 | none |  |
+| bias | ss_hot | k |  | 0.7158 | 0.65 | +10.1% (over 10%) |
 | bias | ss_hot | static_ua | uA | 5.15 | 4.851 | +6.2% |
-| bias | ss_hot | startup_ns | ns | 253 | none |  |
-| bias | ss_hot | bias_startup_ns | ns | 245 | none |  |
+| bias | ss_hot | startup_ns | ns | 255 | none |  |
+| bias | ss_hot | bias_startup_ns | ns | 2429 | none |  |
 | bias | ss_hot | vref_cap_pf | pF | 0.7555 | none |  |
-| bias | ss_hot | static_energy_fj | fJ | 21.13 | 18.34 | +15.3% (over 10%) |
+| bias | ss_hot | vbias_cap_pf | pF | 3.394 | none |  |
+| bias | ss_hot | static_energy_fj | fJ | 21.14 | 19.91 | +6.2% |
 | bias | ff_cold | vref_v | V | 0.1438 | 0.15 | -4.2% |
 | bias | ff_cold | vdet_v | V | 0.09902 | 0.102 | -2.9% |
-| bias | ff_cold | vbias_v | V | 0.465 | none |  |
-| bias | ff_cold | k |  | 0.6342 | 0.65 | -2.4% |
+| bias | ff_cold | vbias_v | V | 0.4653 | none |  |
+| bias | ff_cold | k |  | 0.6329 | 0.65 | -2.6% |
 | bias | ff_cold | static_ua | uA | 7.568 | 7.527 | +0.5% |
 | bias | ff_cold | startup_ns | ns | 141 | none |  |
-| bias | ff_cold | bias_startup_ns | ns | 127 | none |  |
+| bias | ff_cold | bias_startup_ns | ns | 1633 | none |  |
 | bias | ff_cold | vref_cap_pf | pF | 0.8252 | none |  |
-| bias | ff_cold | static_energy_fj | fJ | 31.06 | 28.45 | +9.2% |
+| bias | ff_cold | vbias_cap_pf | pF | 3.792 | none |  |
+| bias | ff_cold | static_energy_fj | fJ | 31.06 | 30.89 | +0.5% |
 | bias | ff_hot | vref_v | V | 0.1766 | 0.15 | +17.7% (over 10%) |
 | bias | ff_hot | vdet_v | V | 0.1259 | 0.102 | +23.5% (over 10%) |
-| bias | ff_hot | vbias_v | V | 0.4907 | none |  |
-| bias | ff_hot | k |  | 0.6758 | 0.65 | +4.0% |
-| bias | ff_hot | static_ua | uA | 7.304 | 5.953 | +22.7% (over 10%) |
-| bias | ff_hot | startup_ns | ns | 131 | none |  |
-| bias | ff_hot | bias_startup_ns | ns | 143 | none |  |
+| bias | ff_hot | vbias_v | V | 0.4914 | none |  |
+| bias | ff_hot | k |  | 0.6729 | 0.65 | +3.5% |
+| bias | ff_hot | static_ua | uA | 7.305 | 5.953 | +22.7% (over 10%) |
+| bias | ff_hot | startup_ns | ns | 135 | none |  |
+| bias | ff_hot | bias_startup_ns | ns | 1825 | none |  |
 | bias | ff_hot | vref_cap_pf | pF | 0.8002 | none |  |
-| bias | ff_hot | static_energy_fj | fJ | 29.98 | 22.5 | +33.2% (over 10%) |
+| bias | ff_hot | vbias_cap_pf | pF | 3.625 | none |  |
+| bias | ff_hot | static_energy_fj | fJ | 29.98 | 24.43 | +22.7% (over 10%) |
 | bias | tt_0v9 | vref_v | V | 0.1104 | 0.15 | -26.4% (over 10%) |
 | bias | tt_0v9 | vdet_v | V | 0.07426 | 0.102 | -27.2% (over 10%) |
-| bias | tt_0v9 | vbias_v | V | 0.3393 | none |  |
-| bias | tt_0v9 | k |  | 0.6629 | 0.65 | +2.0% |
+| bias | tt_0v9 | vbias_v | V | 0.3395 | none |  |
+| bias | tt_0v9 | k |  | 0.6618 | 0.65 | +1.8% |
 | bias | tt_0v9 | static_ua | uA | 3.159 | 3.923 | -19.5% (over 10%) |
 | bias | tt_0v9 | startup_ns | ns | 435 | none |  |
-| bias | tt_0v9 | bias_startup_ns | ns | 365 | none |  |
+| bias | tt_0v9 | bias_startup_ns | ns | 3109 | none |  |
 | bias | tt_0v9 | vref_cap_pf | pF | 0.7826 | none |  |
-| bias | tt_0v9 | static_energy_fj | fJ | 10.8 | 12.36 | -12.6% (over 10%) |
+| bias | tt_0v9 | vbias_cap_pf | pF | 3.453 | none |  |
+| bias | tt_0v9 | static_energy_fj | fJ | 10.8 | 13.42 | -19.5% (over 10%) |
 | bias | ss_hot_0v9 | vref_v | V | 0.1193 | 0.15 | -20.4% (over 10%) |
 | bias | ss_hot_0v9 | vdet_v | V | 0.08045 | 0.102 | -21.1% (over 10%) |
-| bias | ss_hot_0v9 | vbias_v | V | 0.3437 | none |  |
-| bias | ss_hot_0v9 | k |  | 0.7054 | 0.65 | +8.5% |
-| bias | ss_hot_0v9 | static_ua | uA | 2.607 | 3.016 | -13.6% (over 10%) |
-| bias | ss_hot_0v9 | startup_ns | ns | 539 | none |  |
-| bias | ss_hot_0v9 | bias_startup_ns | ns | 485 | none |  |
+| bias | ss_hot_0v9 | vbias_v | V | 0.3438 | none |  |
+| bias | ss_hot_0v9 | k |  | 0.7048 | 0.65 | +8.4% |
+| bias | ss_hot_0v9 | static_ua | uA | 2.608 | 3.016 | -13.6% (over 10%) |
+| bias | ss_hot_0v9 | startup_ns | ns | 543 | none |  |
+| bias | ss_hot_0v9 | bias_startup_ns | ns | 3787 | none |  |
 | bias | ss_hot_0v9 | vref_cap_pf | pF | 0.7425 | none |  |
-| bias | ss_hot_0v9 | static_energy_fj | fJ | 8.918 | 9.502 | -6.1% |
+| bias | ss_hot_0v9 | vbias_cap_pf | pF | 3.23 | none |  |
+| bias | ss_hot_0v9 | static_energy_fj | fJ | 8.918 | 10.32 | -13.6% (over 10%) |
 | detector | tt | detector_trip_v | V | 0.258 | 0.102 | +152.9% (over 10%) |
 | detector | tt | detector_latency_ps | ps | 476.5 | 480.9 | -0.9% |
 | detector | tt | detector_strobe_ps | ps | 692.2 | 730.4 | -5.2% |
@@ -271,27 +307,102 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | detector | ss_hot_0v9 | detector_energy_fj | fJ | 65.85 | 66.56 | -1.1% |
 | detector | ss_hot_0v9 | detector_cells_ff | fF | 31.11 | none |  |
 | detector | ss_hot_0v9 | detector_added_ff | fF | 12.34 | none |  |
-| detector_offset | tt | detector_trip_mean_v | V | 0.1127 | none |  |
-| detector_offset | tt | detector_sigma_mv | mV | 2.533 | 3 | -15.6% (over 10%) |
-| detector_offset | tt | detector_trip_worst_mv | mV | 16.21 | none |  |
+| detector_offset | tt | detector_trip_mean_v | V | 0.1132 | none |  |
+| detector_offset | tt | detector_sigma_mv | mV | 2.205 | 3 | -26.5% (over 10%) |
+| detector_offset | tt | detector_trip_worst_mv | mV | 15.97 | none |  |
 | detector_offset | tt | detector_offset_samples |  | 40 | none |  |
-| detector_offset | ff_hot | detector_trip_mean_v | V | 0.1114 | none |  |
-| detector_offset | ff_hot | detector_sigma_mv | mV | 3.036 | 3 | +1.2% |
-| detector_offset | ff_hot | detector_trip_worst_mv | mV | 15.2 | none |  |
+| detector_offset | ff_hot | detector_trip_mean_v | V | 0.1128 | none |  |
+| detector_offset | ff_hot | detector_sigma_mv | mV | 2.768 | 3 | -7.7% |
+| detector_offset | ff_hot | detector_trip_worst_mv | mV | 15.87 | none |  |
 | detector_offset | ff_hot | detector_offset_samples |  | 40 | none |  |
-| clock | tt | clock_release_ps | ps | 81.26 | 70.22 | +15.7% (over 10%) |
-| clock | tt | clock_pre_ps | ps | 56.2 | none |  |
-| clock | tt | clock_chgb_ps | ps | 81.26 | none |  |
-| clock | tt | clock_charge_off_ps | ps | 102.7 | 98.81 | +3.9% |
-| clock | tt | clock_clk_ps | ps | 166.1 | none |  |
-| clock | tt | clock_pre_rise_ps | ps | 86.13 | none |  |
-| clock | tt | clock_energy_fj | fJ | 165.6 | 159.6 | +3.8% |
-| clock | tt | clock_input_ff | fF | 14.13 | 14.1 | +0.2% |
-| clock | ss_hot | clock_release_ps | ps | 100.3 | 86.17 | +16.4% (over 10%) |
-| clock | ss_hot | clock_pre_ps | ps | 70.78 | none |  |
-| clock | ss_hot | clock_chgb_ps | ps | 100.3 | none |  |
-| clock | ss_hot | clock_charge_off_ps | ps | 127.7 | 124.5 | +2.6% |
-| clock | ss_hot | clock_clk_ps | ps | 210.9 | none |  |
-| clock | ss_hot | clock_pre_rise_ps | ps | 106.2 | none |  |
-| clock | ss_hot | clock_energy_fj | fJ | 161.5 | 157.9 | +2.2% |
-| clock | ss_hot | clock_input_ff | fF | 13.56 | 14.1 | -3.9% |
+| clock | tt | clock_pin_buffer_ps | ps | 59.38 | 59.29 | +0.2% |
+| clock | tt | clock_release_ps | ps | 163 | 168 | -3.0% |
+| clock | tt | clock_pre_ps | ps | 148.7 | none |  |
+| clock | tt | clock_chgb_ps | ps | 163 | none |  |
+| clock | tt | clock_clk_ps | ps | 165.4 | none |  |
+| clock | tt | clock_charge_off_ps | ps | 92.07 | 98.81 | -6.8% |
+| clock | tt | clock_pre_rise_ps | ps | 369.5 | none |  |
+| clock | tt | clock_clk_fall_ps | ps | 206.7 | none |  |
+| clock | tt | clock_energy_fj | fJ | 101.3 | 109.2 | -7.3% |
+| clock | tt | clock_pre_load_ff | fF | 17.18 | 18.13 | -5.2% |
+| clock | tt | clock_chgb_load_ff | fF | 15.76 | 21.95 | -28.2% (over 10%) |
+| clock | tt | clock_clk_load_ff | fF | 33.18 | 32.88 | +0.9% |
+| clock | tt | clock_strobe_input_ff | fF | 3.258 | none |  |
+| clock | tt | clock_input_ff | fF | 2.463 | 2.47 | -0.3% |
+| clock | tt | clock_internal_ff | fF | 20.71 | 20.7 | +0.1% |
+| clock | tt | clock_release_stage_ps | ps | 103.6 | 108.7 | -4.7% |
+| clock | ss_hot | clock_pin_buffer_ps | ps | 72.99 | 74.7 | -2.3% |
+| clock | ss_hot | clock_release_ps | ps | 203.8 | 211.6 | -3.7% |
+| clock | ss_hot | clock_pre_ps | ps | 187.8 | none |  |
+| clock | ss_hot | clock_chgb_ps | ps | 203.8 | none |  |
+| clock | ss_hot | clock_clk_ps | ps | 206.2 | none |  |
+| clock | ss_hot | clock_charge_off_ps | ps | 113.8 | 124.5 | -8.6% |
+| clock | ss_hot | clock_pre_rise_ps | ps | 473.2 | none |  |
+| clock | ss_hot | clock_clk_fall_ps | ps | 261 | none |  |
+| clock | ss_hot | clock_energy_fj | fJ | 99.21 | 108 | -8.2% |
+| clock | ss_hot | clock_pre_load_ff | fF | 16.66 | 17.7 | -5.9% |
+| clock | ss_hot | clock_chgb_load_ff | fF | 15.61 | 21.34 | -26.8% (over 10%) |
+| clock | ss_hot | clock_clk_load_ff | fF | 32.57 | 32.88 | -0.9% |
+| clock | ss_hot | clock_strobe_input_ff | fF | 3.135 | none |  |
+| clock | ss_hot | clock_input_ff | fF | 2.364 | 2.47 | -4.3% |
+| clock | ss_hot | clock_internal_ff | fF | 20.22 | 20.7 | -2.3% |
+| clock | ss_hot | clock_release_stage_ps | ps | 130.8 | 136.9 | -4.5% |
+| clock | ff_cold | clock_pin_buffer_ps | ps | 49.3 | 46.68 | +5.6% |
+| clock | ff_cold | clock_release_ps | ps | 135.1 | 132.3 | +2.2% |
+| clock | ff_cold | clock_pre_ps | ps | 120.9 | none |  |
+| clock | ff_cold | clock_chgb_ps | ps | 135.1 | none |  |
+| clock | ff_cold | clock_clk_ps | ps | 130.1 | none |  |
+| clock | ff_cold | clock_charge_off_ps | ps | 71.94 | 77.8 | -7.5% |
+| clock | ff_cold | clock_pre_rise_ps | ps | 278.1 | none |  |
+| clock | ff_cold | clock_clk_fall_ps | ps | 164.5 | none |  |
+| clock | ff_cold | clock_energy_fj | fJ | 104.6 | 110.5 | -5.4% |
+| clock | ff_cold | clock_pre_load_ff | fF | 17.97 | 18.58 | -3.3% |
+| clock | ff_cold | clock_chgb_load_ff | fF | 16.04 | 22.57 | -28.9% (over 10%) |
+| clock | ff_cold | clock_clk_load_ff | fF | 33.99 | 32.88 | +3.4% |
+| clock | ff_cold | clock_strobe_input_ff | fF | 3.42 | none |  |
+| clock | ff_cold | clock_input_ff | fF | 2.583 | 2.47 | +4.6% |
+| clock | ff_cold | clock_internal_ff | fF | 21.64 | 20.7 | +4.5% |
+| clock | ff_cold | clock_release_stage_ps | ps | 85.83 | 85.58 | +0.3% |
+| clock | ff_hot | clock_pin_buffer_ps | ps | 49.68 | 46.6 | +6.6% |
+| clock | ff_hot | clock_release_ps | ps | 140.7 | 132 | +6.5% |
+| clock | ff_hot | clock_pre_ps | ps | 124.4 | none |  |
+| clock | ff_hot | clock_chgb_ps | ps | 140.7 | none |  |
+| clock | ff_hot | clock_clk_ps | ps | 132.8 | none |  |
+| clock | ff_hot | clock_charge_off_ps | ps | 73.13 | 77.67 | -5.8% |
+| clock | ff_hot | clock_pre_rise_ps | ps | 285.6 | none |  |
+| clock | ff_hot | clock_clk_fall_ps | ps | 170.7 | none |  |
+| clock | ff_hot | clock_energy_fj | fJ | 105.4 | 109.7 | -3.9% |
+| clock | ff_hot | clock_pre_load_ff | fF | 18.07 | 18.33 | -1.4% |
+| clock | ff_hot | clock_chgb_load_ff | fF | 15.87 | 22.14 | -28.3% (over 10%) |
+| clock | ff_hot | clock_clk_load_ff | fF | 34.25 | 32.88 | +4.2% |
+| clock | ff_hot | clock_strobe_input_ff | fF | 3.476 | none |  |
+| clock | ff_hot | clock_input_ff | fF | 2.569 | 2.47 | +4.0% |
+| clock | ff_hot | clock_internal_ff | fF | 22.21 | 20.7 | +7.3% |
+| clock | ff_hot | clock_release_stage_ps | ps | 91 | 85.44 | +6.5% |
+| pins | tt | pin_clk_low_ff | fF | 1.683 | none |  |
+| pins | tt | pin_clk_high_ff | fF | 1.888 | none |  |
+| pins | tt | pin_clk_rise_ff | fF | 2.466 | none |  |
+| pins | tt | pin_clk_fall_ff | fF | 2.467 | none |  |
+| pins | tt | pin_clk_mid_rise_ff | fF | 1.82 | none |  |
+| pins | tt | pin_clk_mid_fall_ff | fF | 1.834 | none |  |
+| pins | tt | pin_clk_mid_ac_ff | fF | 8.239 | none |  |
+| pins | tt | pin_search_low_ff | fF | 0.9311 | none |  |
+| pins | tt | pin_search_high_ff | fF | 0.9379 | none |  |
+| pins | tt | pin_search_rise_ff | fF | 1.271 | none |  |
+| pins | tt | pin_search_fall_ff | fF | 1.271 | none |  |
+| pins | tt | pin_search_mid_rise_ff | fF | 1.017 | none |  |
+| pins | tt | pin_search_mid_fall_ff | fF | 0.966 | none |  |
+| pins | tt | pin_search_mid_ac_ff | fF | 3.241 | none |  |
+| pins | tt | pin_mask_low_ff | fF | 1.026 | none |  |
+| pins | tt | pin_mask_high_ff | fF | 0.9824 | none |  |
+| pins | tt | pin_mask_rise_ff | fF | 1.175 | none |  |
+| pins | tt | pin_mask_fall_ff | fF | 1.175 | none |  |
+| pins | tt | pin_mask_mid_rise_ff | fF | 1.051 | none |  |
+| pins | tt | pin_mask_mid_fall_ff | fF | 1.031 | none |  |
+| pins | tt | pin_mask_mid_ac_ff | fF | 1.416 | none |  |
+| pins | tt | pin_clk_ff | fF | 2.467 | 2.47 | -0.1% |
+| pins | tt | pin_search_ff | fF | 1.271 | 1.26 | +0.9% |
+| pins | tt | pin_mask_ff | fF | 1.175 | 1.16 | +1.3% |
+| pins | tt | pin_worst_ff | fF | 2.467 | none |  |
+| pins | tt | pin_clk_low_hand_ff | fF | 1.739 | none |  |
+| pins | tt | pin_clk_high_hand_ff | fF | 1.933 | none |  |

@@ -21,15 +21,15 @@ Chosen variables
 | sense input | comparator |
 | release | setup |
 
-- Sense input: clocked comparator against V_ref (least slack -98.1%) over the ML-gated nMOS sense input (least slack -164.0%).
-- Release: stated search setup time (least slack -98.1%) over the replica search-line release (least slack -105.5%).
-- Search setup: SEARCH and MASK are sampled at CLK falling, and the search lines settle 1.36 ns later, inside the 1.75 ns precharge phase of the 3.50 ns cycle.
-- Least slack: search_energy at ff_cold, -98.1% (5.942).
-- Cannot meet: search_delay at ss_hot, best figure 1.687 (-12.5%).
-- Cannot meet: search_energy at tt, best figure 5.927 (-97.6%).
-- Cannot meet: search_energy at ss_hot, best figure 5.875 (-95.8%).
-- Cannot meet: search_energy at ff_cold, best figure 5.942 (-98.1%).
-- Cannot meet: search_energy at ff_hot, best figure 5.885 (-96.2%).
+- Sense input: clocked comparator against V_ref (least slack -36.5%) over the ML-gated nMOS sense input (least slack -97.9%).
+- Release: stated search setup time (least slack -36.5%) over the replica search-line release (least slack -75.8%).
+- Search setup: the drivers' latches are transparent while CLK is low and close at CLK rising, so SEARCH and MASK are set up 0.82 ns before CLK rising, inside the 1.90 ns precharge phase of the 3.80 ns cycle.
+- Least slack: search_errors_mc at ff_hot, -36.5% (2.799).
+- Cannot meet: search_delay at ss_hot, best figure 1.812 (-20.8%).
+- Cannot meet: search_energy at tt, best figure 3.933 (-31.1%).
+- Cannot meet: search_energy at ss_hot, best figure 3.884 (-29.5%).
+- Cannot meet: search_energy at ff_cold, best figure 3.947 (-31.6%).
+- Cannot meet: search_energy at ff_hot, best figure 3.945 (-31.5%).
 - Cannot meet: search_errors_mc at tt, best figure 3.192 (-27.6%).
 - Cannot meet: search_errors_mc at ss_hot, best figure 3.192 (-27.6%).
 - Cannot meet: search_errors_mc at ff_cold, best figure 3.16 (-28.3%).
@@ -40,8 +40,8 @@ Predicted rows, from the equations before any simulation of the array
 
 | row | limit | tt | ss_hot | ff_cold | ff_hot | least slack |
 |---|---|---|---|---|---|---|
-| search_delay (ns) | <= 1.5 | 1.3 | 1.69 (miss) | 0.996 | 1.02 | -12.5% |
-| search_energy (fJ/bit) | <= 3 | 5.93 (miss) | 5.87 (miss) | 5.94 (miss) | 5.88 (miss) | -98.1% |
+| search_delay (ns) | <= 1.5 | 1.39 | 1.81 (miss) | 1.07 | 1.1 | -20.8% |
+| search_energy (fJ/bit) | <= 3 | 3.93 (miss) | 3.88 (miss) | 3.95 (miss) | 3.95 (miss) | -31.6% |
 | sense_margin (mV) | >= 150 | 211 | 210 | 194 | 153 | +2.0% |
 | search_errors_mc (sigma) | >= 4.41 sigma | 3.19 (miss) | 3.19 (miss) | 3.16 (miss) | 2.8 (miss) | -36.5% |
 | line_search_ff (fF) | <= 28 | 26 | 25.6 | 26.4 | 26.4 | +5.6% |
@@ -50,40 +50,59 @@ Predicted rows, from the equations before any simulation of the array
 
 | figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| search time from the sampling edge (ns) | 3.05 | 3.44 | 2.75 | 2.77 |
-| search lines settled after the sampling edge (ns) | 1.08 | 1.36 | 0.825 | 0.837 |
+| search time from the sampling edge (ns) | 2.05 | 2.64 | 1.57 | 1.6 |
+| setup, SEARCH pin to the search lines settled (ns) | 0.653 | 0.825 | 0.498 | 0.507 |
 | lead, matching line over V_ref (mV) | 152 | 151 | 133 | 89.5 |
 | mismatch side, V_ref over the single mismatch (mV) | 59.2 | 59.3 | 60.4 | 63.6 |
 | kick at the decision, match line less V_ref (mV) | -2.59 | -2.58 | -2.84 | -3.15 |
-| energy, every pair toggling (fJ/bit) | 7.87 | 7.81 | 7.91 | 7.85 |
-| C_SL, rising search line with driver (fF) | 28 | 27.7 | 28.4 | 28.4 |
+| energy, every pair toggling (fJ/bit) | 5.29 | 5.23 | 5.32 | 5.32 |
+| C_SL, rising search line with driver (fF) | 26.8 | 26.5 | 27.3 | 27.2 |
 | C_ML, matching line with periphery (fF) | 46.2 | 46.3 | 46.2 | 46.3 |
 | dummy line with lead (fF) | 47.4 | 47.6 | 47.5 | 47.6 |
 | R_stack at the settled level (kOhm) | 5.04 | 6.61 | 4.26 | 5.39 |
 | I_ML at 0.15 V (uA) | 19.3 | 14.7 | 22.8 | 18 |
 | V_ref (V) | 0.15 | 0.15 | 0.15 | 0.15 |
 | detector trip point (V) | 0.102 | 0.102 | 0.102 | 0.102 |
-| release, CLK to the precharge off (ps) | 70.2 | 86.2 | 56.8 | 55.7 |
+| CLK pin buffer (ps) | 59.3 | 74.7 | 46.7 | 46.6 |
+| release, pin buffer to the precharge off (ps) | 109 | 137 | 85.6 | 85.4 |
 | race, release to the detector trip (ps) | 250 | 328 | 211 | 267 |
 | detector latency (ps) | 481 | 628 | 369 | 354 |
 | matching line at the strobe (mV) | 305 | 304 | 286 | 243 |
 | single mismatch at the strobe (mV) | 93.4 | 93.3 | 92.5 | 89.6 |
-| precharge phase needed (ns) | 1.08 | 1.36 | 0.825 | 0.837 |
-| race phase needed (ns) | 1.35 | 1.74 | 1.05 | 1.07 |
+| precharge phase needed (ns) | 0.653 | 0.825 | 0.514 | 0.656 |
+| race phase needed (ns) | 1.44 | 1.86 | 1.12 | 1.15 |
 
-Energy by term, mean search of the sequence (half the pairs change), cycle 3.50 ns
+Search delay by part, CLK pin to the last MATCH
 
-| term (fJ) | tt | ss_hot | ff_cold | ff_hot |
+| part (ps) | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| search lines | 192.1 | 190.2 | 194.8 | 194.7 |
-| search-line drivers | 141.0 | 140.3 | 141.7 | 141.2 |
-| equalizer control | 378.0 | 377.0 | 379.0 | 378.4 |
-| match lines | 294.6 | 292.9 | 276.8 | 232.8 |
-| comparators | 145.3 | 147.2 | 149.1 | 170.3 |
-| control | 342.3 | 337.8 | 351.3 | 366.5 |
-| bias and V_ref buffer | 24.0 | 18.3 | 28.5 | 22.5 |
-| total (fJ per search) | 1517.3 | 1503.9 | 1521.1 | 1506.4 |
-| per bit (fJ) | 5.927 | 5.875 | 5.942 | 5.885 |
+| CLK pin buffer | 59 | 75 | 47 | 47 |
+| release | 109 | 137 | 86 | 85 |
+| race, release to the strobe | 730 | 956 | 580 | 622 |
+| comparator, strobe to MATCH | 496 | 644 | 360 | 341 |
+| search delay | 1394 | 1812 | 1072 | 1095 |
+
+Energy by term, mean search of the sequence (half the pairs change), cycle 3.80 ns, beside the budget of the lean periphery
+
+| term (fJ) | tt | ss_hot | ff_cold | ff_hot | budget, tt | budget, worst corner |
+|---|---|---|---|---|---|---|
+| search lines | 281.6 | 278.2 | 286.1 | 285.6 | 265 | 270 |
+| search-line drivers | 49.6 | 49.6 | 49.6 | 49.6 | 55 | 60 |
+| match lines | 294.6 | 292.9 | 276.8 | 232.8 | 250 | 265 |
+| comparators | 145.3 | 147.2 | 149.1 | 170.3 | 140 | 165 |
+| clock, release and strobe | 160.8 | 159.9 | 161.7 | 161.1 | 110 | 115 |
+| detector | 49.0 | 46.2 | 56.3 | 72.6 | 15 | 20 |
+| bias and V_ref buffer | 26.1 | 19.9 | 30.9 | 24.4 | 20 | 23 |
+| storage leakage | 0.0 | 0.2 | 0.0 | 13.6 | 0 | 13 |
+| total (fJ per search) | 1007.0 | 994.2 | 1010.5 | 1009.9 | 855 | 931 |
+| per bit (fJ) | 3.933 | 3.884 | 3.947 | 3.945 | 3.34 | 3.64 |
+
+Match-line floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off), margin the larger of 150 mV and the mismatch row's need, I_ML lowered to the delay limit; worst corner ff_hot
+
+| figure | tt | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|
+| match-line floor (fJ) | 250.0 | 253.7 | 242.0 | 263.1 |
+| match-line term (fJ) | 294.6 | 292.9 | 276.8 | 232.8 |
 
 Monte Carlo prediction from the kit's mismatch coefficients
 
@@ -118,10 +137,10 @@ Stretch rows at 0.9 V (gate nothing)
 
 | row | condition | predicted |  |
 |---|---|---|---|
-| search_delay_0v9 | tt_0v9 | 2.32 | missed |
-| search_delay_0v9 | ss_hot_0v9 | 2.98 | missed |
-| search_energy_0v9 | tt_0v9 | 4.33 | missed |
-| search_energy_0v9 | ss_hot_0v9 | 4.29 | missed |
+| search_delay_0v9 | tt_0v9 | 2.48 | missed |
+| search_delay_0v9 | ss_hot_0v9 | 3.18 | missed |
+| search_energy_0v9 | tt_0v9 | 2.94 | met |
+| search_energy_0v9 | ss_hot_0v9 | 2.91 | met |
 | sense_margin_0v9 | tt_0v9 | 251 | met |
 | sense_margin_0v9 | ss_hot_0v9 | 246 | met |
 | search_errors_0v9 | tt_0v9 | 0 | met |

@@ -2,14 +2,13 @@
 
 The circuits around the array are subcircuits written by `tcam.periphery` from `design/sizes.toml`, one module per circuit in `src/tcam/periphery`. No size is in the code and no ideal element is inside a subcircuit. Capacitors that a circuit needs are MOS devices. `tcam build` writes all of them to `build/spice/periphery.spice`. The array that joins them to the core is the next step and is not built yet.
 
-Each circuit is shown working alone on its own ngspice bench in `benches/periphery`, with its real neighbours as loads. The match and search lines carry the extracted line capacitances of `design/line_caps.toml`, not round numbers. `tcam periphery` (`make periphery`) runs every bench at every condition it names, its mismatch samples included. It prints each figure beside the equations' prediction in `design/prediction.toml` and writes the table to `design/periphery.md`. `make test` runs each bench at tt, and its mismatch benches on two seeds.
+Each circuit is shown working alone on its own ngspice bench in `benches/periphery`, with its real neighbours as loads. The code that runs a bench and reads its figures is in `src/tcam/benches`, apart from the subcircuit writers, which import only the kit, the netlist writer and the sizes file. The match and search lines carry the extracted line capacitances of `design/line_caps.toml`, not round numbers. `tcam periphery` (`make periphery`) runs every bench at every condition it names, its mismatch samples included. It prints each figure beside the equations' prediction in `design/prediction.toml` and writes the table to `design/periphery.md`. `make test` runs each bench at tt, and its mismatch benches on two seeds.
 
 ## Block nets
 
 | subcircuit | ports | one per |
 |---|---|---|
-| tcam_sl_driver | search mask clk share sl slb vdd vss | column (16) |
-| tcam_share_pulse | clk share vdd vss | block |
+| tcam_sl_driver | search mask clk sl slb vdd vss | column (16) |
 | tcam_ml_charge | ml pre chgb vbias vdd vss | word and dummy (17) |
 | tcam_comparator | ml vref strobeb match vdd vss | word and dummy (17) |
 | tcam_bias | vbias vref vdet vdd vss | block |
@@ -17,23 +16,33 @@ Each circuit is shown working alone on its own ngspice bench in `benches/periphe
 | tcam_detector | dml vdet clk strobeb vdd vss | block |
 | tcam_clock | clk_in strobeb clk pre chgb vdd vss | block |
 
-`tcam_sl_driver_unshared` is the same driver without charge sharing. Only the driver bench uses it, for the comparison below.
+The block's CLK pin is `clk_in` of `tcam_clock`, and SEARCH[i] and MASK[i] are `search` and `mask` of the driver of column i.
 
 ## A search
 
-1. CLK falls. Each driver holds SEARCH and MASK from this edge (the stated setup time) and floats its lines. `share` is high for about 2.6 FO4, and a column whose search bit changes shorts SL to SLB for that time. The new word is then driven and held through the race. `pre` rises and holds every match line at ground, and the detector auto-zeroes.
-2. CLK rises, which is the release. `pre` falls through one inverter, and `chgb` falls through the NAND of CLK and `strobeb`, so every charge device starts its current.
+1. While CLK is low the drivers' latches are transparent, so SEARCH and MASK reach the search lines. `pre` is high and holds every match line at ground, and the detector auto-zeroes. SEARCH and MASK must be set up to CLK rising by the lines' settling time.
+2. CLK rises and passes the pin buffer. The drivers' latches close, and the lines hold through the race whatever SEARCH and MASK do. `pre` falls through one inverter and `chgb` through the NAND of the buffered CLK and `strobeb`, so every charge device starts its current.
 3. The dummy line crosses `vdet`. The detector pulls `strobeb` low, so the 17 comparators decide against V_ref and the NAND turns the charge off one stage later. The hold latches keep MATCH until the next strobe.
 
 ## Circuits
 
-- **Search-line driver.** A master latch takes the word while CLK is high, so the word is held from CLK falling. Two latches take the driven word while `share` is high, and a fifth holds the change flag from `share` rising. The flag is set when the old and new words are both unmasked and their search bits differ. While it is set, the output devices are off and a transmission gate (`share_w`, `share_p_w`) shorts the lines. A kept bit, a column going from masked to searched, and one going from searched to masked are not shorted. No gate reads SL or SLB. The pulse generator has eight minimum delay stages and a share buffer at about fan-out four.
-- **Charge device.** An nMOS on `pre` holds ML at ground. A pMOS source (3.0/0.5 um, gate `vbias`) feeds ML through a pMOS switch on `chgb`. When the 17 switches closed, the source drains fell from near VDD and pulled `vbias` down by 55 mV for the whole race, so the lines raced on 1.3 times their DC current. A minimum inverter on `chgb` now drives a long pMOS capacitor onto `vbias`, which gives that charge back on the same edge. The race current is then 1.02 to 1.04 times DC at every condition. The fix costs about 84 fJ per search.
+- **Search-line driver.** Each column has one latch, transparent while `clk` is low and closed while it is high, clocked by `clk` alone. We read the column's two drive nodes with their two output inverters as that one latch, since together they hold the column's ternary code. Each line has a code stage, a NOR of its search polarity and MASK with a clocked pMOS in its pull-up, then a drive stage, an inverter with a clocked pMOS in its pull-up, then the output inverter (`p_w`, `n_w`). While `clk` is high a code node can only fall and a drive node cannot move, so the lines stay driven through the race. The clocked pMOS of the code stage sits next to the code node, so that no inner node of its stack shares charge onto a low code node. The state is dynamic and holds without a keeper at every corner of the bench, whose inputs toggle from 50 ps after `clk` rises. A line that floated instead would not hold: an off 0.6 um pMOS leaks about 7.7 nA at ff_hot, which lifts a floating low line past 10% of the supply in about 0.4 ns. The SEARCH pin drives one minimum inverter and the SLB code stage, and the MASK pin drives the two code stages. The four clocked pMOS devices are the only load on `clk`, and no device reads SL or SLB.
+- **Charge device.** An nMOS on `pre` holds ML at ground. A pMOS source (3.0/0.5 um, gate `vbias`) feeds ML through a pMOS switch on `chgb`. When a switch closes, the source's drain falls from near VDD and the source leaves triode, which pulls about 1.6 fC out of `vbias` for each line at tt. Nothing is switched to give that charge back. The bias cell holds a fixed MOS capacitance on `vbias` instead, sized on the charge bench so that the race current stays within 0.95 to 1.05 of its DC value whether 2 or 17 switches close. The kick charge grows with the source's gate area, so a larger charge device needs a proportionally larger capacitor.
 - **Comparator.** A StrongARM latch with pMOS inputs (0.8/0.2 um) evaluates while `strobeb` is low. Two NOR gates form the hold latch, followed by the output buffer. It has the same devices as the characterization deck, which includes this subcircuit.
-- **Bias cell.** A self-biased constant-gm loop uses a chain of 25 replica stacks (0.4/0.13 um, gates at VDD) as its resistor, so the level tracks the stack resistance. V_ref is tapped at stack 20 and buffered by a five-transistor OTA onto four pMOS capacitors (0.79 pF measured at tt). `vdet` is tapped at stack 15. The charge devices mirror from a copy of the loop's wide side, so the 17 gates do not load the loop. A weak pull-up and a kick device start the loop. The replica has its own sizes, so the planted fault does not reach it.
+- **Bias cell.** A self-biased constant-gm loop uses a chain of 25 replica stacks (0.4/0.13 um, gates at VDD) as its resistor, so the level tracks the stack resistance. V_ref is tapped at stack 20 and buffered by a five-transistor OTA onto four pMOS capacitors (0.79 pF measured at tt). Twenty-eight pMOS capacitors of 10/1 um from `vbias` to VDD (280 um2 of gate, 3.6 pF on the node at tt) take the charge devices' kick. They are short so that their channels follow within the race, and their channels sit on VDD so that `vbias` follows the supply as the sources do. `vdet` is tapped at stack 15. The charge devices mirror from a copy of the loop's wide side, so the 17 gates do not load the loop. A weak pull-up and a kick device start the loop. The replica has its own sizes, so the planted fault does not reach it.
 - **Dummy word.** Sixteen `tcam_dummy` cells sit on the real search lines. The `[sense] lead_columns` lead columns (none today) have SL at VDD and SLB at VSS.
 - **Detector.** An auto-zeroed inverter comparator. In precharge the first inverter is shorted at its switching point, while a MOS coupling capacitor holds `vdet` on its line plate. At the release the plate joins the dummy line, so the inverter trips when the line crosses `vdet`, and its own offset is stored. Next come a NOR held low in precharge, two inverters and the strobe buffer for 47 fF. The first inverter's supply opens once the detector has fired.
-- **Release and clock buffers.** `pre` is CLK through one inverter. `chgb` is NAND(CLK, `strobeb`) driving the 17 switches directly. `clk` is CLK through two inverters, to the 16 drivers and the share pulse. The release and the charge-off are therefore one stage each.
+- **CLK pin buffer, release and clock buffers.** The CLK pin drives one inverter (0.70/0.50 um). A second inverter completes the pin buffer, and its output drives the release with one gate on each net: `pre` is the buffered CLK through one inverter onto the 17 precharge nMOS, and `chgb` is NAND(buffered CLK, `strobeb`) onto the 17 charge switches. `clk` for the 16 drivers is taken through one inverter from the pin buffer's first stage, so the drivers' 33 fF stays off the release path. Every gate is skewed towards the edges at CLK rising. The NAND's nMOS on `strobeb` sits next to the rail, so its inner node is already low when CLK rises. The edges after CLK falls are slower, and `pre` rises 473 ps after CLK falls at ss_hot.
+
+## Benches
+
+Each bench drives the circuit from ideal sources and loads it with its real neighbours, or with capacitors from the device table where a neighbour is not simulated.
+
+- **Driver.** At each corner the bench times eight input events from the SEARCH or MASK edge to the far end of the line within 10% of its rail, the worst being the setup time. It then toggles the inputs through five high phases of `clk` and fails if a line moves more than 10% of the supply from its rail. It measures the driver's own supply energy for a column that keeps its bit, changes, is unmasked or is masked, and the charge into `clk`, `search` and `mask` on their rising edges.
+- **Charge.** A race of all 17 switches and a race of 2 (the other 15 open) each give the race current over its DC value at the same level and the kick on `vbias`. The bench fails when either ratio is outside 0.95 to 1.05.
+- **Clock.** All 16 drivers and the 17 precharge and switch gates load the clock block. The bench gives the pin buffer's delay, the release from the CLK pin, `clk` at the drivers, the charge-off, the charge into each of `pre`, `chgb` and `clk` per cycle and the block's own switched capacitance.
+- **Pins.** At tt the bench measures each block input built so far: CLK into `tcam_clock`, and SEARCH and MASK into one `tcam_sl_driver` each, with the latch transparent. Each pin's capacitance is taken four ways: the small-signal capacitance at 100 MHz with the pin at either rail, the charge of a 100 ps rail-to-rail ramp over the supply, rising and falling, and the charge while that ramp crosses 0.4 to 0.6 of the supply over that step. A pin's figure is the largest of these, and the bench fails when a pin is above 5 fF. The small-signal figure at mid-supply is printed but not held to the limit. The first gate's gain multiplies its gate-drain capacitance there (8.2 fF on CLK), and a real edge crosses mid-supply far faster than that gain can act. As a check of the method, the CLK pin at each rail must lie within 0.75 to 1.33 of the pin inverter's gate capacitance from the device table. At tt the two agree within 3% (1.68 against 1.74 fF low, 1.89 against 1.93 fF high).
+- The comparator, comparator offset, bias, detector and detector offset benches are as in the first periphery.
 
 ## Results
 
