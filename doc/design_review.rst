@@ -118,7 +118,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - With the detector made faster and its trip left where it is, 17 lines draw 19.3 uA for 500 ps, 177 fJ at tt, and at that strobe the matching line is at 167 mV and the single mismatch at 80 mV, a margin of 87 mV. The margin fixes the strobe instant, so a faster detector does not shorten the race. Placed for 150 mV at the worst corner the term is 250 fJ at tt and 265 fJ at ff 125 C, above the draft budget's 190 fJ.
      - Breaks the energy row.
      - The match-line term is budgeted from its floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off) at the worst corner, the margin being the larger of 150 mV and the mismatch row's need and I_ML lowered to the delay limit. The budget carries 250 fJ at tt and 265 fJ at the worst corner (the architecture plan, section "The lean periphery").
-     - Exists: ``tcam size`` prints the floor beside the match-line term at every corner (design/prediction.md), and tests/test_equations.py checks the floor against a hand calculation and the choice of the larger margin. With the first comparator's sigmas the need is 201 mV at ff_hot and the floor 263 fJ there (doc/energy.md, attempt 2). Pending: the match-line term simulated on the array (``tcam:spec:search_energy*``, issue 11).
+     - Exists: ``tcam size`` prints the floor beside the match-line term at every corner (design/prediction.md), and tests/test_equations.py checks the floor against a hand calculation and the choice of the larger margin. With the first comparator's sigmas the need is 202 mV at ff_hot and the floor 263 fJ there (doc/energy.md, attempt 2). Pending: the match-line term simulated on the array (``tcam:spec:search_energy*``, issue 11).
    * - R22
      - The device table gives 18.3 mV at 8.1 fJ and 13.0 mV at 16.1 fJ for the comparator scaled as a whole, so a 9 mV comparator costs about 34 fJ a decision, and a 6.2 fJ comparator holds only 2.9 sigma a side at ff 125 C.
      - Breaks the mismatch or the energy row.

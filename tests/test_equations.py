@@ -163,24 +163,24 @@ def test_match_line_floor_against_hand():
     slack = 1000 * (3.0 - figures.delay_ns)
     current = figures.i_ml_ua * figures.strobe_ps / (figures.strobe_ps + slack)
     hand = 17 * 1.08 * (figures.c_ml_ff * (figures.v_mismatch + margin) + current * 20 * 1e-3)
-    assert equations.match_line_floor_fj(figures, DEVICE, 4.41, 3.0) == pytest.approx(hand, rel=1e-9)
+    assert equations.match_line_floor_fj(figures, DEVICE, 4.41, 3.0, 150.0) == pytest.approx(hand, rel=1e-9)
     # a delay already past its limit keeps the current
     past = 17 * 1.08 * (figures.c_ml_ff * (figures.v_mismatch + margin) + figures.i_ml_ua * 20 * 1e-3)
-    assert equations.match_line_floor_fj(figures, DEVICE, 4.41, 0.01) == pytest.approx(past, rel=1e-9)
+    assert equations.match_line_floor_fj(figures, DEVICE, 4.41, 0.01, 150.0) == pytest.approx(past, rel=1e-9)
 
 
 def test_match_line_floor_takes_the_larger_margin():
     figures = predict(mismatch=MISMATCH)
     total = figures.sigma["lead_mv"] + figures.sigma["mismatch_side_mv"]
-    at_row = equations.match_line_floor_fj(figures, DEVICE, 140.0 / total, 3.0)
-    past_row = equations.match_line_floor_fj(figures, DEVICE, 160.0 / total, 3.0)
+    at_row = equations.match_line_floor_fj(figures, DEVICE, 140.0 / total, 3.0, 150.0)
+    past_row = equations.match_line_floor_fj(figures, DEVICE, 160.0 / total, 3.0, 150.0)
     # 140 mV of need keeps the 150 mV row, and 160 mV lifts it by 10 mV on 17 lines
     assert past_row - at_row == pytest.approx(17 * 1.08 * figures.c_ml_ff * 0.010, rel=1e-6)
 
 
 def test_match_line_floor_needs_the_sigmas():
     with pytest.raises(EquationsError, match="mismatch sigmas"):
-        equations.match_line_floor_fj(predict(), DEVICE, 4.41, 1.5)
+        equations.match_line_floor_fj(predict(), DEVICE, 4.41, 1.5, 150.0)
 
 
 def test_energy_per_bit_is_the_sum_over_256_cells():

@@ -149,3 +149,12 @@ def test_report_gives_the_budget_the_floor_and_the_delay_parts():
     # the floor is printed at every corner, and the prediction file carries it
     assert set(result.floors) == {corner.name for corner in found.limits.corners}
     assert "match_line_floor_fj = " in sizing.prediction_toml(result, found)
+
+
+def test_report_refuses_a_specification_without_a_margin_limit():
+    found = inputs()
+    found.rows = [check for check in found.rows if check.key != "margin_mv"]
+    required = montecarlo.required_sigma()
+    choice = sizing.choose(found, stand_in.DESIGN, required, generations=0)
+    with pytest.raises(SizingError, match="margin limit"):
+        sizing.outcome(found, choice, required, [])

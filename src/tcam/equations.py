@@ -64,7 +64,6 @@ BUDGET_FJ = {
     "bias and V_ref buffer": (20.0, 23.0),
     "storage leakage": (0.0, 13.0),
 }
-MARGIN_FLOOR_MV = 150.0    # the margin row, the least the matching line must lead the single mismatch by
 
 # ML-gated nMOS sense: the matching line overshoots the trip point before the slow
 # input stage turns (architecture, "Probe results")
@@ -524,15 +523,15 @@ def release_loads_ff(device, parts):
     return pre, chgb
 
 
-def match_line_floor_fj(figures, device, required_sigma, delay_limit_ns):
+def match_line_floor_fj(figures, device, required_sigma, delay_limit_ns, margin_limit_mv):
     """The least match-line energy that the margin allows, 17 VDD (C_ML (V_mm + margin) + I_ML t_off).
 
-    The margin is the margin row or the mismatch row's need, whichever is larger, and I_ML is
+    The margin is the margin row's limit or the mismatch row's need, whichever is larger, and I_ML is
     lowered until the delay meets its limit, which shortens nothing but the charge-off."""
     if not figures.sigma:
         raise EquationsError(f"{figures.condition}: the match-line floor needs the mismatch sigmas")
     need_mv = required_sigma * (figures.sigma["lead_mv"] + figures.sigma["mismatch_side_mv"])
-    margin = max(MARGIN_FLOOR_MV, need_mv) / 1000
+    margin = max(margin_limit_mv, need_mv) / 1000
     slack_ps = max(0.0, 1000 * (delay_limit_ns - figures.delay_ns))
     current_ua = figures.i_ml_ua * figures.strobe_ps / (figures.strobe_ps + slack_ps)
     off_ps = CHARGE_OFF_STAGES * _row(device, "fo4_ps")

@@ -2,7 +2,7 @@
 
 import math
 import tomllib
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 from scipy.optimize import differential_evolution
@@ -304,7 +304,7 @@ class Outcome:
     stretch: list           # (row, condition, slack, value), stretch rows
     skipped: list
     required: float
-    floors: dict = field(default_factory=dict)   # corner to the match-line floor, fJ
+    floors: dict            # corner to the match-line floor, fJ
 
 
 def outcome(inputs, choice, required, skipped):
@@ -324,11 +324,14 @@ def outcome(inputs, choice, required, skipped):
             value = value_of(check, figures, inputs.lines.at(name, design.compare_w), required)
             stretch.append((check.row, condition, slack(check, value), value))
     delay = next((check for check in inputs.rows if check.key == "delay_ns" and not check.stretch), None)
+    margin = next((check for check in inputs.rows if check.key == "margin_mv" and not check.stretch), None)
+    if delay is None or delay.most is None or margin is None or margin.least is None:
+        raise SizingError("the match-line floor needs the specification's delay limit and margin limit")
     floors = {}
-    if delay is not None and delay.most is not None:
-        for corner in inputs.limits.corners:
-            device = inputs.table.condition(corner.name)
-            floors[corner.name] = equations.match_line_floor_fj(results[corner.name], device, required, delay.most)
+    for corner in inputs.limits.corners:
+        device = inputs.table.condition(corner.name)
+        floors[corner.name] = equations.match_line_floor_fj(results[corner.name], device, required, delay.most,
+                                                            margin.least)
     return Outcome(choice, results, faulted, predictions, slacks, stretch, skipped, required, floors)
 
 
@@ -422,15 +425,14 @@ def tables(outcome, inputs):
     table(["term (fJ)", *corners, "budget, tt", "budget, worst corner"], rows)
 
     # MATCH-LINE FLOOR
-    if outcome.floors:
-        worst = max(outcome.floors, key=outcome.floors.get)
-        lines.append(f"Match-line floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off), margin the larger of "
-                     f"{equations.MARGIN_FLOOR_MV:.0f} mV and the mismatch row's need, I_ML lowered to the delay "
-                     f"limit; worst corner {worst}")
-        lines.append("")
-        table(["figure", *corners],
-              [["match-line floor (fJ)", *(f"{outcome.floors[c]:.1f}" for c in corners)],
-               ["match-line term (fJ)", *(f"{results[c].energy_fj['match lines']:.1f}" for c in corners)]])
+    worst = max(outcome.floors, key=outcome.floors.get)
+    lines.append(f"Match-line floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off), margin the larger of the "
+                 f"margin row's limit and the mismatch row's need, I_ML lowered to the delay row's limit; "
+                 f"worst corner {worst}")
+    lines.append("")
+    table(["figure", *corners],
+          [["match-line floor (fJ)", *(f"{outcome.floors[c]:.1f}" for c in corners)],
+           ["match-line term (fJ)", *(f"{results[c].energy_fj['match lines']:.1f}" for c in corners)]])
 
     # MISMATCH
     rows = []

@@ -323,9 +323,9 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | clock | tt | clock_charge_off_ps | ps | 92.07 | 98.81 | -6.8% |
 | clock | tt | clock_pre_rise_ps | ps | 369.5 | none |  |
 | clock | tt | clock_clk_fall_ps | ps | 206.7 | none |  |
-| clock | tt | clock_energy_fj | fJ | 101.3 | 109.2 | -7.3% |
+| clock | tt | clock_energy_fj | fJ | 101.3 | 102.1 | -0.8% |
 | clock | tt | clock_pre_load_ff | fF | 17.18 | 18.13 | -5.2% |
-| clock | tt | clock_chgb_load_ff | fF | 15.76 | 21.95 | -28.2% (over 10%) |
+| clock | tt | clock_chgb_load_ff | fF | 15.76 | 15.81 | -0.3% |
 | clock | tt | clock_clk_load_ff | fF | 33.18 | 32.88 | +0.9% |
 | clock | tt | clock_strobe_input_ff | fF | 3.258 | none |  |
 | clock | tt | clock_input_ff | fF | 2.463 | 2.47 | -0.3% |
@@ -339,9 +339,9 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | clock | ss_hot | clock_charge_off_ps | ps | 113.8 | 124.5 | -8.6% |
 | clock | ss_hot | clock_pre_rise_ps | ps | 473.2 | none |  |
 | clock | ss_hot | clock_clk_fall_ps | ps | 261 | none |  |
-| clock | ss_hot | clock_energy_fj | fJ | 99.21 | 108 | -8.2% |
+| clock | ss_hot | clock_energy_fj | fJ | 99.21 | 101.2 | -1.9% |
 | clock | ss_hot | clock_pre_load_ff | fF | 16.66 | 17.7 | -5.9% |
-| clock | ss_hot | clock_chgb_load_ff | fF | 15.61 | 21.34 | -26.8% (over 10%) |
+| clock | ss_hot | clock_chgb_load_ff | fF | 15.61 | 15.47 | +0.9% |
 | clock | ss_hot | clock_clk_load_ff | fF | 32.57 | 32.88 | -0.9% |
 | clock | ss_hot | clock_strobe_input_ff | fF | 3.135 | none |  |
 | clock | ss_hot | clock_input_ff | fF | 2.364 | 2.47 | -4.3% |
@@ -355,9 +355,9 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | clock | ff_cold | clock_charge_off_ps | ps | 71.94 | 77.8 | -7.5% |
 | clock | ff_cold | clock_pre_rise_ps | ps | 278.1 | none |  |
 | clock | ff_cold | clock_clk_fall_ps | ps | 164.5 | none |  |
-| clock | ff_cold | clock_energy_fj | fJ | 104.6 | 110.5 | -5.4% |
+| clock | ff_cold | clock_energy_fj | fJ | 104.6 | 103 | +1.5% |
 | clock | ff_cold | clock_pre_load_ff | fF | 17.97 | 18.58 | -3.3% |
-| clock | ff_cold | clock_chgb_load_ff | fF | 16.04 | 22.57 | -28.9% (over 10%) |
+| clock | ff_cold | clock_chgb_load_ff | fF | 16.04 | 16.16 | -0.7% |
 | clock | ff_cold | clock_clk_load_ff | fF | 33.99 | 32.88 | +3.4% |
 | clock | ff_cold | clock_strobe_input_ff | fF | 3.42 | none |  |
 | clock | ff_cold | clock_input_ff | fF | 2.583 | 2.47 | +4.6% |
@@ -371,9 +371,9 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | clock | ff_hot | clock_charge_off_ps | ps | 73.13 | 77.67 | -5.8% |
 | clock | ff_hot | clock_pre_rise_ps | ps | 285.6 | none |  |
 | clock | ff_hot | clock_clk_fall_ps | ps | 170.7 | none |  |
-| clock | ff_hot | clock_energy_fj | fJ | 105.4 | 109.7 | -3.9% |
+| clock | ff_hot | clock_energy_fj | fJ | 105.4 | 102.4 | +2.9% |
 | clock | ff_hot | clock_pre_load_ff | fF | 18.07 | 18.33 | -1.4% |
-| clock | ff_hot | clock_chgb_load_ff | fF | 15.87 | 22.14 | -28.3% (over 10%) |
+| clock | ff_hot | clock_chgb_load_ff | fF | 15.87 | 15.92 | -0.3% |
 | clock | ff_hot | clock_clk_load_ff | fF | 34.25 | 32.88 | +4.2% |
 | clock | ff_hot | clock_strobe_input_ff | fF | 3.476 | none |  |
 | clock | ff_hot | clock_input_ff | fF | 2.569 | 2.47 | +4.0% |

@@ -86,7 +86,7 @@ From one `make periphery` run on the same sizes (design/periphery.md), in fJ:
 |---|---|---|---|---|---|---|
 | search lines and drivers | driver bench, 16 columns with 8 changing and 1 unmasked | 331.2 | 326.8 | 337.5 | 339.5 | 331.2 / 335.8 |
 | search-line drivers alone | the same less the lines' C_SL VDD^2 | 49.6 | 48.5 | 51.4 | 54.0 | 49.6 / 49.6 |
-| clock, release and strobe | clock bench, the clock block's own supply (loads on `pre`, `chgb` and `clk` included) | 101.3 | 99.2 | 104.6 | 105.4 | 102.1 / 103.2 |
+| clock, release and strobe | clock bench, the clock block's own supply (loads on `pre`, `chgb` and `clk` included) | 101.3 | 99.2 | 104.6 | 105.4 | 102.1 / 103.0 |
 | detector with its strobe net | detector bench | 103.1 | 100.5 | 110.0 | 125.8 | 103.8 / 127.4 |
 | comparators | 17 decisions and two toggles, comparator bench | 143.5 | 144.5 | not run | not run | 145.3 / 147.2 |
 | bias and V_ref buffer | bias bench, static energy | 27.2 | 21.1 | 31.1 | 30.0 | 26.1 / 30.9 |
@@ -97,7 +97,7 @@ The strobe net itself (50 fF, about 59 fJ at tt) has no bench apart from the det
 ### Floor set by the measured lines
 
 - **Search lines.** 8.5 changing columns of C_SL at VDD squared are 266 fJ at tt (26.8 fF). The equations' mean search, with the unmasked column, is 282 fJ.
-- **Match lines.** 17 VDD (C_ML (V_mm + margin) + I_ML t_off) with the margin at the larger of 150 mV and the mismatch row's need, and I_ML lowered to the delay limit, is 250, 254, 242 and 263 fJ at tt, ss_hot, ff_cold and ff_hot. With the first comparator's sigmas the need is 4.41 times the lead's and the mismatch side's sigma, 167 mV at tt and 201 mV at ff_hot, so the floor is set by the comparator. The worst corner is ff_hot.
+- **Match lines.** The floor is 17 VDD (C_ML (V_mm + margin) + I_ML t_off), with I_ML lowered to the delay row's limit and the margin the larger of the sense_margin row's limit and the mismatch row's need. It is 250, 254, 242 and 263 fJ at tt, ss_hot, ff_cold and ff_hot. With the first comparator's sigmas the need is 4.41 times the sum of the lead's and the mismatch side's sigma, 166 mV at tt and 202 mV at ff_hot, so the floor is set by the comparator. The worst corner is ff_hot.
 - **Comparators.** The size that the mismatch row needs is chosen in the strobe and decision issue. By the architecture plan's probe, a 9.5 mV StrongARM would cost about 28 fJ a decision, so it is traded against the window at the strobe rather than bought outright.
 - **Storage leakage.** 13.6 fJ at ff_hot, and under 0.2 fJ at the other corners.
 

@@ -46,72 +46,87 @@ Each bench drives the circuit from ideal sources and loads it with its real neig
 
 ## Results
 
-All figures come from one `make periphery` run on the sizes of commit bd076cd (186 runs, 25 minutes on three workers), and the predictions come from `make size` on the same sizes. The whole table, every condition included, is `design/periphery.md`. The list below has the main figures at tt and at the worst condition of each circuit. Its "off" column is (bench minus prediction) over the prediction.
+All figures come from one `make periphery` run on the sizes of the lean periphery (189 runs, 20 minutes on three workers), and the predictions come from `make size` on the same sizes. The whole table, every condition included, is `design/periphery.md`. The list below has the main figures at tt and at the worst condition of each circuit. Its "off" column is (bench minus prediction) over the prediction at that condition.
 
 | circuit | figure | tt | worst condition | prediction at tt / worst | off, worst |
 |---|---|---|---|---|---|
-| driver | far end within 10% of its rail after CLK falls (ps) | 1076 | 1407 (ss_hot) | 1076 / 1360 | +3.5% |
-| driver | share pulse (ps) | 256 | 339 (ss_hot) | 257 / 324 | +4.6% |
-| driver | energy of a changing column, sharing (fJ) | 55.7 | 57.2 (ff_hot) | 55.7 / 56.1 | +2.0% |
-| driver | energy of a changing column, unshared driver (fJ) | 43.2 | 44.4 (ff_hot) | none | |
-| driver | energy of a column that keeps its bit (fJ) | 4.36 | 5.06 (ff_hot) | 4.36 / 4.36 | +16% |
-| driver | mean search, 16 columns and the pulse, sharing / unshared (fJ) | 741 / 467 | 772 / 483 (ff_hot) | 741 / 744 | +3.7% |
-| charge | I_ML at ML = 0.15 V (uA) | 20.0 | 21.7 (ff_hot) | 19.3 / 18.0 | +20% |
-| charge | race current over DC current | 1.021 | 1.044 (ff_hot) | 1 | |
+| driver | SEARCH or MASK edge to the far end within 10% of its rail, the setup time (ps) | 603 | 807 (ss_hot) | 653 / 825 | -2.2% |
+| driver | SEARCH or MASK edge to the drive node (FO4) | 1.65 | 1.77 (ss_hot) | 1.65 | +7.0% |
+| driver | largest move of a line while `clk` is high and the inputs toggle (mV) | 1.6 | 1.7 (ff_cold) | none | |
+| driver | energy of a changing column over a kept one, its rising line included (fJ) | 37.1 | 37.8 (ff_hot) | 36.8 / 37.2 | +1.6% |
+| driver | energy of a column going from masked to searched (fJ) | 34.5 | 35.2 (ff_hot) | 36.8 / 37.2 | -5.4% |
+| driver | energy of a column that keeps its bit (fJ) | 0.011 | 0.105 (ff_hot) | 0.012 | leakage, see below |
+| driver | mean search beyond the lines' C_SL VDD^2, 16 columns (fJ) | 49.6 | 54.0 (ff_hot) | 49.6 | +8.7% |
+| driver | `clk` input, charge on the rising edge over VDD (fF) | 0.93 | 0.99 (ff_hot) | 0.93 | +6.9% |
+| charge | I_ML at ML = 0.15 V (uA) | 20.0 | 21.6 (ff_hot) | 19.3 / 18.0 | +20% |
+| charge | race current over DC current, 17 switches closing | 1.043 | 1.050 (ff_cold) | 1 | |
+| charge | race current over DC current, 2 switches closing | 1.005 | 1.006 (ff_cold) | 1 | |
+| charge | kick on `vbias`, 17 / 2 switches closing (mV) | 7.5 / 0.88 | 9.0 / 1.06 (ff_hot) | none | |
+| charge | `vbias` back within 1 mV after the switches close for good (ns) | 740 | 927 (ss_hot) | none | |
 | comparator | strobe to MATCH (ps) | 531 | 692 (ss_hot) | 496 / 644 | +7.3% |
-| comparator | energy per decision, hold / toggle (fJ) | 8.0 / 11.7 | 8.1 / 11.7 (ss_hot) | 8.1 / 11.9 | -2% |
-| comparator | kickback into V_ref (fC) | 1.12 | 1.07 (ss_hot) | 1.15 / 1.12 | -4% |
+| comparator | 17 decisions and two toggles (fJ) | 143.5 | 144.5 (ss_hot) | 145.3 / 147.2 | -1.9% |
 | comparator | offset sigma, 40 samples (mV) | 18.8 | 22.5 (ff_hot) | 18.3 / 22.6 | -0.2% |
 | bias | V_ref (V) | 0.150 | 0.177 (ff_hot) | 0.150 | +18% |
-| bias | k, the settled single mismatch over V_ref | 0.674 | 0.716 (ss_hot) | 0.65 | +10% |
-| bias | V_ref within 1% after the end of a 1 us supply ramp (ns) | 173 | 253 (ss_hot) | none | |
-| bias | static current (uA) | 6.6 | 7.3 (ff_hot) | 6.4 / 6.0 | +23% |
-| bias | static energy per cycle (fJ) | 27.2 | 30.0 (ff_hot) | 24.0 / 22.5 | +33% |
+| bias | k, the settled single mismatch over V_ref | 0.673 | 0.716 (ss_hot) | 0.65 | +10% |
+| bias | V_ref within 1% after the end of a 1 us supply ramp (ns) | 177 | 255 (ss_hot) | none | |
+| bias | `vbias` within 1% after the end of a 1 us supply ramp (ns) | 1933 | 2429 (ss_hot) | none | |
+| bias | capacitance on `vbias` (pF) | 3.61 | 3.39 (ss_hot, least) | none | |
+| bias | static energy per cycle (fJ) | 27.2 | 30.0 (ff_hot) | 26.1 / 24.4 | +23% |
 | detector | latency from the dml crossing to the strobe (ps) | 477 | 610 (ss_hot) | 481 / 628 | -2.9% |
-| detector | dml at the strobe (V) | 0.258 | 0.262 (ss_hot) | 0.102 (the trip point) | |
-| detector | energy per search (fJ) | 103 | 126 (ff_hot) | 104 / 127 | -1.3% |
-| detector | trip sigma, 40 samples (mV) | 2.5 | 3.0 (ff_hot) | 3.0 | +1.2% |
-| clock | CLK rising to `pre` and `chgb` falling (ps) | 81 | 100 (ss_hot) | 70 / 86 | +16% |
-| clock | `strobeb` falling to `chgb` rising (ps) | 103 | 128 (ss_hot) | 99 / 125 | +2.6% |
-| clock | energy per cycle (fJ) | 166 | 162 (ss_hot) | 160 / 158 | +2.2% |
+| detector | energy per search, its 47 fF strobe net included (fJ) | 103 | 126 (ff_hot) | 104 / 127 | -1.3% |
+| detector | trip sigma, 40 samples on a 10 mV/ns ramp (mV) | 2.2 | 2.8 (ff_hot) | 3.0 | -7.7% |
+| clock | CLK pin to the pin buffer's output (ps) | 59 | 73 (ss_hot) | 59 / 75 | -2.3% |
+| clock | CLK pin to the release, the later of `pre` and `chgb` falling (ps) | 163 | 204 (ss_hot) | 168 / 212 | -3.7% |
+| clock | CLK pin to `clk` rising at the drivers (ps) | 165 | 206 (ss_hot) | none | |
+| clock | `strobeb` falling to `chgb` rising (ps) | 92 | 114 (ss_hot) | 99 / 125 | -8.6% |
+| clock | energy per cycle from the block's own supply (fJ) | 101.3 | 105.4 (ff_hot) | 102.1 / 102.4 | +2.9% |
+| clock | loads on `pre` / `chgb` / `clk` per cycle (fF) | 17.2 / 15.8 / 33.2 | 18.1 / 15.9 / 34.3 (ff_hot) | 18.1 / 15.8 / 32.9 | +4.2% (`clk`) |
+| clock | own switched capacitance beyond the three loads, pin buffer included (fF) | 20.7 | 22.2 (ff_hot) | 20.7 | +7.3% |
+| pins | CLK / SEARCH / MASK pin, the largest of four ways (fF) | 2.47 / 1.27 / 1.18 | tt only | 2.47 / 1.26 / 1.16 | +1.3% |
+| pins | small-signal CLK / SEARCH / MASK at mid-supply, not limited (fF) | 8.24 / 3.24 / 1.42 | tt only | none | |
+
+At 0.9 V the race current is 1.043 (tt_0v9) and 1.038 (ss_hot_0v9) times DC with 17 switches, and V_ref settles 435 and 543 ns after the ramp.
 
 The detector and comparator predictions come from the device table. Its detector deck includes the same subcircuit, and its comparator deck holds a copy that a test checks device by device. For the comparator's delay, energy and kick the device table is the prediction, since the prediction file has no such figure of its own.
 
 ## Where the benches and the prediction part
 
-The first benches showed the equations wrong in many places. The equations now take these figures from the benches, and each constant names its bench in `src/tcam/equations.py`:
+The equations take these figures from the benches, and each constant names what it stands for in `src/tcam/equations.py`:
 
-- The driver's clocking, its logic per changing column, the share pulse (133 fF of switched capacitance every cycle), the shared level (0.39 of the supply), the pulse width (2.6 FO4) and the settling (2.55 time constants to 10% of the rail).
-- The CLK pin (14.1 fF), the driver clk inputs, the clk wire, the clock buffers' own load, and the kick cancel.
+- The driver's switched capacitance for a kept and for a changing column, its `clk` input, its stages from the pin to the drive node (1.65 FO4) and the line's settling (2.1 time constants after the drive node).
+- The pin capacitances, the CLK pin buffer (0.6 FO4), the release stage (1.1 FO4), the clock block's own switched capacitance (20.7 fF), the charge-off NAND's input on the strobe net (3.3 fF) and the share of a switch gate's capacitance that `chgb` draws (0.56).
 - The bias cell's static current (0.33 of I_ML), and the detector's load on the dummy line (1.5 fF).
 - The comparator offset (the Pelgrom sum times 1.22, from the 40-sample bench) and the detector offset (3.0 mV).
+- The storage cells' off currents and the gate current of their conducting pair, from the device table, which a one-cell deck matches within 2.1% at tt.
 
 Figures still more than 10% off the prediction:
 
 - **V_ref, vdet and I_ML at ff_hot (+18%, +24%, +20%) and at 0.9 V (-20% to -27%).** The bias loop runs in moderate inversion, so its level follows the supply and, at ff_hot, the lower threshold. The equations hold V_ref at 0.15 V everywhere, and I_ML follows V_ref. k holds between 0.63 and 0.72.
-- **k at ss_hot (+10.2%).** The top stacks of the chain see less gate drive, the buffer has a few mV of offset, and the mirror ratio moves with its drain voltage. These effects were not separated.
-- **Static current of the bias cell at ff_hot (+23%) and at 0.9 V (-14% to -20%).** It follows V_ref, where the equations scale it with I_ML.
+- **k at ss_hot (+10.1%).** The top stacks of the chain see less gate drive, the buffer has a few mV of offset, and the mirror ratio moves with its drain voltage. These effects were not separated.
+- **Static current and energy of the bias cell at ff_hot (+23%) and at 0.9 V (-14% to -20%).** It follows V_ref, where the equations scale it with I_ML.
 - **dml at the strobe.** The prediction is the trip point, and the bench prints the line where the strobe falls. The two differ by the latency times the slope, so this is not a miss.
-- **The kick at the decision (about +2 mV against -2.6 mV).** The equations count 17 kicks onto 0.7 pF. The bench has the bias cell's buffer, which restores V_ref during the strobe.
-- **Static energy of the bias cell (+13% at tt).** The bench takes the cycle of the sizes file (3.8 ns), and the prediction its own cycle (3.5 ns).
-- **The release (+16%).** The equations take one stage at fan-out over the 14.1 fF pin. The charge-off NAND drives 17 switch gates and their cancel inverters, more than the stage model counts.
+- **The kick at the decision (+2.1 mV at tt against -2.6 mV).** The equations count 17 kicks onto 0.7 pF. The bench has the bias cell's buffer, which restores V_ref during the strobe.
 - **Release to strobe at ff_hot (-16.5%).** The dummy line crosses vdet sooner than the equations put it. The detector's latency itself is within 5%.
-- **Energy of a kept driver column at ff_hot (+16%).** The constant is fitted at tt.
-- **The detector's trip sigma at tt (-16%).** The prediction is the worse of the two conditions.
+- **Energy of a kept driver column at ss_hot (+22%) and ff_hot (+802%).** It is leakage of a static circuit, 0.014 and 0.105 fJ a cycle, against a constant fitted at tt. Over 16 columns it is 1.7 fJ at ff_hot.
+- **The detector's trip sigma at tt (-26.5%).** The prediction is a round 3.0 mV. The trip sigma moved from 2.5 to 2.2 mV at tt when the offset bench's `clk` load took all 16 new drivers.
 
 ## What the benches show about the design
 
-- **Charge sharing of the search lines does not pay.** Sharing saves 11.6 fJ of line charge per changing column, but the change flag, the enables and the equalizer control add 26 fJ. The share pulse costs 156 fJ every cycle. A mean search then costs 741 fJ with sharing and 467 fJ with the same driver built without it, a loss of 269 to 289 fJ over the corners. By estimate, sharing would break even only near 100 fF of search line, against our 28 fF. The driver keeps it because the plan asks for it. `tests/test_periphery_driver.py` holds the two cases that would show a saving, as strict expected failures.
-- **The detector is slow.** Every stage sits near threshold (about 0.45 V at 1.08 V, FO4 about 99 ps), so none of the variants tried came near the plan's 160 ps. The auto-zeroed circuit was the fastest of them: 477 ps at tt and 610 ps at ss_hot. It also cut the detector's offset from 11 mV, the formula's figure for the earlier pMOS pair, to 2.5 to 3.0 mV.
-- **The comparator is unchanged.** No faster hold stage at equal energy was found. About 210 ps of its 530 ps goes in the NOR latch, because the StrongARM outputs first rise together to near the nMOS threshold.
-- **The energy row is far off.** With the measured terms the prediction is 5.9 fJ per bit, against 3 fJ (`design/prediction.md`). The largest terms are the equalizer control (378 fJ, mostly the share pulse), the control (342 fJ) and the match lines (295 fJ). With the unshared driver the total would be about 4.8 fJ per bit.
-- **Search delay** is predicted at 1.69 ns at ss_hot against 1.5 ns. The detector's latency is the largest part.
+- **One latch per column holds without a keeper.** The driver's dynamic drive nodes stay within 60 mV of their rails over a 15 ns high phase at ff_hot (a scratch run), and the lines within 2 mV on the bench. Against the first driver with charge sharing, a mean search takes 331 fJ of lines and drivers at tt instead of 741 fJ.
+- **The vbias capacitance is large.** 28 pMOS capacitors of 10/1 um (280 um2 of gate) hold the race current within 1.05 of DC, with ff_cold at 1.0498 and 17 switches closing. 27 capacitors gave 1.0515. The capacitance slows `vbias` at power-up to 1.6 to 2.4 us after the ramp at 1.08 V (3.1 to 3.8 us at 0.9 V), against about 0.2 us for V_ref.
+- **The clock term is held by its loads.** The strobe net (50 fF with the NAND input), `clk` to the drivers (33 fF), `pre` (18 fF) and `chgb` (16 fF) come to about 138 fJ at tt before the clock block's own 24 fJ. A size search of the clock block went from about 35 to 24 fJ of its own before the release ran out of delay.
+- **The detector is slow.** Every stage sits near threshold (about 0.45 V at 1.08 V, FO4 about 99 ps), so none of the variants tried came near the plan's 160 ps. The auto-zeroed circuit was the fastest of them: 477 ps at tt and 610 ps at ss_hot.
+- **The comparator is unchanged.** About 210 ps of its 530 ps goes in the NOR latch, because the StrongARM outputs first rise together to near the nMOS threshold.
+- **Energy.** With the measured terms the prediction is 3.93 fJ per bit at tt and 3.95 at the worst corner, against 3 fJ (design/prediction.md). Each term against the lean periphery's budget is in doc/energy.md.
+- **Search delay** is predicted at 1.81 ns at ss_hot against 1.5 ns. The detector's latency and the comparator are the largest parts, and the pin buffer added 75 ps.
 
 ## Not done
 
 - No bench runs at supplies above 1.08 V. The 0.9 V conditions are run by the bias, charge and detector benches only.
-- The driver's flag latch closes about two gate delays before a new driven word can reach it. This race was run at the four corners but not under mismatch.
+- The driver's dynamic hold was run at the four corners but not under mismatch, and with an ideal 30 ps `clk` edge at the driver. SEARCH and MASK must hold past `clk` rising at the drivers, which comes 206 ps after the CLK pin at ss_hot.
+- The charge bench runs one race after a long rest. In a train of searches the bias cell holds the mean of `vbias`, so a race then sees slightly less than the single race's kick. This was not run.
+- No power-up time is specified, so nothing yet holds the slow start of `vbias`. The power-up bench of the array will show how many searches it costs.
+- The `strobeb` edge after CLK falls is not counted in the equations' cycle. The NAND needs `strobeb` high again before the next CLK rising, which took 945 ps at ss_hot_0v9 in a scratch run of the clock block outside the benches.
 - The detector's trip sigma was run on a 10 mV/ns ramp only. At the dummy line's real slope, spread in the later stages' delay adds to the strobe time, and that is not measured.
-- The strobe buffer's 47 fF load leaves out the charge-off NAND's input, about 7 fF since the NAND was widened to 2 um.
-- The wiring of the control, clk and share lines is estimated at about 0.2 fF/um until the array is drawn.
+- The wiring of the control and clk lines is estimated at about 0.2 fF/um until the array is drawn.
 - The sizing variables V_ref, k and the detector fraction are set in the bias cell by tap and mirror ratios, which the equations' search does not know. `make size` therefore predicts the committed sizes without a search, and `make search` runs the search and rewrites the sizes file.
