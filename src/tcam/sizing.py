@@ -426,8 +426,10 @@ def tables(outcome, inputs):
 
     # MATCH-LINE FLOOR
     worst = max(outcome.floors, key=outcome.floors.get)
-    lines.append(f"Match-line floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off), margin the larger of the "
-                 f"margin row's limit and the mismatch row's need, I_ML lowered to the delay row's limit; "
+    delay, margin, mc = (next(check for check in inputs.rows if check.key == key and not check.stretch)
+                         for key in ("delay_ns", "margin_mv", "mc_errors"))
+    lines.append(f"Match-line floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off), margin the larger of the limit "
+                 f"of {margin.row} and the need of {mc.row}, I_ML lowered to the limit of {delay.row}; "
                  f"worst corner {worst}")
     lines.append("")
     table(["figure", *corners],

@@ -97,7 +97,7 @@ Energy by term, mean search of the sequence (half the pairs change), cycle 3.80 
 | total (fJ per search) | 1007.0 | 994.2 | 1010.5 | 1009.9 | 855 | 931 |
 | per bit (fJ) | 3.933 | 3.884 | 3.947 | 3.945 | 3.34 | 3.64 |
 
-Match-line floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off), margin the larger of the margin row's limit and the mismatch row's need, I_ML lowered to the delay row's limit; worst corner ff_hot
+Match-line floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off), margin the larger of the limit of sense_margin and the need of search_errors_mc, I_ML lowered to the limit of search_delay; worst corner ff_hot
 
 | figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|

@@ -97,7 +97,7 @@ The strobe net itself (50 fF, about 59 fJ at tt) has no bench apart from the det
 ### Floor set by the measured lines
 
 - **Search lines.** 8.5 changing columns of C_SL at VDD squared are 266 fJ at tt (26.8 fF). The equations' mean search, with the unmasked column, is 282 fJ.
-- **Match lines.** The floor is 17 VDD (C_ML (V_mm + margin) + I_ML t_off), with I_ML lowered to the delay row's limit and the margin the larger of the sense_margin row's limit and the mismatch row's need. It is 250, 254, 242 and 263 fJ at tt, ss_hot, ff_cold and ff_hot. With the first comparator's sigmas the need is 4.41 times the sum of the lead's and the mismatch side's sigma, 166 mV at tt and 202 mV at ff_hot, so the floor is set by the comparator. The worst corner is ff_hot.
+- **Match lines.** The floor is 17 VDD (C_ML (V_mm + margin) + I_ML t_off), with I_ML lowered to the limit of search_delay and the margin the larger of the limit of sense_margin and the need of search_errors_mc. It is 250, 254, 242 and 263 fJ at tt, ss_hot, ff_cold and ff_hot. With the first comparator's sigmas the need is 4.41 times the sum of the lead's and the mismatch side's sigma, 166 mV at tt and 202 mV at ff_hot, so the floor is set by the comparator. The worst corner is ff_hot.
 - **Comparators.** The size that the mismatch row needs is chosen in the strobe and decision issue. By the architecture plan's probe, a 9.5 mV StrongARM would cost about 28 fJ a decision, so it is traded against the window at the strobe rather than bought outright.
 - **Storage leakage.** 13.6 fJ at ff_hot, and under 0.2 fJ at the other corners.
 
