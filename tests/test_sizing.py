@@ -144,6 +144,7 @@ def test_report_gives_the_budget_the_floor_and_the_delay_parts():
     assert "| search-line drivers |" in text and "| 55 | 60 |" in text
     assert "| total (fJ per search) |" in text and "| 855 | 931 |" in text
     assert "| match-line floor (fJ) |" in text
+    assert "| rows it fails |" in text
     for part in ("CLK pin buffer", "release", "race, release to the strobe", "comparator, strobe to MATCH"):
         assert f"| {part} |" in text
     # the floor is printed at every corner, and the prediction file carries it
@@ -158,3 +159,47 @@ def test_report_refuses_a_specification_without_a_margin_limit():
     choice = sizing.choose(found, stand_in.DESIGN, required, generations=0)
     with pytest.raises(SizingError, match="margin limit"):
         sizing.outcome(found, choice, required, [])
+
+
+# COMPARATOR AND STROBE STUDY
+def sizing_figures(offset, energy):
+    return {"offset_mv": offset, "energy_fj": energy, "energy_toggle_fj": energy + 2.0, "delay_ps": 60.0,
+            "input_cap_ff": 1.0, "strobe_cap_ff": 2.0, "kickback_fc": 0.5, "kickback_ml_fc": 0.5}
+
+
+def sizings(*pairs):
+    conditions = [corner.name for corner in inputs().limits.conditions()]
+    return {name: {condition: sizing_figures(offset, energy) for condition in conditions}
+            for name, offset, energy in pairs}
+
+
+def test_sizing_table_puts_the_sizing_in_place():
+    table = sizing.SizingTable(Table(), "wide", sizings(("wide", 7.0, 9.0))["wide"])
+    device = table.condition("tt")
+    assert device["comparator_offset_mv"] == 7.0 and device["comparator_energy_fj"] == 9.0
+    assert device["comparator_strobe_cap_characterized_ff"] == stand_in.DEVICE["comparator_strobe_cap_ff"]
+    assert table.mismatch is Table.mismatch
+
+
+def test_sizing_table_refuses_a_missing_condition_or_figure():
+    with pytest.raises(SizingError, match="no figures at ff_hot"):
+        sizing.SizingTable(Table(), "short", {"tt": sizing_figures(7.0, 9.0)}).condition("ff_hot")
+    figures = sizing_figures(7.0, 9.0)
+    del figures["kickback_fc"]
+    with pytest.raises(SizingError, match="has no kickback_fc"):
+        sizing.SizingTable(Table(), "short", {"tt": figures}).condition("tt")
+
+
+@pytest.mark.parametrize("order", [(("lean", 4.0, 5.0), ("wide", 4.0, 9.0)), (("wide", 4.0, 9.0), ("lean", 4.0, 5.0))])
+def test_study_puts_the_cheaper_sizing_first_in_either_order(order):
+    found = inputs()
+    required = montecarlo.required_sigma()
+    rows = sizing.study(found, stand_in.DESIGN, required, sizings(*order), generations=1)
+    assert [row.sizing for row in rows] == ["lean", "wide"]
+    # at equal offset the only difference is 17 decisions and two toggles of 4 fJ more
+    assert rows[1].cost_fj - rows[0].cost_fj == pytest.approx(17 * 4.0, rel=0.2)
+
+
+def test_study_refuses_an_empty_table():
+    with pytest.raises(SizingError, match="no sizings"):
+        sizing.study(inputs(), stand_in.DESIGN, montecarlo.required_sigma(), {})

@@ -497,7 +497,10 @@ def energy_terms(design, device, parts, figures, c_sl, race, charge_off_ps, chan
 
     # Release, clk to the drivers and the strobe net, then the detector less the strobe net it drives
     release_load = sum(release_loads_ff(device, parts))
-    strobe_extra = LINES * _row(device, "comparator_strobe_cap_ff") * (design.comparator_scale - 1.0)
+    # The strobe net was sized for the characterized comparator; a sizing of the study brings its own input
+    key = "comparator_strobe_cap_characterized_ff"
+    characterized = _row(device, key if key in device else "comparator_strobe_cap_ff")
+    strobe_extra = LINES * (_row(device, "comparator_strobe_cap_ff") * design.comparator_scale - characterized)
     clock_load = release_load + CLK_WIRE_FF + BITS * DRIVER_CLK_FF + CLOCK_INTERNAL_FF
     strobe = parts.strobe_load_ff + CHARGE_OFF_STROBE_FF + strobe_extra
     terms["clock, release and strobe"] = (clock_load + strobe) * square

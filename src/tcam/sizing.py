@@ -450,6 +450,10 @@ def tables(outcome, inputs):
     ]
     for name, get in sigma_rows:
         rows.append([f"sigma of {name}", *(f"{get(results[c]):.3g}" for c in corners)])
+    rows.append(["lead in its sigmas", *(f"{results[c].lead_mv / results[c].sigma['lead_mv']:.2f}" for c in corners)])
+    rows.append(["mismatch side in its sigmas",
+                 *(f"{results[c].mismatch_side_mv / results[c].sigma['mismatch_side_mv']:.2f}" for c in corners)])
+    rows.append(["required on each side", *(f"{outcome.required:.2f}" for c in corners)])
     predictions = outcome.predictions
     rows.append(["P(wrong), matching word", *(f"{predictions[c].match_side:.2e}" for c in corners)])
     rows.append(["P(wrong), single-mismatch word", *(f"{predictions[c].mismatch_side:.2e}" for c in corners)])
@@ -463,18 +467,32 @@ def tables(outcome, inputs):
 
     # FAULT
     faulted = outcome.faulted
-    margin_row = next((check for check in inputs.rows if check.key == "margin_mv" and not check.stretch), None)
     rows = [["sense margin (mV)", *(f"{faulted[c].margin_mv:.1f}" for c in corners)],
             ["strobe after the release (ps)", *(f"{faulted[c].strobe_ps:.0f}" for c in corners)],
             ["C_ML (fF)", *(f"{faulted[c].c_ml_ff:.1f}" for c in corners)],
             ["R_stack (kOhm)", *(f"{faulted[c].r_stack_ohm / 1000:.2f}" for c in corners)]]
-    if margin_row is not None:
-        rows.append(["caught by the margin row", *("yes" if slack(margin_row, faulted[c].margin_mv) < 0 else "no"
-                                                   for c in corners)])
+    rows += [["lead (mV)", *(f"{faulted[c].lead_mv:.1f}" for c in corners)],
+             ["mismatch side (mV)", *(f"{faulted[c].mismatch_side_mv:.1f}" for c in corners)],
+             ["least sigma per decision", *(f"{montecarlo.least_sigmas(faulted[c]):.2f}" for c in corners)]]
+    failing = {c: [] for c in corners}
+    for check in inputs.rows:
+        if check.stretch or check.key not in ("margin_mv", "errors", "mc_errors"):
+            continue
+        for c in corners:
+            if c not in check.corners:
+                continue
+            value = value_of(check, faulted[c], None, outcome.required)
+            missed = value < outcome.required if check.key == "mc_errors" else slack(check, value) < 0
+            if missed:
+                failing[c].append(check.row)
+    rows.append(["rows it fails", *(", ".join(failing[c]) or "none" for c in corners)])
     lines.append(f"Planted fault, compare widths halved to {outcome.choice.design.compare_w / 2:.3f} um "
                  "(dummy and lead follow, the replica does not), at the real strobe time")
     lines.append("")
     table(["figure", *corners], rows)
+    if not any(failing.values()):
+        lines.append("No predicted row catches the planted fault at any corner.")
+        lines.append("")
 
     # STRETCH
     if outcome.stretch:
@@ -596,3 +614,141 @@ def prediction_md(outcome, inputs, sources):
     lines += summary(outcome)
     lines += tables(outcome, inputs)
     return "\n".join(lines).rstrip() + "\n"
+
+
+# COMPARATOR AND STROBE STUDY
+# Every comparator sizing of the study table is paired with the strobe that it needs: V_ref, k,
+# the detector's trip point and the lead move until both decision sides hold the required sigma
+# at every corner, with the delay and margin rows met, at the least energy of the comparators,
+# match lines and detector together at the worst corner.
+STUDY_VARIABLES = (
+    ("vref", 0.12, 0.40, 0.005),
+    ("k", 0.30, 0.90, 0.01),
+    ("detector_fraction", 0.30, 0.95, 0.01),
+    ("lead_columns", 0, 16, 1),
+)
+STUDY_TERMS = ("comparators", "match lines", "detector")
+SHORTFALL_FJ = 1000.0   # energy charged per unit of normalised shortfall, far above any term
+
+
+class SizingTable:
+    """The device table with one comparator sizing's figures in place of the characterized ones."""
+
+    FIGURES = {"offset_mv": "comparator_offset_mv", "energy_fj": "comparator_energy_fj",
+               "energy_toggle_fj": "comparator_energy_toggle_fj", "delay_ps": "comparator_delay_ps",
+               "input_cap_ff": "comparator_input_cap_ff", "strobe_cap_ff": "comparator_strobe_cap_ff",
+               "kickback_fc": "comparator_kickback_fc", "kickback_ml_fc": "comparator_kickback_ml_fc"}
+
+    def __init__(self, table, name, conditions):
+        self.table = table
+        self.name = name
+        self.conditions = conditions
+        self.mismatch = table.mismatch
+        self.characterized = table.characterized
+
+    def condition(self, name):
+        row = self.table.condition(name)
+        device = {key: row[key] for key in row.keys()}
+        if name not in self.conditions:
+            raise SizingError(f"comparator sizing {self.name} has no figures at {name}")
+        figures = self.conditions[name]
+        missing = sorted(set(self.FIGURES) - set(figures))
+        if missing:
+            raise SizingError(f"comparator sizing {self.name} at {name} has no {', '.join(missing)}")
+        device["comparator_strobe_cap_characterized_ff"] = device["comparator_strobe_cap_ff"]
+        for key, row in self.FIGURES.items():
+            device[row] = figures[key]
+        return device
+
+
+@dataclass
+class StudyRow:
+    sizing: str
+    design: Design
+    cost_fj: float          # comparators, match lines and detector at their worst corner
+    shortfall: float        # 0 when every constraint holds
+    least_sigma: float
+    delay_ns: float
+    energy_fj_per_bit: float
+
+
+def study_cost(design, inputs, required):
+    """(cost in fJ, normalised shortfall) of one design, or None where the equations cannot evaluate it."""
+    try:
+        results = evaluate(design, inputs)
+    except (EquationsError, montecarlo.MonteCarloError, ValueError, ZeroDivisionError, OverflowError):
+        return None
+    shortfall = 0.0
+    for check in inputs.rows:
+        if check.stretch or check.key not in ("delay_ns", "margin_mv", "mc_errors", "errors"):
+            continue
+        for name in check.corners:
+            value = value_of(check, results[name], None, required)
+            found = (value - required) / required if check.key == "mc_errors" else slack(check, value)
+            shortfall += max(0.0, -found)
+    cost = max(sum(figures.energy_fj[term] for term in STUDY_TERMS) for figures in results.values())
+    return cost, shortfall, results
+
+
+def study_one(inputs, base, required, generations):
+    """The cheapest strobe for the comparator that inputs' table carries."""
+    bounds = [(low, high) for _, low, high, _ in STUDY_VARIABLES]
+    integrality = [name == "lead_columns" for name, *_ in STUDY_VARIABLES]
+
+    def design_of(vector):
+        values = dict(zip((name for name, *_ in STUDY_VARIABLES), vector))
+        values["lead_columns"] = int(round(values["lead_columns"]))
+        return replace(base, **values)
+
+    def objective(vector):
+        found = study_cost(design_of(vector), inputs, required)
+        if found is None:
+            return INFEASIBLE * SHORTFALL_FJ
+        cost, shortfall, _ = found
+        return cost + SHORTFALL_FJ * shortfall
+
+    margin = 1e-6
+    start = [min(max(float(getattr(base, name)), low + margin * (high - low)), high - margin * (high - low))
+             for name, low, high, _ in STUDY_VARIABLES]
+    result = differential_evolution(objective, bounds, seed=SEED, maxiter=generations, popsize=POPULATION,
+                                    tol=0, atol=0, polish=False, integrality=integrality, x0=start)
+    design = design_of(result.x)
+    values = {}
+    for name, low, high, step in STUDY_VARIABLES:
+        value = min(max(round(getattr(design, name) / step) * step, low), high)
+        values[name] = int(round(value)) if name == "lead_columns" else round(float(value), 4)
+    return replace(design, **values)
+
+
+def study(inputs, base, required, sizings, generations=GENERATIONS):
+    """One row per comparator sizing: its cheapest strobe, cheapest first."""
+    if not sizings:
+        raise SizingError("the comparator study has no sizings")
+    rows = []
+    for name, conditions in tqdm(sizings.items(), desc="comparator study", unit="sizing", leave=False):
+        table = SizingTable(inputs.table, name, conditions)
+        found_inputs = replace(inputs, table=table)
+        design = study_one(found_inputs, replace(base, comparator_scale=1.0), required, generations)
+        found = study_cost(design, found_inputs, required)
+        if found is None:
+            raise SizingError(f"comparator sizing {name}: the chosen strobe cannot be evaluated")
+        cost, shortfall, results = found
+        worst_sigma = min(montecarlo.least_sigmas(figures) for figures in results.values())
+        rows.append(StudyRow(name, design, cost, shortfall, worst_sigma,
+                             max(figures.delay_ns for figures in results.values()),
+                             results[inputs.limits.corners[0].name].energy_fj_per_bit))
+    return sorted(rows, key=lambda row: (row.shortfall > 0, row.cost_fj))
+
+
+def study_table(rows):
+    lines = ["Comparator sizing and strobe: the cheapest strobe for each sizing, cheapest first", "",
+             "| sizing | V_ref (V) | k | detector fraction | lead columns | least sigma | delay, worst (ns) "
+             "| comparators, match lines and detector, worst corner (fJ) | energy at tt (fJ/bit) | holds |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        design = row.design
+        lines.append(f"| {row.sizing} | {design.vref:.3f} | {design.k:.2f} | {design.detector_fraction:.2f} "
+                     f"| {design.lead_columns} | {row.least_sigma:.2f} | {row.delay_ns:.3f} | {row.cost_fj:.1f} "
+                     f"| {row.energy_fj_per_bit:.3f} | {'yes' if row.shortfall == 0 else 'no'} |")
+    lines.append("")
+    return lines

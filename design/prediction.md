@@ -116,6 +116,9 @@ Monte Carlo prediction from the kit's mismatch coefficients
 | sigma of strobe time (ps) | 8.08 | 10.5 | 6.89 | 8.52 |
 | sigma of lead (mV) | 19 | 19 | 19.6 | 23 |
 | sigma of mismatch side (mV) | 18.6 | 18.6 | 19.1 | 22.7 |
+| lead in its sigmas | 7.99 | 7.94 | 6.80 | 3.89 |
+| mismatch side in its sigmas | 3.19 | 3.19 | 3.16 | 2.80 |
+| required on each side | 4.41 | 4.41 | 4.41 | 4.41 |
 | P(wrong), matching word | 6.82e-16 | 9.88e-16 | 5.10e-12 | 5.02e-05 |
 | P(wrong), single-mismatch word | 7.05e-04 | 7.07e-04 | 7.90e-04 | 2.56e-03 |
 | yield over 40 samples | 0.4053 | 0.4046 | 0.3638 | 0.0362 |
@@ -131,7 +134,10 @@ Planted fault, compare widths halved to 0.200 um (dummy and lead follow, the rep
 | strobe after the release (ps) | 657 | 851 | 524 | 556 |
 | C_ML (fF) | 36.9 | 37.1 | 36.8 | 37.0 |
 | R_stack (kOhm) | 8.48 | 11.53 | 6.94 | 9.07 |
-| caught by the margin row | no | no | no | yes |
+| lead (mV) | 196.1 | 190.0 | 178.2 | 125.4 |
+| mismatch side (mV) | 2.6 | -0.1 | 7.7 | 13.0 |
+| least sigma per decision | 0.13 | -0.00 | 0.39 | 0.56 |
+| rows it fails | search_errors_mc | search_errors_mc | search_errors_mc | sense_margin, search_errors_mc |
 
 Stretch rows at 0.9 V (gate nothing)
 
