@@ -273,3 +273,40 @@ def test_lines_refused(case, message):
 def test_lines_missing_file(tmp_path):
     with pytest.raises(EquationsError, match="does not exist"):
         equations.load_lines(tmp_path / "absent.toml")
+
+
+# BIAS CELL INTEGERS
+TAPPED = Design(**{**DESIGN.__dict__, "loop_stacks": 25, "vref_stacks": 20, "detector_stacks": 15,
+                   "mirror_units": 15})
+
+
+def test_reference_from_the_integers_against_hand():
+    vref, level, trip, static = equations.reference(TAPPED, "tt")
+    # 25 stacks: the chain's top is 186.2 mV, V_ref 20 stacks up with 6.4 mV of buffer offset
+    assert vref == pytest.approx(0.1862 * 0.8 ** 1.1563 + 0.0064, rel=1e-9)
+    assert 0.149 < vref < 0.152
+    assert trip == pytest.approx(0.1862 * 0.6 ** 1.1563, rel=1e-9)
+    assert level == pytest.approx(0.1007, rel=1e-9) and static == pytest.approx(6.60, rel=1e-9)
+    # one more mirror unit raises the settled level, one more loop stack lowers it
+    assert equations.reference(Design(**{**TAPPED.__dict__, "mirror_units": 16}), "tt")[1] > level
+    assert equations.reference(Design(**{**TAPPED.__dict__, "loop_stacks": 26}), "tt")[1] < level
+
+
+def test_reference_drives_the_race():
+    figures = predict(TAPPED)
+    vref, level, trip, _ = equations.reference(TAPPED, "tt")
+    assert figures.vref == vref and figures.v_detector == trip
+    assert figures.r_replica_ohm == pytest.approx(equations.stack_ohm(DEVICE, 0.4, level))
+
+
+def test_reference_outside_the_fitted_conditions_is_left_to_the_design():
+    assert equations.reference(TAPPED, "tt_0v9") is None
+    assert equations.reference(DESIGN, "tt") is None
+
+
+@pytest.mark.parametrize("taps", [(25, 15, 15, 15), (25, 15, 20, 15), (25, 25, 15, 15), (25, 20, 15, 0)])
+def test_reference_refuses_taps_out_of_order(taps):
+    design = Design(**{**DESIGN.__dict__, **dict(zip(("loop_stacks", "vref_stacks", "detector_stacks",
+                                                         "mirror_units"), taps))})
+    with pytest.raises(EquationsError, match="taps must rise"):
+        equations.reference(design, "tt")

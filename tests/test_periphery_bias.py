@@ -32,6 +32,7 @@ def test_quick_run_at_tt_settles_near_the_target(tmp_path):
     assert 0.12 < found["vref_v"] < 0.18
     assert 0.6 < found["vdet_v"] / found["vref_v"] < 0.76
     assert 0.55 < found["k"] < 0.75
+    assert 10 < found["line_ua"] < 30
     assert 0 < found["static_ua"] < 10
     assert 0 <= found["startup_ns"] < 200
     assert 0 <= found["bias_startup_ns"] < 3000
@@ -45,6 +46,7 @@ def test_known_sink_charging_time_and_capacitor(tmp_path):
     assert values["startup_ns"] == pytest.approx(500 * math.log(100), rel=0.02)
     assert values["bias_startup_ns"] == pytest.approx(250 * math.log(100), rel=0.02)
     assert values["k"] == pytest.approx(0.1 / 0.15, rel=0.01)
+    assert values["line_ua"] == pytest.approx(10.0, rel=0.01)
     assert values["vref_cap_pf"] == pytest.approx(1.0, rel=0.01)
     assert values["vbias_cap_pf"] == pytest.approx(2.0, rel=0.01)
 
@@ -66,6 +68,7 @@ def test_unsettled_node_prints_no_number(tmp_path, case, name):
 @pytest.mark.parametrize("case, message", [
     ("periphery_bias_missing.out", "printed 0 'static_ua' lines"),
     ("periphery_bias_missing_cap.out", "printed 0 'vbias_cap_pf' lines"),
+    ("periphery_bias_missing_line.out", "printed 0 'line_ua' lines"),
     ("periphery_bias_garbled.out", "static_ua = '5.2.57'"),
 ])
 def test_bad_print_fails(case, message):
@@ -74,7 +77,7 @@ def test_bad_print_fails(case, message):
 
 
 def settled(**changes):
-    values = {"vref_v": 0.15, "vdet_v": 0.102, "vbias_v": 0.42, "k": 0.65, "static_ua": 5.0, "startup_ns": 150,
+    values = {"vref_v": 0.15, "vdet_v": 0.102, "vbias_v": 0.42, "k": 0.65, "line_ua": 20.0, "static_ua": 5.0, "startup_ns": 150,
               "bias_startup_ns": 1900, "vref_cap_pf": 0.8, "vbias_cap_pf": 3.6}
     return {**values, **changes}
 

@@ -15,7 +15,8 @@ Xbias vbias vref vdet bias_vdd 0 tcam_bias
 * CHARGE DEVICES ON VBIAS
 * Sixteen lines held in precharge and one line racing onto a conducting cell stack
 Xline line 0 0 vbias vdd 0 tcam_ml_charge
-Xsearch line vdd stack 0 sg13_lv_nmos w={size.compare.search_w}u l={size.compare.search_l}u
+Vline_sense line line_stack 0
+Xsearch line_stack vdd stack 0 sg13_lv_nmos w={size.compare.search_w}u l={size.compare.search_l}u
 Xdata stack vdd 0 0 sg13_lv_nmos w={size.compare.data_w}u l={size.compare.data_l}u
 Xheld1 held1 vdd vdd vbias vdd 0 tcam_ml_charge
 Xheld2 held2 vdd vdd vbias vdd 0 tcam_ml_charge
@@ -52,6 +53,7 @@ meas tran final find v(vref) at=10u
 meas tran vdet_settled find v(vdet) at=10u
 meas tran vbias_settled find v(vbias) at=10u
 meas tran line_v find v(line) at=10u
+meas tran line_a find i(vline_sense) at=10u
 meas tran supply_a find i(vbias_supply) at=10u
 let late = (time ge 8u) * (time le 10u)
 let highest = vecmax(v(vref) * late - 1e3 * (1 - late))
@@ -62,11 +64,13 @@ let vref_v = final
 let vdet_v = vdet_settled
 let vbias_v = vbias_settled
 let k = line_v / final
+let line_ua = 1e6 * line_a
 let static_ua = -1e6 * supply_a
 echo "vref_v = $&vref_v"
 echo "vdet_v = $&vdet_v"
 echo "vbias_v = $&vbias_v"
 echo "k = $&k"
+echo "line_ua = $&line_ua"
 echo "static_ua = $&static_ua"
 
 * START-UP

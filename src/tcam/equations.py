@@ -51,6 +51,19 @@ CHARGE_OFF_STAGES = 1      # strobe to the charge switches' gates, in FO4 delays
 RACE_HOLD_PS = 50.0        # race phase kept open past the comparators' decision
 CYCLE_STEP_NS = 0.1
 
+# BIAS CELL
+# The reference from the bias cell's integers, fitted on the bias bench over a sweep of each
+# integer at 1.08 V (doc/periphery.md): with L loop stacks and M mirror units, the chain's top
+# is A (L/25)^-alpha, a tap n stacks up reads top (n/L)^p, V_ref adds the buffer's offset, the
+# settled single mismatch is B (M/15)^q (L/25)^-beta and the static current E (L/25)^-t.
+# Each is within 2.2% of the bench over the sweep.
+BIAS_MODEL = {   # A V, alpha, p, offset V, B V, q, beta, E uA, t
+    "tt": (0.1862, -0.0004, 1.1563, 0.0064, 0.1007, 0.8563, 0.8861, 6.60, 0.905),
+    "ss_hot": (0.1880, -0.2684, 1.1400, 0.0065, 0.1022, 0.8319, 0.6971, 5.13, 0.668),
+    "ff_cold": (0.1770, 0.4769, 1.1388, 0.0064, 0.0989, 0.9782, 1.3346, 7.54, 1.298),
+    "ff_hot": (0.2232, -0.2796, 1.1213, 0.0029, 0.1223, 0.8408, 0.7004, 7.25, 0.657),
+}
+
 # BUDGET
 # The lean periphery's energy budget in fJ per mean search, at tt and at each term's worst corner
 # (architecture, "The lean periphery").
@@ -187,6 +200,10 @@ class Design:
     driver_p_w: float         # um, search-line driver pMOS (the nMOS is half)
     sense: str = "comparator" # or "nsense", the ML-gated nMOS input
     release: str = "setup"    # or "replica", a replica search line
+    loop_stacks: int = 0      # bias cell integers; 0 leaves V_ref, k and the trip point to the fields above
+    vref_stacks: int = 0
+    detector_stacks: int = 0
+    mirror_units: int = 0
 
 
 @dataclass(frozen=True)
@@ -207,6 +224,24 @@ def parts_from_sizes(sizes):
     return Parts(charge["l"], charge["switch_w"], sizes.part("precharge", "w")["w"], bias["replica_w"],
                  int(bias["vref_stacks"]), bias["vref_cap_pf"],
                  sizes.part("detector", "strobe_load_ff")["strobe_load_ff"])
+
+
+def reference(design, condition):
+    """(V_ref, settled single-mismatch level, trip point, static uA) that the bias cell's integers give,
+    or None where the design has no integers or the model was not fitted at the condition."""
+    if not design.loop_stacks or condition not in BIAS_MODEL:
+        return None
+    loop, vref_tap, detector_tap, units = (design.loop_stacks, design.vref_stacks, design.detector_stacks,
+                                           design.mirror_units)
+    if not 0 < detector_tap < vref_tap < loop or units < 1:
+        raise EquationsError(f"bias cell taps {detector_tap} and {vref_tap} of {loop} stacks with {units} mirror "
+                             "units: the taps must rise from the detector to V_ref below the loop's top")
+    top, alpha, power, offset, level, q, beta, static, t = BIAS_MODEL[condition]
+    chain = top * (loop / 25) ** -alpha
+    return (chain * (vref_tap / loop) ** power + offset,
+            level * (units / 15) ** q * (loop / 25) ** -beta,
+            chain * (detector_tap / loop) ** power,
+            static * (loop / 25) ** -t)
 
 
 # DEVICE FIGURES
@@ -344,6 +379,9 @@ def predict(design, condition, device, lines, parts, cycle_ns=None, mismatch=Non
     else:
         vref = design.vref
         level = design.k * vref
+    bias = None if design.sense == "nsense" else reference(design, condition.name)
+    if bias is not None:
+        vref, level = bias[0], bias[1]
     r_replica = stack_ohm(device, parts.replica_w, level)
     r_stack = stack_ohm(device, design.compare_w, level)
     settled = level / r_replica * 1e6      # uA into a conducting line at the level
@@ -368,7 +406,7 @@ def predict(design, condition, device, lines, parts, cycle_ns=None, mismatch=Non
         return exponential(a / conductance, c / conductance, time_ps * 1e-12)
 
     # STROBE
-    v_detector = design.detector_fraction * vref
+    v_detector = design.detector_fraction * vref if bias is None else bias[2]
     if not 0 < v_detector < vref:
         raise EquationsError(f"{condition.name}: the detector's trip point {v_detector:.3f} V must lie between 0 and "
                              f"V_ref {vref:.3f} V")
@@ -506,8 +544,9 @@ def energy_terms(design, device, parts, figures, c_sl, race, charge_off_ps, chan
     terms["clock, release and strobe"] = (clock_load + strobe) * square
     terms["detector"] = _row(device, "detector_energy_fj") - parts.strobe_load_ff * square
 
-    # Bias cell and its V_ref buffer, in proportion to I_ML
-    static_ua = BIAS_STATIC_SHARE * figures.i_ml_ua
+    # Bias cell and its V_ref buffer: from its integers where the model holds, else in proportion to I_ML
+    bias = None if design.sense == "nsense" else reference(design, figures.condition)
+    static_ua = BIAS_STATIC_SHARE * figures.i_ml_ua if bias is None else bias[3]
     terms["bias and V_ref buffer"] = static_ua * vdd * figures.cycle_ns * 1e-6 * 1e-9 * 1e15
 
     # Two storage cells per bit, each with one pull-down, one pull-up and one access device off, and

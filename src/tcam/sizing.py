@@ -543,6 +543,7 @@ def summary(outcome):
 
 # WRITING
 GRID = 0.005
+TAPS = ("loop_stacks", "vref_stacks", "detector_stacks", "mirror_units")   # the bias cell's integers
 
 
 def _on_grid(value):
@@ -556,6 +557,8 @@ def apply(design, sizes, characterized, cycle_ns):
                           "detector_fraction": design.detector_fraction, "cycle_ns": round(cycle_ns, 3),
                           "input": design.sense, "release": design.release}
     periphery.setdefault("charge", {})["w"] = _on_grid(design.charge_w)
+    if design.loop_stacks:
+        periphery.setdefault("bias", {}).update({name: getattr(design, name) for name in TAPS})
     driver = periphery.setdefault("driver", {})
     driver["p_w"] = _on_grid(design.driver_p_w)
     driver["n_w"] = _on_grid(design.driver_p_w / 2)
@@ -569,10 +572,11 @@ def apply(design, sizes, characterized, cycle_ns):
 def base_design(sizes):
     """The sizing variables as the sizes file holds them, the start of the search."""
     sense = sizes.part("sense", "vref", "k", "lead_columns", "detector_fraction")
+    taps = sizes.part("bias", *TAPS)
     return Design(compare_w=sizes.compare.search_w, vref=sense["vref"], k=sense["k"],
                   lead_columns=int(sense["lead_columns"]), detector_fraction=sense["detector_fraction"],
                   comparator_scale=1.0, charge_w=sizes.part("charge", "w")["w"],
-                  driver_p_w=sizes.part("driver", "p_w")["p_w"])
+                  driver_p_w=sizes.part("driver", "p_w")["p_w"], **{name: int(taps[name]) for name in TAPS})
 
 
 def prediction_toml(outcome, inputs):
@@ -622,9 +626,10 @@ def prediction_md(outcome, inputs, sources):
 # at every corner, with the delay and margin rows met, at the least energy of the comparators,
 # match lines and detector together at the worst corner.
 STUDY_VARIABLES = (
-    ("vref", 0.12, 0.40, 0.005),
-    ("k", 0.30, 0.90, 0.01),
-    ("detector_fraction", 0.30, 0.95, 0.01),
+    ("loop_stacks", 18, 32, 1),
+    ("vref_stacks", 6, 31, 1),
+    ("detector_stacks", 3, 30, 1),
+    ("mirror_units", 6, 30, 1),
     ("lead_columns", 0, 16, 1),
 )
 STUDY_TERMS = ("comparators", "match lines", "detector")
@@ -670,6 +675,7 @@ class StudyRow:
     least_sigma: float
     delay_ns: float
     energy_fj_per_bit: float
+    vref_tt: float
 
 
 def study_cost(design, inputs, required):
@@ -693,12 +699,10 @@ def study_cost(design, inputs, required):
 def study_one(inputs, base, required, generations):
     """The cheapest strobe for the comparator that inputs' table carries."""
     bounds = [(low, high) for _, low, high, _ in STUDY_VARIABLES]
-    integrality = [name == "lead_columns" for name, *_ in STUDY_VARIABLES]
+    integrality = [True] * len(STUDY_VARIABLES)
 
     def design_of(vector):
-        values = dict(zip((name for name, *_ in STUDY_VARIABLES), vector))
-        values["lead_columns"] = int(round(values["lead_columns"]))
-        return replace(base, **values)
+        return replace(base, **{name: int(round(value)) for (name, *_), value in zip(STUDY_VARIABLES, vector)})
 
     def objective(vector):
         found = study_cost(design_of(vector), inputs, required)
@@ -712,12 +716,7 @@ def study_one(inputs, base, required, generations):
              for name, low, high, _ in STUDY_VARIABLES]
     result = differential_evolution(objective, bounds, seed=SEED, maxiter=generations, popsize=POPULATION,
                                     tol=0, atol=0, polish=False, integrality=integrality, x0=start)
-    design = design_of(result.x)
-    values = {}
-    for name, low, high, step in STUDY_VARIABLES:
-        value = min(max(round(getattr(design, name) / step) * step, low), high)
-        values[name] = int(round(value)) if name == "lead_columns" else round(float(value), 4)
-    return replace(design, **values)
+    return design_of(result.x)
 
 
 def study(inputs, base, required, sizings, generations=GENERATIONS):
@@ -736,19 +735,22 @@ def study(inputs, base, required, sizings, generations=GENERATIONS):
         worst_sigma = min(montecarlo.least_sigmas(figures) for figures in results.values())
         rows.append(StudyRow(name, design, cost, shortfall, worst_sigma,
                              max(figures.delay_ns for figures in results.values()),
-                             results[inputs.limits.corners[0].name].energy_fj_per_bit))
+                             results[inputs.limits.corners[0].name].energy_fj_per_bit,
+                             results[inputs.limits.corners[0].name].vref))
     return sorted(rows, key=lambda row: (row.shortfall > 0, row.cost_fj))
 
 
 def study_table(rows):
     lines = ["Comparator sizing and strobe: the cheapest strobe for each sizing, cheapest first", "",
-             "| sizing | V_ref (V) | k | detector fraction | lead columns | least sigma | delay, worst (ns) "
-             "| comparators, match lines and detector, worst corner (fJ) | energy at tt (fJ/bit) | holds |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| sizing | loop, V_ref and detector taps, mirror units | lead columns | V_ref at tt (V) | least sigma "
+             "| delay, worst (ns) | comparators, match lines and detector, worst corner (fJ) | energy at tt (fJ/bit) "
+             "| holds |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         design = row.design
-        lines.append(f"| {row.sizing} | {design.vref:.3f} | {design.k:.2f} | {design.detector_fraction:.2f} "
-                     f"| {design.lead_columns} | {row.least_sigma:.2f} | {row.delay_ns:.3f} | {row.cost_fj:.1f} "
-                     f"| {row.energy_fj_per_bit:.3f} | {'yes' if row.shortfall == 0 else 'no'} |")
+        lines.append(f"| {row.sizing} | {design.loop_stacks}, {design.vref_stacks}, {design.detector_stacks}, "
+                     f"{design.mirror_units} | {design.lead_columns} | {row.vref_tt:.3f} | {row.least_sigma:.2f} "
+                     f"| {row.delay_ns:.3f} | {row.cost_fj:.1f} | {row.energy_fj_per_bit:.3f} "
+                     f"| {'yes' if row.shortfall == 0 else 'no'} |")
     lines.append("")
     return lines

@@ -11,6 +11,8 @@ Vstep_bias step_bias 0 pwl(0 0 1u 0 1.000001u 0.42)
 Rcharge_bias step_bias vbias 125k
 Ccharge_bias vbias 0 2p
 Vline line 0 0.1
+Vline_sense line line_stack 0
+Rline line_stack 0 10k
 Iprobe 0 probe pulse(0 100u 10.2u 10p 10p 70p 1)
 Vprobe probe vref 0
 Iprobe_bias 0 probe_bias pulse(0 100u 10.3u 10p 10p 70p 1)

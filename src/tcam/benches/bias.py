@@ -21,6 +21,8 @@ def settled_figures(condition, runs, sizes):
     if not values["vbias_cap_pf"] > 0:
         raise BenchError(f"vbias carries {values['vbias_cap_pf']:.3g} pF at {condition.name}: "
                          f"the probe did not reach it")
+    if values["line_ua"] <= 0:
+        raise BenchError(f"the charge device fed {values['line_ua']:.3g} uA into its stack at {condition.name}")
     if values["static_ua"] <= 0:
         raise BenchError(f"the bias cell drew {values['static_ua']:.3g} uA at {condition.name}")
     cycle_ns = sizes.part("sense", "cycle_ns")["cycle_ns"]
@@ -36,11 +38,11 @@ def settled_predicted(name, prediction, sizes):
 
 
 BENCHES = (
-    Bench("bias", "bias.sp", ("vref_v", "vdet_v", "vbias_v", "k", "static_ua", "startup_ns", "bias_startup_ns",
+    Bench("bias", "bias.sp", ("vref_v", "vdet_v", "vbias_v", "k", "line_ua", "static_ua", "startup_ns", "bias_startup_ns",
                               "vref_cap_pf", "vbias_cap_pf"),
           ("tt", "ss_hot", "ff_cold", "ff_hot", "tt_0v9", "ss_hot_0v9"), figures=settled_figures,
           predicted=settled_predicted,
-          units={"vref_v": "V", "vdet_v": "V", "vbias_v": "V", "k": "", "static_ua": "uA", "startup_ns": "ns",
+          units={"vref_v": "V", "vdet_v": "V", "vbias_v": "V", "k": "", "line_ua": "uA", "static_ua": "uA", "startup_ns": "ns",
                  "bias_startup_ns": "ns", "vref_cap_pf": "pF", "vbias_cap_pf": "pF",
                  "static_energy_fj": "fJ"}),
 )

@@ -16,11 +16,9 @@ def comparator_input_ff(condition, table=DEVICE_TABLE):
 
 
 def line_fields(condition, sizes, lines):
-    charge = sizes.part("charge", "w", "l")
-    bias = sizes.part("bias", "mirror_w", "mirror_l")
-    # the bias cell's mirror is two devices in series at the charge device's length
+    # the vbias diode is mirror_units devices of the charge source's size in series
     return {"line_load_ff": lines["ml_match_ff"] + comparator_input_ff(condition),
-            "mirror_ratio": (charge["w"] / charge["l"]) / (bias["mirror_w"] / (2 * bias["mirror_l"])),
+            "mirror_ratio": sizes.part("bias", "mirror_units")["mirror_units"],
             "precharge_start": 2 * sizes.part("sense", "vref")["vref"],
             "lines": sizes.array.words + 1}
 

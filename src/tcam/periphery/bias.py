@@ -12,6 +12,24 @@ def _mirror(name, drain, gate, bias):
             netlist.Device(f"{name}_lower", kit.PMOS, drain, gate, middle, "vdd", bias["mirror_w"], bias["mirror_l"])]
 
 
+def output_diode(bias, charge):
+    """The vbias diode: `mirror_units` devices of the charge source's size in series.
+
+    A series chain of n equal devices carries the current of one device n times as long,
+    so the charge source conducts `mirror_units` times the loop's current at any charge size.
+    """
+    units = bias["mirror_units"]
+    if units != int(units) or units < 1:
+        raise spec.SizesError(f"[bias] mirror_units must be a whole number of 1 or more, got {units}")
+    units = int(units)
+
+    def node(index):
+        return "vdd" if index == 0 else "vbias" if index == units else f"output_unit_node{index}"
+
+    return [netlist.Device(f"output_unit{index}", kit.PMOS, node(index + 1), "vbias", node(index), "vdd",
+                           charge["w"], charge["l"]) for index in range(units)]
+
+
 def _chain(bias, top, prefix, taps=None):
     """Replica stacks in series from `top` to VSS, gates on VDD; `taps` names nodes by stacks below them."""
     stacks = int(bias["loop_stacks"])
@@ -51,7 +69,8 @@ def bias_devices(sizes):
                       "pair_w", "pair_l", "pair_ratio", "start_w", "start_l", "start_sense_w", "start_kick_w",
                       "buffer_tail_w", "buffer_input_w", "buffer_input_l", "buffer_load_w", "buffer_load_l",
                       "vref_cap_w", "vref_cap_l", "vref_cap_devices", "bias_cap_w", "bias_cap_l", "bias_cap_devices",
-                      "l")
+                      "mirror_units", "l")
+    charge = sizes.part("charge", "w", "l")
     devices = []
 
     # LOOP
@@ -65,8 +84,8 @@ def bias_devices(sizes):
 
     # OUTPUT BRANCH
     # A copy of the loop's wide side with its own chain carries the loop's current at
-    # the same drain and source voltages, so vbias equals the loop's node at every corner.
-    devices += _mirror("output_mirror", "vbias", "vbias", bias)
+    # the same drain and source voltages, so the vbias diode takes exactly that current.
+    devices += output_diode(bias, charge)
     devices += _wide_side(bias, "vbias", "output_loop", "output_pair")
     devices += _chain(bias, "output_loop", "output_")
 
