@@ -79,7 +79,13 @@ def test_race_against_hand():
     assert figures.v_match == pytest.approx(V_MATCH, rel=1e-6)
     assert figures.v_mismatch == pytest.approx(V_MISMATCH, rel=1e-6)
     assert figures.margin_mv == pytest.approx(1000 * (V_MATCH - V_MISMATCH), rel=1e-6)
-    # match side above V_ref, mismatch side below it, each with the kick at the decision
+    # match side above V_ref, mismatch side below it, each less what the kick bench left at tt
+    assert figures.lead_mv == pytest.approx(1000 * (V_MATCH - 0.25) - 2.0, rel=1e-6)
+    assert figures.mismatch_side_mv == pytest.approx(1000 * (0.25 - V_MISMATCH) - 2.7, rel=1e-6)
+
+
+def test_kick_estimate_where_the_kick_bench_did_not_run():
+    figures = equations.predict(DESIGN, Corner("tt_0v9", "tt", 1.08, 27.0), DEVICE, LINES, PARTS, 2.0)
     assert figures.lead_mv == pytest.approx(1000 * (V_MATCH - 0.25) + figures.kick_mv, rel=1e-6)
     assert figures.mismatch_side_mv == pytest.approx(1000 * (0.25 - V_MISMATCH) - figures.kick_mv, rel=1e-6)
 

@@ -105,12 +105,14 @@ def test_no_generations_keeps_the_design():
 
 
 def test_score_holds_our_own_rows():
-    # a wider compare device breaks the measured match-line row of the drawn cell
+    # a wider compare device breaks the measured match-line row of the drawn cell; the stand-in
+    # carries a longer lead, so that the kick at the decision leaves its matching line above V_ref
     found = inputs()
     required = montecarlo.required_sigma()
-    wide = equations.with_width(stand_in.DESIGN, 0.6)
+    design = equations.Design(**{**stand_in.DESIGN.__dict__, "lead_columns": 8})
+    wide = equations.with_width(design, 0.6)
     assert sizing.score(wide, found, required) < -1.0
-    assert sizing.score(stand_in.DESIGN, found, required) > -1.0
+    assert sizing.score(design, found, required) > -1.0
 
 
 def test_fault_halves_the_cell_only():

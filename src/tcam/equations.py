@@ -64,6 +64,12 @@ BIAS_MODEL = {   # A V, alpha, p, offset V, B V, q, beta, E uA, t
     "ff_hot": (0.2232, -0.2796, 1.1213, 0.0029, 0.1223, 0.8408, 0.7004, 7.25, 0.657),
 }
 
+# KICK AT THE DECISION
+# What the strobe's kick leaves on each side at the decision, from the kick bench of 17 comparators
+# on the bias cell's V_ref (mV lost by the matching line's lead, by the mismatch side). Both sides
+# lose, so it replaces the one-sided estimate of 17 kicks onto the V_ref capacitor where it was run.
+KICK_LOSS_MV = {"tt": (2.0, 2.7), "ss_hot": (3.1, 1.6), "ff_cold": (0.4, 3.2), "ff_hot": (0.9, 2.7)}
+
 # BUDGET
 # The lean periphery's energy budget in fJ per mean search, at tt and at each term's worst corner
 # (architecture, "The lean periphery").
@@ -318,7 +324,7 @@ class Figures:
     margin_mv: float
     lead_mv: float
     mismatch_side_mv: float
-    kick_mv: float          # match line's kick less the reference's, at the decision
+    kick_mv: float          # match line's kick less the reference's, at the decision, by estimate
     slope_match: float      # V/ps at the strobe
     slope_mismatch: float
     drive_ps: float         # SEARCH pin edge to the search lines settled, the setup to CLK rising
@@ -450,12 +456,16 @@ def predict(design, condition, device, lines, parts, cycle_ns=None, mismatch=Non
         kick_ml = _row(device, "comparator_kickback_ml_fc") * design.comparator_scale / c_ml * 1000
         kick_ref = LINES * _row(device, "comparator_kickback_fc") * design.comparator_scale / (parts.vref_cap_pf * 1000) * 1000
         kick_mv = kick_ml - kick_ref
+    if design.sense == "nsense":
+        lead_loss, side_loss = 0.0, 0.0
+    else:
+        lead_loss, side_loss = KICK_LOSS_MV.get(condition.name, (-kick_mv, kick_mv))
 
     figures = Figures(
         condition.name, vdd, c_sl, c_ml, c_dummy, r_stack, r_replica, current, vref, v_detector,
         release_ps, detect_ps, latency_ps, strobe_ps, delay_ps / 1000, 0.0, precharge_phase, race_phase,
-        v_match, v_mismatch, 1000 * (v_match - v_mismatch), 1000 * (v_match - vref) + kick_mv,
-        1000 * (vref - v_mismatch) - kick_mv, kick_mv, slope_match, slope_mismatch, drive_ps, pin_buffer_ps,
+        v_match, v_mismatch, 1000 * (v_match - v_mismatch), 1000 * (v_match - vref) - lead_loss,
+        1000 * (vref - v_mismatch) - side_loss, kick_mv, slope_match, slope_mismatch, drive_ps, pin_buffer_ps,
         decide_ps)
 
     cycle = cycle_ns if cycle_ns is not None else cycle_for([figures])

@@ -21,19 +21,19 @@ Chosen variables
 | sense input | comparator |
 | release | setup |
 
-- Sense input: clocked comparator against V_ref (least slack -38.2%) over the ML-gated nMOS sense input (least slack -97.9%).
-- Release: stated search setup time (least slack -38.2%) over the replica search-line release (least slack -75.0%).
+- Sense input: clocked comparator against V_ref (least slack -44.2%) over the ML-gated nMOS sense input (least slack -97.9%).
+- Release: stated search setup time (least slack -44.2%) over the replica search-line release (least slack -75.0%).
 - Search setup: the drivers' latches are transparent while CLK is low and close at CLK rising, so SEARCH and MASK are set up 0.82 ns before CLK rising, inside the 1.85 ns precharge phase of the 3.70 ns cycle.
-- Least slack: search_energy at ff_hot, -38.2% (4.146).
+- Least slack: search_errors_mc at ff_cold, -44.2% (2.458).
 - Cannot meet: search_delay at ss_hot, best figure 1.8 (-20.0%).
 - Cannot meet: search_energy at tt, best figure 3.957 (-31.9%).
 - Cannot meet: search_energy at ss_hot, best figure 3.92 (-30.7%).
 - Cannot meet: search_energy at ff_cold, best figure 3.942 (-31.4%).
 - Cannot meet: search_energy at ff_hot, best figure 4.146 (-38.2%).
-- Cannot meet: search_errors_mc at tt, best figure 3.05 (-30.8%).
-- Cannot meet: search_errors_mc at ss_hot, best figure 3.084 (-30.0%).
-- Cannot meet: search_errors_mc at ff_cold, best figure 2.774 (-37.1%).
-- Cannot meet: search_errors_mc at ff_hot, best figure 3.01 (-31.7%).
+- Cannot meet: search_errors_mc at tt, best figure 2.765 (-37.3%).
+- Cannot meet: search_errors_mc at ss_hot, best figure 2.859 (-35.1%).
+- Cannot meet: search_errors_mc at ff_cold, best figure 2.458 (-44.2%).
+- Cannot meet: search_errors_mc at ff_hot, best figure 2.754 (-37.5%).
 - Not predicted by the equations: cell_area, write_read_errors.
 
 Predicted rows, from the equations before any simulation of the array
@@ -43,7 +43,7 @@ Predicted rows, from the equations before any simulation of the array
 | search_delay (ns) | <= 1.5 | 1.39 | 1.8 (miss) | 1.06 | 1.09 | -20.0% |
 | search_energy (fJ/bit) | <= 3 | 3.96 (miss) | 3.92 (miss) | 3.94 (miss) | 4.15 (miss) | -38.2% |
 | sense_margin (mV) | >= 150 | 214 | 215 | 191 | 180 | +20.1% |
-| search_errors_mc (sigma) | >= 4.41 sigma | 3.05 (miss) | 3.08 (miss) | 2.77 (miss) | 3.01 (miss) | -37.1% |
+| search_errors_mc (sigma) | >= 4.41 sigma | 2.76 (miss) | 2.86 (miss) | 2.46 (miss) | 2.75 (miss) | -44.2% |
 | line_search_ff (fF) | <= 28 | 26 | 25.6 | 26.4 | 26.4 | +5.6% |
 | line_match_ff (fF) | <= 44 | 43.5 | 43.7 | 43.6 | 43.7 | +0.7% |
 | line_dummy_pct (%) | >= -2 and <= 2 | -0.5 | -0.5 | -0.499 | -0.498 | +75.0% |
@@ -52,8 +52,8 @@ Predicted rows, from the equations before any simulation of the array
 |---|---|---|---|---|
 | search time from the sampling edge (ns) | 2.04 | 2.62 | 1.56 | 1.59 |
 | setup, SEARCH pin to the search lines settled (ns) | 0.653 | 0.825 | 0.498 | 0.507 |
-| lead, matching line over V_ref (mV) | 157 | 157 | 138 | 112 |
-| mismatch side, V_ref over the single mismatch (mV) | 56.6 | 57.3 | 53 | 68.6 |
+| lead, matching line over V_ref (mV) | 158 | 157 | 141 | 114 |
+| mismatch side, V_ref over the single mismatch (mV) | 51.3 | 53.2 | 47 | 62.7 |
 | kick at the decision, match line less V_ref (mV) | -2.59 | -2.58 | -2.84 | -3.15 |
 | energy, every pair toggling (fJ/bit) | 5.31 | 5.26 | 5.32 | 5.52 |
 | C_SL, rising search line with driver (fF) | 26.8 | 26.5 | 27.3 | 27.2 |
@@ -116,15 +116,15 @@ Monte Carlo prediction from the kit's mismatch coefficients
 | sigma of strobe time (ps) | 7.84 | 10.1 | 6.75 | 7.11 |
 | sigma of lead (mV) | 19 | 19 | 19.6 | 23 |
 | sigma of mismatch side (mV) | 18.6 | 18.6 | 19.1 | 22.8 |
-| lead in its sigmas | 8.26 | 8.26 | 7.07 | 4.84 |
-| mismatch side in its sigmas | 3.05 | 3.08 | 2.77 | 3.01 |
+| lead in its sigmas | 8.29 | 8.24 | 7.20 | 4.94 |
+| mismatch side in its sigmas | 2.76 | 2.86 | 2.46 | 2.75 |
 | required on each side | 4.41 | 4.41 | 4.41 | 4.41 |
-| P(wrong), matching word | 7.11e-17 | 7.11e-17 | 7.58e-13 | 6.50e-07 |
-| P(wrong), single-mismatch word | 1.15e-03 | 1.02e-03 | 2.77e-03 | 1.31e-03 |
-| yield over 40 samples | 0.2305 | 0.2704 | 0.0286 | 0.1879 |
-| expected failing samples in 1,000 | 36 | 32.2 | 85 | 40.9 |
-| failing samples drawn, 40 | 0 | 0 | 2 | 0 |
-| failing samples drawn, 1,000 | 23 | 22 | 56 | 26 |
+| P(wrong), matching word | 5.49e-17 | 8.93e-17 | 3.06e-13 | 3.96e-07 |
+| P(wrong), single-mismatch word | 2.85e-03 | 2.12e-03 | 6.99e-03 | 2.95e-03 |
+| yield over 40 samples | 0.0260 | 0.0657 | 0.0001 | 0.0229 |
+| expected failing samples in 1,000 | 87.2 | 65.8 | 201 | 90.1 |
+| failing samples drawn, 40 | 2 | 2 | 6 | 2 |
+| failing samples drawn, 1,000 | 58 | 43 | 135 | 59 |
 
 Planted fault, compare widths halved to 0.200 um (dummy and lead follow, the replica does not), at the real strobe time
 
@@ -134,9 +134,9 @@ Planted fault, compare widths halved to 0.200 um (dummy and lead follow, the rep
 | strobe after the release (ps) | 650 | 841 | 516 | 548 |
 | C_ML (fF) | 36.9 | 37.1 | 36.8 | 37.0 |
 | R_stack (kOhm) | 8.51 | 11.61 | 6.94 | 9.33 |
-| lead (mV) | 202.4 | 197.5 | 183.8 | 153.7 |
-| mismatch side (mV) | -1.3 | -4.0 | 0.0 | 8.7 |
-| least sigma per decision | -0.07 | -0.21 | 0.00 | 0.37 |
+| lead (mV) | 196.6 | 190.9 | 179.4 | 148.6 |
+| mismatch side (mV) | -0.2 | -2.1 | 0.9 | 10.1 |
+| least sigma per decision | -0.01 | -0.11 | 0.05 | 0.43 |
 | rows it fails | search_errors_mc | search_errors_mc | search_errors_mc | search_errors_mc |
 
 Stretch rows at 0.9 V (gate nothing)
