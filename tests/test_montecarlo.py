@@ -93,3 +93,15 @@ def test_sigmas_from_the_kit_coefficients_against_hand():
     assert sigma["stack"] == pytest.approx(math.hypot(3.9e-3 / math.sqrt(area) / 0.68, 0.5e-2 / math.sqrt(area))
                                            / math.sqrt(2), rel=1e-6)
     assert sigma["offset_mv"] == pytest.approx(10.0)
+
+
+def test_strobe_sigma_from_the_trip_bench_where_it_ran():
+    at_tt = stand_in.predict(mismatch=stand_in.MISMATCH)
+    assert at_tt.sigma["strobe_ps"] == 22.0
+    lead = math.sqrt((1000 * at_tt.v_match * at_tt.sigma["charge_current"]) ** 2 + 10.0 ** 2
+                     + (1000 * at_tt.slope_match * 22.0) ** 2)
+    assert at_tt.sigma["lead_mv"] == pytest.approx(lead, rel=1e-9)
+    # where the bench did not run, the estimate from the dummy's current and the detector's offset stays
+    elsewhere = stand_in.equations.predict(stand_in.DESIGN, stand_in.Corner("tt_0v9", "tt", 1.08, 27.0),
+                                           stand_in.DEVICE, stand_in.LINES, stand_in.PARTS, 2.0, stand_in.MISMATCH)
+    assert 0 < elsewhere.sigma["strobe_ps"] < 22.0

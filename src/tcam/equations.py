@@ -70,6 +70,12 @@ BIAS_MODEL = {   # A V, alpha, p, offset V, B V, q, beta, E uA, t
 # lose, so it replaces the one-sided estimate of 17 kicks onto the V_ref capacitor where it was run.
 KICK_LOSS_MV = {"tt": (2.0, 2.7), "ss_hot": (3.1, 1.6), "ff_cold": (0.4, 3.2), "ff_hot": (0.9, 2.7)}
 
+# STROBE SPREAD
+# Sigma of the strobe time from the release over 40 mismatch samples of the detector trip bench, on
+# the dummy line's own slope with its charge device's spread included (ps). Where it was run it
+# replaces the estimate from the detector's slow-ramp offset.
+STROBE_SIGMA_PS = {"tt": 22.0, "ss_hot": 28.1, "ff_cold": 15.7, "ff_hot": 12.6}
+
 # BUDGET
 # The lean periphery's energy budget in fJ per mean search, at tt and at each term's worst corner
 # (architecture, "The lean periphery").
@@ -626,12 +632,13 @@ def sigmas(design, device, parts, figures, mismatch):
     # Strobe time moves with the dummy's own current and the detector's offset
     time_current = figures.detect_ps * current
     time_detector = figures.c_dummy_ff * 1e-15 * detector / 1000 / (figures.i_ml_ua * 1e-6) * 1e12
+    strobe = STROBE_SIGMA_PS.get(figures.condition, math.hypot(time_current, time_detector))
     lead = math.sqrt((1000 * figures.v_match * current) ** 2 + offset ** 2
-                     + (1000 * figures.slope_match) ** 2 * (time_current ** 2 + time_detector ** 2))
+                     + (1000 * figures.slope_match * strobe) ** 2)
     side = math.sqrt((1000 * figures.v_mismatch) ** 2 * (current ** 2 + stack ** 2 + reference ** 2) + offset ** 2
-                     + (1000 * figures.slope_mismatch) ** 2 * (time_current ** 2 + time_detector ** 2))
+                     + (1000 * figures.slope_mismatch * strobe) ** 2)
     return {"charge_current": current, "stack": stack, "reference": reference, "offset_mv": offset,
-            "detector_mv": detector, "strobe_ps": math.hypot(time_current, time_detector),
+            "detector_mv": detector, "strobe_ps": strobe,
             "lead_mv": lead, "mismatch_side_mv": side}
 
 

@@ -21,19 +21,19 @@ Chosen variables
 | sense input | comparator |
 | release | setup |
 
-- Sense input: clocked comparator against V_ref (least slack -44.2%) over the ML-gated nMOS sense input (least slack -97.9%).
-- Release: stated search setup time (least slack -44.2%) over the replica search-line release (least slack -75.0%).
+- Sense input: clocked comparator against V_ref (least slack -44.3%) over the ML-gated nMOS sense input (least slack -97.9%).
+- Release: stated search setup time (least slack -44.3%) over the replica search-line release (least slack -75.0%).
 - Search setup: the drivers' latches are transparent while CLK is low and close at CLK rising, so SEARCH and MASK are set up 0.82 ns before CLK rising, inside the 1.85 ns precharge phase of the 3.70 ns cycle.
-- Least slack: search_errors_mc at ff_cold, -44.2% (2.458).
+- Least slack: search_errors_mc at ff_cold, -44.3% (2.457).
 - Cannot meet: search_delay at ss_hot, best figure 1.8 (-20.0%).
 - Cannot meet: search_energy at tt, best figure 3.957 (-31.9%).
 - Cannot meet: search_energy at ss_hot, best figure 3.92 (-30.7%).
 - Cannot meet: search_energy at ff_cold, best figure 3.942 (-31.4%).
 - Cannot meet: search_energy at ff_hot, best figure 4.146 (-38.2%).
-- Cannot meet: search_errors_mc at tt, best figure 2.765 (-37.3%).
-- Cannot meet: search_errors_mc at ss_hot, best figure 2.859 (-35.1%).
-- Cannot meet: search_errors_mc at ff_cold, best figure 2.458 (-44.2%).
-- Cannot meet: search_errors_mc at ff_hot, best figure 2.754 (-37.5%).
+- Cannot meet: search_errors_mc at tt, best figure 2.764 (-37.3%).
+- Cannot meet: search_errors_mc at ss_hot, best figure 2.858 (-35.1%).
+- Cannot meet: search_errors_mc at ff_cold, best figure 2.457 (-44.3%).
+- Cannot meet: search_errors_mc at ff_hot, best figure 2.753 (-37.5%).
 - Not predicted by the equations: cell_area, write_read_errors.
 
 Predicted rows, from the equations before any simulation of the array
@@ -43,7 +43,7 @@ Predicted rows, from the equations before any simulation of the array
 | search_delay (ns) | <= 1.5 | 1.39 | 1.8 (miss) | 1.06 | 1.09 | -20.0% |
 | search_energy (fJ/bit) | <= 3 | 3.96 (miss) | 3.92 (miss) | 3.94 (miss) | 4.15 (miss) | -38.2% |
 | sense_margin (mV) | >= 150 | 214 | 215 | 191 | 180 | +20.1% |
-| search_errors_mc (sigma) | >= 4.41 sigma | 2.76 (miss) | 2.86 (miss) | 2.46 (miss) | 2.75 (miss) | -44.2% |
+| search_errors_mc (sigma) | >= 4.41 sigma | 2.76 (miss) | 2.86 (miss) | 2.46 (miss) | 2.75 (miss) | -44.3% |
 | line_search_ff (fF) | <= 28 | 26 | 25.6 | 26.4 | 26.4 | +5.6% |
 | line_match_ff (fF) | <= 44 | 43.5 | 43.7 | 43.6 | 43.7 | +0.7% |
 | line_dummy_pct (%) | >= -2 and <= 2 | -0.5 | -0.5 | -0.499 | -0.498 | +75.0% |
@@ -101,7 +101,7 @@ Match-line floor, 17 VDD (C_ML (V_mm + margin) + I_ML t_off), margin the larger 
 
 | figure | tt | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|
-| match-line floor (fJ) | 253.1 | 258.8 | 242.8 | 285.1 |
+| match-line floor (fJ) | 260.2 | 265.7 | 247.3 | 287.0 |
 | match-line term (fJ) | 300.3 | 301.6 | 276.2 | 280.1 |
 
 Monte Carlo prediction from the kit's mismatch coefficients
@@ -113,16 +113,16 @@ Monte Carlo prediction from the kit's mismatch coefficients
 | sigma of bias reference (%) | 1.4 | 1.34 | 1.46 | 1.19 |
 | sigma of comparator offset (mV) | 18.3 | 18.4 | 18.9 | 22.6 |
 | sigma of detector offset (mV) | 3 | 3 | 3 | 3 |
-| sigma of strobe time (ps) | 7.84 | 10.1 | 6.75 | 7.11 |
-| sigma of lead (mV) | 19 | 19 | 19.6 | 23 |
+| sigma of strobe time (ps) | 22 | 28.1 | 15.7 | 12.6 |
+| sigma of lead (mV) | 21 | 20.9 | 20.8 | 23.6 |
 | sigma of mismatch side (mV) | 18.6 | 18.6 | 19.1 | 22.8 |
-| lead in its sigmas | 8.29 | 8.24 | 7.20 | 4.94 |
+| lead in its sigmas | 7.54 | 7.51 | 6.78 | 4.83 |
 | mismatch side in its sigmas | 2.76 | 2.86 | 2.46 | 2.75 |
 | required on each side | 4.41 | 4.41 | 4.41 | 4.41 |
-| P(wrong), matching word | 5.49e-17 | 8.93e-17 | 3.06e-13 | 3.96e-07 |
-| P(wrong), single-mismatch word | 2.85e-03 | 2.12e-03 | 6.99e-03 | 2.95e-03 |
-| yield over 40 samples | 0.0260 | 0.0657 | 0.0001 | 0.0229 |
-| expected failing samples in 1,000 | 87.2 | 65.8 | 201 | 90.1 |
+| P(wrong), matching word | 2.37e-14 | 3.02e-14 | 6.20e-12 | 6.86e-07 |
+| P(wrong), single-mismatch word | 2.85e-03 | 2.13e-03 | 7.00e-03 | 2.95e-03 |
+| yield over 40 samples | 0.0258 | 0.0654 | 0.0001 | 0.0227 |
+| expected failing samples in 1,000 | 87.4 | 65.9 | 201 | 90.2 |
 | failing samples drawn, 40 | 2 | 2 | 6 | 2 |
 | failing samples drawn, 1,000 | 58 | 43 | 135 | 59 |
 
