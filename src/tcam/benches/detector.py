@@ -1,4 +1,4 @@
-"""Detector benches: latency and energy on the dummy line, trip point under mismatch."""
+"""Detector benches: latency, energy and trip point under mismatch, on a slow ramp and on the dummy line's own slope."""
 
 from tcam import devices, equations
 from tcam.comparator import STROBE_WIRE_FF
@@ -107,6 +107,63 @@ def offset_predicted(name, prediction, sizes):
     return {"detector_sigma_mv": prediction["sigma"]["detector_mv"]}
 
 
+# TRIP ON THE DUMMY LINE'S OWN SLOPE
+TRIP_PRINTS = ("detector_trip_fell", "detector_trip_level_v", "detector_trip_latency_ps", "detector_trip_strobe_ps")
+TRIP_SEEDS = tuple(range(1, 41))
+TRIP_SPAN_NS = 2.0   # release to the end of the run, past the slowest strobe with its spread
+
+
+def trip_fields(condition, sizes, lines, prediction_path="design/prediction.toml"):
+    return {**fields(condition, sizes, lines, prediction_path), "span_ns": TRIP_SPAN_NS}
+
+
+def sample_sigma(values):
+    mean = sum(values) / len(values)
+    return mean, (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
+
+
+def trip_figures(condition, runs, sizes):
+    where = f"the detector_trip bench at {condition.name}"
+    if len(runs) < 2:
+        raise BenchError(f"{where} has {len(runs)} mismatch samples; a sigma needs two or more")
+    sense = sizes.part("sense", "vref", "detector_fraction")
+    level = sense["detector_fraction"] * sense["vref"]
+    for index, values in enumerate(runs):
+        sample = f"{where}, sample {index + 1}"
+        if values["detector_trip_fell"] != 1:
+            raise BenchError(f"{sample}: strobeb was low at the release or never fell in the race")
+        if not level < values["detector_trip_level_v"] < condition.vdd:
+            raise BenchError(f"{sample}: strobeb fell with the dummy line at {values['detector_trip_level_v']:.4g} V, "
+                             f"outside vdet {level:.4g} V to the supply")
+        if values["detector_trip_latency_ps"] <= 0:
+            raise BenchError(f"{sample}: strobeb fell {-values['detector_trip_latency_ps']:.4g} ps before the dummy "
+                             f"line crossed vdet")
+        if values["detector_trip_strobe_ps"] <= values["detector_trip_latency_ps"]:
+            raise BenchError(f"{sample}: the strobe comes {values['detector_trip_strobe_ps']:.4g} ps after the "
+                             f"release, within the detector's own latency of "
+                             f"{values['detector_trip_latency_ps']:.4g} ps")
+    trips = [values["detector_trip_level_v"] for values in runs]
+    latencies = [values["detector_trip_latency_ps"] for values in runs]
+    strobes = [values["detector_trip_strobe_ps"] for values in runs]
+    trip_mean, trip_sigma = sample_sigma(trips)
+    latency_mean, latency_sigma = sample_sigma(latencies)
+    _, strobe_sigma = sample_sigma(strobes)
+    return {"detector_level_mean_v": trip_mean,
+            "detector_level_sigma_mv": 1000 * trip_sigma,
+            "detector_level_high_v": max(trips),
+            "detector_latency_mean_ps": latency_mean,
+            "detector_latency_sigma_ps": latency_sigma,
+            "detector_latency_worst_ps": max(latencies),
+            "detector_strobe_sigma_ps": strobe_sigma,
+            "detector_trip_samples": float(len(runs))}
+
+
+def trip_predicted(name, prediction, sizes):
+    return {"detector_latency_mean_ps": prediction["latency_ps"],
+            "detector_level_sigma_mv": prediction["sigma"]["detector_mv"],
+            "detector_strobe_sigma_ps": prediction["sigma"]["strobe_ps"]}
+
+
 BENCHES = (Bench("detector", "detector.sp", PRINTS, ("tt", "ss_hot", "ff_cold", "ff_hot", "tt_0v9", "ss_hot_0v9"),
                  fields=fields, figures=figures, predicted=predicted,
                  units={"detector_trip_v": "V", "detector_latency_ps": "ps", "detector_strobe_ps": "ps",
@@ -114,4 +171,11 @@ BENCHES = (Bench("detector", "detector.sp", PRINTS, ("tt", "ss_hot", "ff_cold", 
            Bench("detector_offset", "detector_offset.sp", OFFSET_PRINTS, ("tt", "ff_hot"), seeds=OFFSET_SEEDS,
                  quick_seeds=(1, 2), fields=offset_fields, figures=offset_figures, predicted=offset_predicted,
                  units={"detector_trip_mean_v": "V", "detector_sigma_mv": "mV", "detector_trip_worst_mv": "mV",
-                        "detector_offset_samples": ""}))
+                        "detector_offset_samples": ""}),
+           Bench("detector_trip", "detector_trip.sp", TRIP_PRINTS, ("tt", "ss_hot", "ff_cold", "ff_hot"),
+                 seeds=TRIP_SEEDS, quick_seeds=(1, 2), fields=trip_fields, figures=trip_figures,
+                 predicted=trip_predicted,
+                 units={"detector_level_mean_v": "V", "detector_level_sigma_mv": "mV", "detector_level_high_v": "V",
+                        "detector_latency_mean_ps": "ps", "detector_latency_sigma_ps": "ps",
+                        "detector_latency_worst_ps": "ps", "detector_strobe_sigma_ps": "ps",
+                        "detector_trip_samples": ""}))
