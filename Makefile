@@ -7,11 +7,11 @@ CONFIG := signoff/tcam.toml
 export PDK := ihp-sg13g2
 
 .DEFAULT_GOAL := all
-.PHONY: all venv size search build signoff test stability devices periphery clean
+.PHONY: all venv size search build signoff test stability devices periphery comparators clean
 
 # KIT
 # Fail at parse time, before any step runs, when a goal that reads the kit has none.
-ifneq ($(filter all build signoff test stability devices periphery,$(or $(MAKECMDGOALS),all)),)
+ifneq ($(filter all build signoff test stability devices periphery comparators,$(or $(MAKECMDGOALS),all)),)
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: export PDK_ROOT as the folder that holds the $(PDK) kit)
 endif
@@ -65,11 +65,12 @@ stability: $(INSTALLED)
 
 # Device table of the sizing loop, every condition of the specification (outside CI)
 # The predicted figures of the committed sizes, from the device table and the equations. The sizes
-# file is left as it is, since the periphery circuits are built and benched on it.
+# file is left as it is, since the periphery circuits are built and benched on it. Each comparator
+# sizing of design/comparator_sizings.toml is paired with its cheapest strobe beside the prediction.
 size: $(INSTALLED)
 	$(VENV)/bin/tcam size --limits signoff/tcam.limits.toml --config $(CONFIG) --sizes $(SIZES) \
 	    --devices design/device_table.toml --lines design/line_caps.toml --generations 0 \
-	    --report design/prediction.md --figures design/prediction.toml
+	    --comparators design/comparator_sizings.toml --report design/prediction.md --figures design/prediction.toml
 
 # A new search of the sizing variables over the equations, which rewrites the sizes file (outside CI)
 search: $(INSTALLED)
@@ -84,6 +85,11 @@ devices: $(INSTALLED)
 periphery: $(INSTALLED)
 	$(VENV)/bin/tcam periphery --limits signoff/tcam.limits.toml --sizes $(SIZES) --lines design/line_caps.toml \
 	    --prediction design/prediction.toml --report design/periphery.md
+
+# Trial comparator sizings, offset over 40 mismatch samples against energy and delay (outside CI)
+comparators: $(INSTALLED)
+	$(VENV)/bin/tcam comparators --limits signoff/tcam.limits.toml --sizes $(SIZES) --lines design/line_caps.toml \
+	    --devices design/device_table.toml --out design/comparator_sizings.toml
 
 clean:
 	rm -rf build

@@ -205,3 +205,17 @@ def test_study_puts_the_cheaper_sizing_first_in_either_order(order):
 def test_study_refuses_an_empty_table():
     with pytest.raises(SizingError, match="no sizings"):
         sizing.study(inputs(), stand_in.DESIGN, montecarlo.required_sigma(), {})
+
+
+def test_study_scales_the_unsampled_offsets_by_pelgrom():
+    sampled = {**sizing_figures(10.0, 5.0), "pelgrom_mv": 8.0}
+    unsampled = {key: value for key, value in sampled.items() if key != "offset_mv"}
+    table = {"lean": {"tt": sampled, "ff_hot": {**sampled, "offset_mv": 14.0},
+                      "ss_hot": {**unsampled, "pelgrom_mv": 12.0}, "ff_cold": {**unsampled, "pelgrom_mv": 4.0}}}
+    found = sizing.study_sizings(table)["lean"]
+    assert found["ss_hot"]["offset_mv"] == pytest.approx(15.0)
+    assert found["ff_cold"]["offset_mv"] == pytest.approx(5.0)
+    assert found["ff_hot"]["offset_mv"] == 14.0
+    del table["lean"]["ff_cold"]
+    with pytest.raises(SizingError, match="no figures at ff_cold"):
+        sizing.study_sizings(table)

@@ -6,6 +6,8 @@ from pathlib import Path
 
 from tcam import build, devices, equations, kit, montecarlo, simulate, sizing, spec
 from tcam.benches.bench import BenchError
+from tcam.benches import comparator_sizing
+from tcam.benches.comparator_sizing import SizingTableError
 
 
 def build_views(args):
@@ -31,6 +33,12 @@ def size(args):
     choice = sizing.choose(inputs, sizing.base_design(sizes), required, args.generations)
     outcome = sizing.outcome(inputs, choice, required, skipped)
     print("\n".join(sizing.summary(outcome) + sizing.tables(outcome, inputs)))
+    study_lines = []
+    if args.comparators is not None:
+        sizings = sizing.study_sizings(comparator_sizing.load_table(args.comparators))
+        rows = sizing.study(inputs, choice.design, required, sizings, args.study_generations)
+        study_lines = sizing.study_table(rows)
+        print("\n".join(study_lines))
 
     cycle = next(iter(outcome.results.values())).cycle_ns
     chosen = sizing.apply(choice.design, sizes, table.characterized["comparator"], cycle)
@@ -48,7 +56,10 @@ def size(args):
     else:
         args.out_sizes.write_text(spec.sizes_text(chosen, header))
         written.insert(0, args.out_sizes)
-    args.report.write_text(sizing.prediction_md(outcome, inputs, sources))
+    if args.comparators is not None:
+        sources.append(f"Comparator sizings {args.comparators}, each with its cheapest strobe over "
+                       f"{args.study_generations} generations.")
+    args.report.write_text(sizing.prediction_md(outcome, inputs, sources, study_lines))
     args.figures.write_text(sizing.prediction_toml(outcome, inputs))
     for path in written:
         print(f"wrote {path}")
@@ -91,6 +102,21 @@ def periphery_benches(args):
     return 0
 
 
+def comparator_sizings(args):
+    limits = spec.load_limits(args.limits)
+    sizes = spec.load_sizes(args.sizes)
+    lines = equations.load_lines(args.lines)
+    out, found = comparator_sizing.generate(limits, sizes, lines, args.devices, args.out, args.runs, args.workers,
+                                            sizes_path=args.sizes)
+    for name, by_condition in found.items():
+        for condition in comparator_sizing.OFFSET_CONDITIONS:
+            figures = by_condition[condition]
+            print(f"{name} {condition}: offset {figures['offset_mv']:.1f} mV, "
+                  f"{figures['energy_fj']:.2f} fJ a decision, {figures['delay_ps']:.0f} ps")
+    print(f"wrote {out}")
+    return 0
+
+
 def make_parser():
     parser = argparse.ArgumentParser(prog="tcam", description="Sizing, layout and views of the ternary CAM.")
     commands = parser.add_subparsers(dest="command", required=True, metavar="COMMAND")
@@ -126,6 +152,10 @@ def make_parser():
     command.add_argument("--out-sizes", type=Path, default=Path("design/sizes.toml"), help="(%(default)s)")
     command.add_argument("--report", type=Path, default=Path("design/prediction.md"), help="(%(default)s)")
     command.add_argument("--figures", type=Path, default=Path("design/prediction.toml"), help="(%(default)s)")
+    command.add_argument("--comparators", type=Path, default=None,
+                         help="comparator sizing table; pairs each sizing with its cheapest strobe")
+    command.add_argument("--study-generations", type=int, default=20,
+                         help="search generations per comparator sizing (%(default)s)")
     command.set_defaults(run=size)
 
     command = commands.add_parser("periphery", help="run the periphery benches and set them beside the prediction")
@@ -144,6 +174,21 @@ def make_parser():
     command.add_argument("--report", type=Path, help="also write the table to this file")
     command.set_defaults(run=periphery_benches)
 
+    command = commands.add_parser("comparators", help="offset, energy and delay of the trial comparator sizings")
+    command.add_argument("--limits", type=Path, default=Path("signoff/tcam.limits.toml"),
+                         help="specification (%(default)s)")
+    command.add_argument("--sizes", type=Path, default=Path("design/sizes.toml"), help="sizes file (%(default)s)")
+    command.add_argument("--lines", type=Path, default=Path("design/line_caps.toml"),
+                         help="measured line capacitances (%(default)s)")
+    command.add_argument("--devices", type=Path, default=Path("design/device_table.toml"),
+                         help="device table, for its mismatch coefficients (%(default)s)")
+    command.add_argument("--out", type=Path, default=Path("design/comparator_sizings.toml"), help="(%(default)s)")
+    command.add_argument("--runs", type=Path, default=Path("build/comparator_sizing"),
+                         help="run folders (%(default)s)")
+    command.add_argument("--workers", type=int, default=simulate.MAX_WORKERS,
+                         help="ngspice runs at a time (%(default)s)")
+    command.set_defaults(run=comparator_sizings)
+
     return parser
 
 
@@ -155,8 +200,8 @@ def main(argv=None):
 
     try:
         return args.run(args)
-    except (BenchError, spec.SizesError, spec.LimitsError, devices.DeviceTableError, equations.EquationsError,
-            sizing.SizingError, montecarlo.MonteCarloError, kit.KitError, OSError) as error:
+    except (BenchError, SizingTableError, spec.SizesError, spec.LimitsError, devices.DeviceTableError,
+            equations.EquationsError, sizing.SizingError, montecarlo.MonteCarloError, kit.KitError, OSError) as error:
         message = " ".join(str(error).split())
         print(f"tcam: error: {message}", file=sys.stderr)
         return 2

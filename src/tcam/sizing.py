@@ -124,9 +124,9 @@ class Inputs:
     rows: list
 
 
-def evaluate(design, inputs, with_mismatch=True):
-    """Figures at every condition of the specification, all at one cycle time."""
-    conditions = inputs.limits.conditions()
+def evaluate(design, inputs, with_mismatch=True, corners_only=False):
+    """Figures at every condition of the specification (or at its corners only), all at one cycle time."""
+    conditions = inputs.limits.corners if corners_only else inputs.limits.conditions()
     mismatch = inputs.table.mismatch if with_mismatch else None
 
     def run(cycle):
@@ -609,7 +609,7 @@ def prediction_toml(outcome, inputs):
     return "\n".join(lines) + "\n"
 
 
-def prediction_md(outcome, inputs, sources):
+def prediction_md(outcome, inputs, sources, study_lines=()):
     lines = ["# Prediction from the equations", "",
              "Written by `tcam size` (src/tcam/sizing.py); do not edit. Every figure here comes from the "
              "equations (src/tcam/equations.py, src/tcam/montecarlo.py) before any simulation of the array.", ""]
@@ -617,6 +617,7 @@ def prediction_md(outcome, inputs, sources):
     lines.append("")
     lines += summary(outcome)
     lines += tables(outcome, inputs)
+    lines += list(study_lines)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -676,24 +677,30 @@ class StudyRow:
     delay_ns: float
     energy_fj_per_bit: float
     vref_tt: float
+    missed: tuple           # rows that the cheapest strobe still misses
 
 
 def study_cost(design, inputs, required):
     """(cost in fJ, normalised shortfall) of one design, or None where the equations cannot evaluate it."""
     try:
-        results = evaluate(design, inputs)
+        results = evaluate(design, inputs, corners_only=True)
     except (EquationsError, montecarlo.MonteCarloError, ValueError, ZeroDivisionError, OverflowError):
         return None
-    shortfall = 0.0
+    shortfall, missed = 0.0, []
     for check in inputs.rows:
         if check.stretch or check.key not in ("delay_ns", "margin_mv", "mc_errors", "errors"):
             continue
         for name in check.corners:
+            if name not in results:
+                continue
             value = value_of(check, results[name], None, required)
             found = (value - required) / required if check.key == "mc_errors" else slack(check, value)
-            shortfall += max(0.0, -found)
+            if found < 0:
+                shortfall -= found
+                if check.row not in missed:
+                    missed.append(check.row)
     cost = max(sum(figures.energy_fj[term] for term in STUDY_TERMS) for figures in results.values())
-    return cost, shortfall, results
+    return cost, shortfall, results, missed
 
 
 def study_one(inputs, base, required, generations):
@@ -708,7 +715,7 @@ def study_one(inputs, base, required, generations):
         found = study_cost(design_of(vector), inputs, required)
         if found is None:
             return INFEASIBLE * SHORTFALL_FJ
-        cost, shortfall, _ = found
+        cost, shortfall, _, _ = found
         return cost + SHORTFALL_FJ * shortfall
 
     margin = 1e-6
@@ -717,6 +724,24 @@ def study_one(inputs, base, required, generations):
     result = differential_evolution(objective, bounds, seed=SEED, maxiter=generations, popsize=POPULATION,
                                     tol=0, atol=0, polish=False, integrality=integrality, x0=start)
     return design_of(result.x)
+
+
+def study_sizings(table):
+    """The study's figures per sizing and corner from a loaded comparator sizing table. The offset was
+    sampled at tt and ff_hot; ss_hot and ff_cold take tt's in proportion to their Pelgrom sums."""
+    found = {}
+    for name, entry in table.items():
+        conditions = {}
+        for condition in ("tt", "ss_hot", "ff_cold", "ff_hot"):
+            if condition not in entry:
+                raise SizingError(f"comparator sizing {name} has no figures at {condition}")
+            figures = dict(entry[condition])
+            if "offset_mv" not in figures:
+                tt = entry["tt"]
+                figures["offset_mv"] = tt["offset_mv"] * figures["pelgrom_mv"] / tt["pelgrom_mv"]
+            conditions[condition] = figures
+        found[name] = conditions
+    return found
 
 
 def study(inputs, base, required, sizings, generations=GENERATIONS):
@@ -731,12 +756,12 @@ def study(inputs, base, required, sizings, generations=GENERATIONS):
         found = study_cost(design, found_inputs, required)
         if found is None:
             raise SizingError(f"comparator sizing {name}: the chosen strobe cannot be evaluated")
-        cost, shortfall, results = found
+        cost, shortfall, results, missed = found
         worst_sigma = min(montecarlo.least_sigmas(figures) for figures in results.values())
         rows.append(StudyRow(name, design, cost, shortfall, worst_sigma,
                              max(figures.delay_ns for figures in results.values()),
                              results[inputs.limits.corners[0].name].energy_fj_per_bit,
-                             results[inputs.limits.corners[0].name].vref))
+                             results[inputs.limits.corners[0].name].vref, tuple(missed)))
     return sorted(rows, key=lambda row: (row.shortfall > 0, row.cost_fj))
 
 
@@ -744,13 +769,13 @@ def study_table(rows):
     lines = ["Comparator sizing and strobe: the cheapest strobe for each sizing, cheapest first", "",
              "| sizing | loop, V_ref and detector taps, mirror units | lead columns | V_ref at tt (V) | least sigma "
              "| delay, worst (ns) | comparators, match lines and detector, worst corner (fJ) | energy at tt (fJ/bit) "
-             "| holds |",
+             "| rows missed |",
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         design = row.design
         lines.append(f"| {row.sizing} | {design.loop_stacks}, {design.vref_stacks}, {design.detector_stacks}, "
                      f"{design.mirror_units} | {design.lead_columns} | {row.vref_tt:.3f} | {row.least_sigma:.2f} "
                      f"| {row.delay_ns:.3f} | {row.cost_fj:.1f} | {row.energy_fj_per_bit:.3f} "
-                     f"| {'yes' if row.shortfall == 0 else 'no'} |")
+                     f"| {', '.join(row.missed) or 'none'} |")
     lines.append("")
     return lines

@@ -103,78 +103,78 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | driver | ff_hot | energy_search_fj | fJ | 339.5 | 335.2 | +1.3% |
 | driver | ff_hot | energy_lines_fj | fJ | 285.6 | 285.6 | +0.0% |
 | driver | ff_hot | energy_drivers_fj | fJ | 53.95 | 49.63 | +8.7% |
-| charge | tt | i_ml_ua | uA | 19.95 | 19.26 | +3.6% |
-| charge | tt | i_level_ua | uA | 19.98 | none |  |
-| charge | tt | replica_ua | uA | 24.91 | none |  |
-| charge | tt | level_ratio |  | 0.8022 | none |  |
+| charge | tt | i_ml_ua | uA | 19.86 | 19.83 | +0.1% |
+| charge | tt | i_level_ua | uA | 19.89 | none |  |
+| charge | tt | replica_ua | uA | 20.55 | none |  |
+| charge | tt | level_ratio |  | 0.968 | none |  |
 | charge | tt | precharge_ps | ps | 834.2 | none |  |
-| charge | tt | kick_mv_2 | mV | 0.8798 | none |  |
-| charge | tt | kick_mv_17 | mV | 7.456 | none |  |
+| charge | tt | kick_mv_2 | mV | 0.8621 | none |  |
+| charge | tt | kick_mv_17 | mV | 7.308 | none |  |
 | charge | tt | race_current_ratio_2 |  | 1.005 | none |  |
-| charge | tt | race_current_ratio_17 |  | 1.043 | none |  |
+| charge | tt | race_current_ratio_17 |  | 1.042 | none |  |
 | charge | tt | kick_recovery_ns | ns | 0.0496 | none |  |
-| charge | tt | hold_recovery_ns | ns | 739.7 | none |  |
-| charge | tt | chgb_energy_fj | fJ | 10.03 | none |  |
-| charge | ss_hot | i_ml_ua | uA | 16.21 | 14.7 | +10.2% (over 10%) |
-| charge | ss_hot | i_level_ua | uA | 16.24 | none |  |
-| charge | ss_hot | replica_ua | uA | 19.32 | none |  |
-| charge | ss_hot | level_ratio |  | 0.8403 | none |  |
+| charge | tt | hold_recovery_ns | ns | 756.7 | none |  |
+| charge | tt | chgb_energy_fj | fJ | 10.02 | none |  |
+| charge | ss_hot | i_ml_ua | uA | 15.34 | 15.31 | +0.1% |
+| charge | ss_hot | i_level_ua | uA | 15.36 | none |  |
+| charge | ss_hot | replica_ua | uA | 15.94 | none |  |
+| charge | ss_hot | level_ratio |  | 0.9636 | none |  |
 | charge | ss_hot | precharge_ps | ps | 1112 | none |  |
-| charge | ss_hot | kick_mv_2 | mV | 0.9008 | none |  |
-| charge | ss_hot | kick_mv_17 | mV | 7.668 | none |  |
+| charge | ss_hot | kick_mv_2 | mV | 0.8775 | none |  |
+| charge | ss_hot | kick_mv_17 | mV | 7.478 | none |  |
 | charge | ss_hot | race_current_ratio_2 |  | 1.003 | none |  |
-| charge | ss_hot | race_current_ratio_17 |  | 1.038 | none |  |
+| charge | ss_hot | race_current_ratio_17 |  | 1.039 | none |  |
 | charge | ss_hot | kick_recovery_ns | ns | 0.1008 | none |  |
-| charge | ss_hot | hold_recovery_ns | ns | 926.8 | none |  |
-| charge | ss_hot | chgb_energy_fj | fJ | 9.7 | none |  |
-| charge | ff_cold | i_ml_ua | uA | 21.56 | 22.81 | -5.5% |
-| charge | ff_cold | i_level_ua | uA | 21.59 | none |  |
-| charge | ff_cold | replica_ua | uA | 28.38 | none |  |
-| charge | ff_cold | level_ratio |  | 0.7605 | none |  |
+| charge | ss_hot | hold_recovery_ns | ns | 935.9 | none |  |
+| charge | ss_hot | chgb_energy_fj | fJ | 9.641 | none |  |
+| charge | ff_cold | i_ml_ua | uA | 23.22 | 23.12 | +0.4% |
+| charge | ff_cold | i_level_ua | uA | 23.25 | none |  |
+| charge | ff_cold | replica_ua | uA | 23.42 | none |  |
+| charge | ff_cold | level_ratio |  | 0.9929 | none |  |
 | charge | ff_cold | precharge_ps | ps | 697.2 | none |  |
-| charge | ff_cold | kick_mv_2 | mV | 0.8664 | none |  |
-| charge | ff_cold | kick_mv_17 | mV | 7.391 | none |  |
-| charge | ff_cold | race_current_ratio_2 |  | 1.006 | none |  |
-| charge | ff_cold | race_current_ratio_17 |  | 1.05 | none |  |
+| charge | ff_cold | kick_mv_2 | mV | 0.8604 | none |  |
+| charge | ff_cold | kick_mv_17 | mV | 7.336 | none |  |
+| charge | ff_cold | race_current_ratio_2 |  | 1.005 | none |  |
+| charge | ff_cold | race_current_ratio_17 |  | 1.047 | none |  |
 | charge | ff_cold | kick_recovery_ns | ns | 0.0496 | none |  |
-| charge | ff_cold | hold_recovery_ns | ns | 674.7 | none |  |
-| charge | ff_cold | chgb_energy_fj | fJ | 10.18 | none |  |
-| charge | ff_hot | i_ml_ua | uA | 21.62 | 18.04 | +19.8% (over 10%) |
-| charge | ff_hot | i_level_ua | uA | 21.63 | none |  |
-| charge | ff_hot | replica_ua | uA | 27.83 | none |  |
-| charge | ff_hot | level_ratio |  | 0.7773 | none |  |
+| charge | ff_cold | hold_recovery_ns | ns | 697.7 | none |  |
+| charge | ff_cold | chgb_energy_fj | fJ | 10.26 | none |  |
+| charge | ff_hot | i_ml_ua | uA | 22.15 | 22.03 | +0.6% |
+| charge | ff_hot | i_level_ua | uA | 22.17 | none |  |
+| charge | ff_hot | replica_ua | uA | 22.96 | none |  |
+| charge | ff_hot | level_ratio |  | 0.9656 | none |  |
 | charge | ff_hot | precharge_ps | ps | 899.3 | none |  |
-| charge | ff_hot | kick_mv_2 | mV | 1.061 | none |  |
-| charge | ff_hot | kick_mv_17 | mV | 9.012 | none |  |
+| charge | ff_hot | kick_mv_2 | mV | 1.044 | none |  |
+| charge | ff_hot | kick_mv_17 | mV | 8.86 | none |  |
 | charge | ff_hot | race_current_ratio_2 |  | 1.005 | none |  |
-| charge | ff_hot | race_current_ratio_17 |  | 1.046 | none |  |
+| charge | ff_hot | race_current_ratio_17 |  | 1.044 | none |  |
 | charge | ff_hot | kick_recovery_ns | ns | 0.1008 | none |  |
-| charge | ff_hot | hold_recovery_ns | ns | 848.6 | none |  |
-| charge | ff_hot | chgb_energy_fj | fJ | 9.933 | none |  |
-| charge | tt_0v9 | i_ml_ua | uA | 9.439 | 11.89 | -20.6% (over 10%) |
-| charge | tt_0v9 | i_level_ua | uA | 9.466 | none |  |
-| charge | tt_0v9 | replica_ua | uA | 11.71 | none |  |
-| charge | tt_0v9 | level_ratio |  | 0.8083 | none |  |
+| charge | ff_hot | hold_recovery_ns | ns | 859.6 | none |  |
+| charge | ff_hot | chgb_energy_fj | fJ | 9.969 | none |  |
+| charge | tt_0v9 | i_ml_ua | uA | 9.343 | 11.89 | -21.4% (over 10%) |
+| charge | tt_0v9 | i_level_ua | uA | 9.369 | none |  |
+| charge | tt_0v9 | replica_ua | uA | 9.662 | none |  |
+| charge | tt_0v9 | level_ratio |  | 0.9697 | none |  |
 | charge | tt_0v9 | precharge_ps | ps | 1317 | none |  |
-| charge | tt_0v9 | kick_mv_2 | mV | 0.6435 | none |  |
-| charge | tt_0v9 | kick_mv_17 | mV | 5.483 | none |  |
+| charge | tt_0v9 | kick_mv_2 | mV | 0.6295 | none |  |
+| charge | tt_0v9 | kick_mv_17 | mV | 5.365 | none |  |
 | charge | tt_0v9 | race_current_ratio_2 |  | 1.003 | none |  |
-| charge | tt_0v9 | race_current_ratio_17 |  | 1.043 | none |  |
+| charge | tt_0v9 | race_current_ratio_17 |  | 1.042 | none |  |
 | charge | tt_0v9 | kick_recovery_ns | ns | 0.1008 | none |  |
-| charge | tt_0v9 | hold_recovery_ns | ns | 956.2 | none |  |
-| charge | tt_0v9 | chgb_energy_fj | fJ | 6.957 | none |  |
-| charge | ss_hot_0v9 | i_ml_ua | uA | 8.148 | 9.141 | -10.9% (over 10%) |
-| charge | ss_hot_0v9 | i_level_ua | uA | 8.177 | none |  |
-| charge | ss_hot_0v9 | replica_ua | uA | 9.636 | none |  |
-| charge | ss_hot_0v9 | level_ratio |  | 0.8486 | none |  |
+| charge | tt_0v9 | hold_recovery_ns | ns | 974.2 | none |  |
+| charge | tt_0v9 | chgb_energy_fj | fJ | 6.951 | none |  |
+| charge | ss_hot_0v9 | i_ml_ua | uA | 7.578 | 9.141 | -17.1% (over 10%) |
+| charge | ss_hot_0v9 | i_level_ua | uA | 7.599 | none |  |
+| charge | ss_hot_0v9 | replica_ua | uA | 7.949 | none |  |
+| charge | ss_hot_0v9 | level_ratio |  | 0.956 | none |  |
 | charge | ss_hot_0v9 | precharge_ps | ps | 1750 | none |  |
-| charge | ss_hot_0v9 | kick_mv_2 | mV | 0.6703 | none |  |
-| charge | ss_hot_0v9 | kick_mv_17 | mV | 5.676 | none |  |
+| charge | ss_hot_0v9 | kick_mv_2 | mV | 0.6532 | none |  |
+| charge | ss_hot_0v9 | kick_mv_17 | mV | 5.537 | none |  |
 | charge | ss_hot_0v9 | race_current_ratio_2 |  | 1.004 | none |  |
-| charge | ss_hot_0v9 | race_current_ratio_17 |  | 1.038 | none |  |
+| charge | ss_hot_0v9 | race_current_ratio_17 |  | 1.04 | none |  |
 | charge | ss_hot_0v9 | kick_recovery_ns | ns | 0.1008 | none |  |
-| charge | ss_hot_0v9 | hold_recovery_ns | ns | 1174 | none |  |
-| charge | ss_hot_0v9 | chgb_energy_fj | fJ | 6.768 | none |  |
+| charge | ss_hot_0v9 | hold_recovery_ns | ns | 1181 | none |  |
+| charge | ss_hot_0v9 | chgb_energy_fj | fJ | 6.728 | none |  |
 | comparator | tt | comparator_delay_ps | ps | 531.3 | 496.1 | +7.1% |
 | comparator | tt | comparator_delay_match_ps | ps | 429 | none |  |
 | comparator | tt | comparator_delay_mismatch_ps | ps | 531.3 | none |  |
@@ -184,7 +184,7 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | comparator | tt | comparators_fj | fJ | 143.5 | 145.3 | -1.3% |
 | comparator | tt | comparator_kickback_fc | fC | 1.118 | 1.153 | -3.0% |
 | comparator | tt | comparator_kickback_ml_fc | fC | 1.134 | 1.173 | -3.3% |
-| comparator | tt | comparator_kick_mv | mV | 2.086 | -2.587 | +180.7% (over 10%) |
+| comparator | tt | comparator_kick_mv | mV | 2.086 | -2.587 | +180.6% (over 10%) |
 | comparator | tt | comparator_input_cap_ff | fF | 0.8612 | 0.8612 | +0.0% |
 | comparator | ss_hot | comparator_delay_ps | ps | 691.7 | 644.4 | +7.3% |
 | comparator | ss_hot | comparator_delay_match_ps | ps | 546.2 | none |  |
@@ -211,90 +211,136 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | comparator_offset | ff_hot | comparator_band_worst_mv | mV | 2.5 | none |  |
 | comparator_offset | ff_hot | comparator_undecided |  | 0 | none |  |
 | comparator_offset | ff_hot | comparator_offset_samples |  | 40 | none |  |
-| bias | tt | vref_v | V | 0.1503 | 0.15 | +0.2% |
-| bias | tt | vdet_v | V | 0.1033 | 0.102 | +1.3% |
-| bias | tt | vbias_v | V | 0.4232 | none |  |
-| bias | tt | k |  | 0.6725 | 0.65 | +3.5% |
-| bias | tt | static_ua | uA | 6.638 | 6.356 | +4.4% |
+| bias | tt | vref_v | V | 0.1503 | 0.1503 | +0.1% |
+| bias | tt | vdet_v | V | 0.1033 | 0.1031 | +0.1% |
+| bias | tt | vbias_v | V | 0.424 | none |  |
+| bias | tt | k |  | 0.669 | 0.65 | +2.9% |
+| bias | tt | line_ua | uA | 19.89 | none |  |
+| bias | tt | static_ua | uA | 6.639 | 6.544 | +1.4% |
 | bias | tt | startup_ns | ns | 177 | none |  |
-| bias | tt | bias_startup_ns | ns | 1933 | none |  |
+| bias | tt | bias_startup_ns | ns | 2019 | none |  |
 | bias | tt | vref_cap_pf | pF | 0.7908 | none |  |
-| bias | tt | vbias_cap_pf | pF | 3.611 | none |  |
-| bias | tt | static_energy_fj | fJ | 27.24 | 26.08 | +4.4% |
-| bias | ss_hot | vref_v | V | 0.1521 | 0.15 | +1.4% |
-| bias | ss_hot | vdet_v | V | 0.105 | 0.102 | +3.0% |
-| bias | ss_hot | vbias_v | V | 0.4273 | none |  |
-| bias | ss_hot | k |  | 0.7158 | 0.65 | +10.1% (over 10%) |
-| bias | ss_hot | static_ua | uA | 5.15 | 4.851 | +6.2% |
+| bias | tt | vbias_cap_pf | pF | 3.68 | none |  |
+| bias | tt | static_energy_fj | fJ | 27.24 | 26.37 | +3.3% |
+| bias | ss_hot | vref_v | V | 0.1521 | 0.1523 | -0.1% |
+| bias | ss_hot | vdet_v | V | 0.105 | 0.105 | +0.0% |
+| bias | ss_hot | vbias_v | V | 0.4378 | none |  |
+| bias | ss_hot | k |  | 0.6707 | 0.65 | +3.2% |
+| bias | ss_hot | line_ua | uA | 15.36 | none |  |
+| bias | ss_hot | static_ua | uA | 5.16 | 5.054 | +2.1% |
 | bias | ss_hot | startup_ns | ns | 255 | none |  |
-| bias | ss_hot | bias_startup_ns | ns | 2429 | none |  |
+| bias | ss_hot | bias_startup_ns | ns | 2475 | none |  |
 | bias | ss_hot | vref_cap_pf | pF | 0.7555 | none |  |
-| bias | ss_hot | vbias_cap_pf | pF | 3.394 | none |  |
-| bias | ss_hot | static_energy_fj | fJ | 21.14 | 19.91 | +6.2% |
-| bias | ff_cold | vref_v | V | 0.1438 | 0.15 | -4.2% |
-| bias | ff_cold | vdet_v | V | 0.09902 | 0.102 | -2.9% |
-| bias | ff_cold | vbias_v | V | 0.4653 | none |  |
-| bias | ff_cold | k |  | 0.6329 | 0.65 | -2.6% |
-| bias | ff_cold | static_ua | uA | 7.568 | 7.527 | +0.5% |
+| bias | ss_hot | vbias_cap_pf | pF | 3.452 | none |  |
+| bias | ss_hot | static_energy_fj | fJ | 21.17 | 20.5 | +3.3% |
+| bias | ff_cold | vref_v | V | 0.1438 | 0.1437 | +0.1% |
+| bias | ff_cold | vdet_v | V | 0.09902 | 0.09893 | +0.1% |
+| bias | ff_cold | vbias_v | V | 0.454 | none |  |
+| bias | ff_cold | k |  | 0.6886 | 0.65 | +5.9% |
+| bias | ff_cold | line_ua | uA | 23.25 | none |  |
+| bias | ff_cold | static_ua | uA | 7.566 | 7.629 | -0.8% |
 | bias | ff_cold | startup_ns | ns | 141 | none |  |
-| bias | ff_cold | bias_startup_ns | ns | 1633 | none |  |
+| bias | ff_cold | bias_startup_ns | ns | 1755 | none |  |
 | bias | ff_cold | vref_cap_pf | pF | 0.8252 | none |  |
-| bias | ff_cold | vbias_cap_pf | pF | 3.792 | none |  |
-| bias | ff_cold | static_energy_fj | fJ | 31.06 | 30.89 | +0.5% |
-| bias | ff_hot | vref_v | V | 0.1766 | 0.15 | +17.7% (over 10%) |
-| bias | ff_hot | vdet_v | V | 0.1259 | 0.102 | +23.5% (over 10%) |
-| bias | ff_hot | vbias_v | V | 0.4914 | none |  |
-| bias | ff_hot | k |  | 0.6729 | 0.65 | +3.5% |
-| bias | ff_hot | static_ua | uA | 7.305 | 5.953 | +22.7% (over 10%) |
+| bias | ff_cold | vbias_cap_pf | pF | 3.874 | none |  |
+| bias | ff_cold | static_energy_fj | fJ | 31.05 | 30.13 | +3.1% |
+| bias | ff_hot | vref_v | V | 0.1766 | 0.1767 | -0.1% |
+| bias | ff_hot | vdet_v | V | 0.1259 | 0.1259 | +0.0% |
+| bias | ff_hot | vbias_v | V | 0.4866 | none |  |
+| bias | ff_hot | k |  | 0.6919 | 0.65 | +6.5% |
+| bias | ff_hot | line_ua | uA | 22.17 | none |  |
+| bias | ff_hot | static_ua | uA | 7.299 | 7.269 | +0.4% |
 | bias | ff_hot | startup_ns | ns | 135 | none |  |
-| bias | ff_hot | bias_startup_ns | ns | 1825 | none |  |
+| bias | ff_hot | bias_startup_ns | ns | 1905 | none |  |
 | bias | ff_hot | vref_cap_pf | pF | 0.8002 | none |  |
-| bias | ff_hot | vbias_cap_pf | pF | 3.625 | none |  |
-| bias | ff_hot | static_energy_fj | fJ | 29.98 | 24.43 | +22.7% (over 10%) |
+| bias | ff_hot | vbias_cap_pf | pF | 3.703 | none |  |
+| bias | ff_hot | static_energy_fj | fJ | 29.96 | 28.97 | +3.4% |
 | bias | tt_0v9 | vref_v | V | 0.1104 | 0.15 | -26.4% (over 10%) |
 | bias | tt_0v9 | vdet_v | V | 0.07426 | 0.102 | -27.2% (over 10%) |
-| bias | tt_0v9 | vbias_v | V | 0.3395 | none |  |
-| bias | tt_0v9 | k |  | 0.6618 | 0.65 | +1.8% |
+| bias | tt_0v9 | vbias_v | V | 0.3407 | none |  |
+| bias | tt_0v9 | k |  | 0.6538 | 0.65 | +0.6% |
+| bias | tt_0v9 | line_ua | uA | 9.369 | none |  |
 | bias | tt_0v9 | static_ua | uA | 3.159 | 3.923 | -19.5% (over 10%) |
 | bias | tt_0v9 | startup_ns | ns | 435 | none |  |
-| bias | tt_0v9 | bias_startup_ns | ns | 3109 | none |  |
+| bias | tt_0v9 | bias_startup_ns | ns | 3241 | none |  |
 | bias | tt_0v9 | vref_cap_pf | pF | 0.7826 | none |  |
-| bias | tt_0v9 | vbias_cap_pf | pF | 3.453 | none |  |
-| bias | tt_0v9 | static_energy_fj | fJ | 10.8 | 13.42 | -19.5% (over 10%) |
+| bias | tt_0v9 | vbias_cap_pf | pF | 3.519 | none |  |
+| bias | tt_0v9 | static_energy_fj | fJ | 10.8 | 13.06 | -17.3% (over 10%) |
 | bias | ss_hot_0v9 | vref_v | V | 0.1193 | 0.15 | -20.4% (over 10%) |
 | bias | ss_hot_0v9 | vdet_v | V | 0.08045 | 0.102 | -21.1% (over 10%) |
-| bias | ss_hot_0v9 | vbias_v | V | 0.3438 | none |  |
-| bias | ss_hot_0v9 | k |  | 0.7048 | 0.65 | +8.4% |
-| bias | ss_hot_0v9 | static_ua | uA | 2.608 | 3.016 | -13.6% (over 10%) |
+| bias | ss_hot_0v9 | vbias_v | V | 0.3541 | none |  |
+| bias | ss_hot_0v9 | k |  | 0.6456 | 0.65 | -0.7% |
+| bias | ss_hot_0v9 | line_ua | uA | 7.599 | none |  |
+| bias | ss_hot_0v9 | static_ua | uA | 2.612 | 3.016 | -13.4% (over 10%) |
 | bias | ss_hot_0v9 | startup_ns | ns | 543 | none |  |
-| bias | ss_hot_0v9 | bias_startup_ns | ns | 3787 | none |  |
+| bias | ss_hot_0v9 | bias_startup_ns | ns | 3847 | none |  |
 | bias | ss_hot_0v9 | vref_cap_pf | pF | 0.7425 | none |  |
-| bias | ss_hot_0v9 | vbias_cap_pf | pF | 3.23 | none |  |
-| bias | ss_hot_0v9 | static_energy_fj | fJ | 8.918 | 10.32 | -13.6% (over 10%) |
-| detector | tt | detector_trip_v | V | 0.258 | 0.102 | +152.9% (over 10%) |
-| detector | tt | detector_latency_ps | ps | 476.5 | 480.9 | -0.9% |
-| detector | tt | detector_strobe_ps | ps | 692.2 | 730.4 | -5.2% |
-| detector | tt | detector_energy_fj | fJ | 103.1 | 103.8 | -0.7% |
-| detector | tt | detector_cells_ff | fF | 28.32 | none |  |
-| detector | tt | detector_added_ff | fF | 15 | none |  |
-| detector | ss_hot | detector_trip_v | V | 0.2621 | 0.102 | +157.0% (over 10%) |
-| detector | ss_hot | detector_latency_ps | ps | 610.1 | 628.3 | -2.9% |
-| detector | ss_hot | detector_strobe_ps | ps | 874.8 | 956.3 | -8.5% |
+| bias | ss_hot_0v9 | vbias_cap_pf | pF | 3.277 | none |  |
+| bias | ss_hot_0v9 | static_energy_fj | fJ | 8.933 | 10.04 | -11.1% (over 10%) |
+| kick | tt | kick_ml_mv | mV | 28.02 | none |  |
+| kick | tt | kick_ml_match_mv | mV | 23.67 | none |  |
+| kick | tt | kick_ml_mismatch_mv | mV | 28.02 | none |  |
+| kick | tt | kick_ref_mv | mV | 25.5 | none |  |
+| kick | tt | kick_match_mv | mV | -2.083 | none |  |
+| kick | tt | kick_mismatch_mv | mV | 2.616 | none |  |
+| kick | tt | kick_mv | mV | 2.616 | -2.587 | +201.1% (over 10%) |
+| kick | tt | vref_step_mv | mV | 1.643 | none |  |
+| kick | tt | vref_drift_mv | mV/search | -0.021 | none |  |
+| kick | tt | vref_v | V | 0.1506 | 0.1503 | +0.2% |
+| kick | ss_hot | kick_ml_mv | mV | 27.4 | none |  |
+| kick | ss_hot | kick_ml_match_mv | mV | 22.79 | none |  |
+| kick | ss_hot | kick_ml_mismatch_mv | mV | 27.4 | none |  |
+| kick | ss_hot | kick_ref_mv | mV | 25.93 | none |  |
+| kick | ss_hot | kick_match_mv | mV | -3.133 | none |  |
+| kick | ss_hot | kick_mismatch_mv | mV | 1.517 | none |  |
+| kick | ss_hot | kick_mv | mV | -3.133 | -2.582 | -21.4% (over 10%) |
+| kick | ss_hot | vref_step_mv | mV | 1.487 | none |  |
+| kick | ss_hot | vref_drift_mv | mV/search | 0.05433 | none |  |
+| kick | ss_hot | vref_v | V | 0.1523 | 0.1523 | +0.0% |
+| kick | ff_cold | kick_ml_mv | mV | 28.45 | none |  |
+| kick | ff_cold | kick_ml_match_mv | mV | 25.03 | none |  |
+| kick | ff_cold | kick_ml_mismatch_mv | mV | 28.45 | none |  |
+| kick | ff_cold | kick_ref_mv | mV | 25.56 | none |  |
+| kick | ff_cold | kick_match_mv | mV | -0.6523 | none |  |
+| kick | ff_cold | kick_mismatch_mv | mV | 2.895 | none |  |
+| kick | ff_cold | kick_mv | mV | 2.895 | -2.84 | +201.9% (over 10%) |
+| kick | ff_cold | vref_step_mv | mV | 1.339 | none |  |
+| kick | ff_cold | vref_drift_mv | mV/search | -0.1973 | none |  |
+| kick | ff_cold | vref_v | V | 0.144 | 0.1437 | +0.2% |
+| kick | ff_hot | kick_ml_mv | mV | 28.7 | none |  |
+| kick | ff_hot | kick_ml_match_mv | mV | 25.42 | none |  |
+| kick | ff_hot | kick_ml_mismatch_mv | mV | 28.7 | none |  |
+| kick | ff_hot | kick_ref_mv | mV | 26.29 | none |  |
+| kick | ff_hot | kick_match_mv | mV | -0.9332 | none |  |
+| kick | ff_hot | kick_mismatch_mv | mV | 2.407 | none |  |
+| kick | ff_hot | kick_mv | mV | 2.407 | -3.146 | +176.5% (over 10%) |
+| kick | ff_hot | vref_step_mv | mV | -0.865 | none |  |
+| kick | ff_hot | vref_drift_mv | mV/search | -0.3053 | none |  |
+| kick | ff_hot | vref_v | V | 0.1768 | 0.1767 | +0.1% |
+| detector | tt | detector_trip_v | V | 0.2609 | 0.1031 | +153.0% (over 10%) |
+| detector | tt | detector_latency_ps | ps | 473.1 | 477.2 | -0.9% |
+| detector | tt | detector_strobe_ps | ps | 684.8 | 722.3 | -5.2% |
+| detector | tt | detector_energy_fj | fJ | 103 | 103.8 | -0.8% |
+| detector | tt | detector_cells_ff | fF | 28.31 | none |  |
+| detector | tt | detector_added_ff | fF | 15.01 | none |  |
+| detector | ss_hot | detector_trip_v | V | 0.2663 | 0.105 | +153.6% (over 10%) |
+| detector | ss_hot | detector_latency_ps | ps | 604 | 619.5 | -2.5% |
+| detector | ss_hot | detector_strobe_ps | ps | 862.1 | 943.8 | -8.7% |
 | detector | ss_hot | detector_energy_fj | fJ | 100.5 | 101 | -0.5% |
-| detector | ss_hot | detector_cells_ff | fF | 31.69 | none |  |
+| detector | ss_hot | detector_cells_ff | fF | 31.68 | none |  |
 | detector | ss_hot | detector_added_ff | fF | 11.77 | none |  |
-| detector | ff_cold | detector_trip_v | V | 0.2328 | 0.102 | +128.2% (over 10%) |
-| detector | ff_cold | detector_latency_ps | ps | 371 | 368.6 | +0.6% |
-| detector | ff_cold | detector_strobe_ps | ps | 568.6 | 579.6 | -1.9% |
+| detector | ff_cold | detector_trip_v | V | 0.234 | 0.09893 | +136.5% (over 10%) |
+| detector | ff_cold | detector_latency_ps | ps | 369.7 | 367.7 | +0.5% |
+| detector | ff_cold | detector_strobe_ps | ps | 565.4 | 569.5 | -0.7% |
 | detector | ff_cold | detector_energy_fj | fJ | 110 | 111.1 | -1.0% |
 | detector | ff_cold | detector_cells_ff | fF | 22.04 | none |  |
 | detector | ff_cold | detector_added_ff | fF | 21.35 | none |  |
-| detector | ff_hot | detector_trip_v | V | 0.2201 | 0.102 | +115.8% (over 10%) |
-| detector | ff_hot | detector_latency_ps | ps | 338.2 | 354.3 | -4.5% |
-| detector | ff_hot | detector_strobe_ps | ps | 519 | 621.8 | -16.5% (over 10%) |
-| detector | ff_hot | detector_energy_fj | fJ | 125.8 | 127.4 | -1.3% |
-| detector | ff_hot | detector_cells_ff | fF | 31.36 | none |  |
-| detector | ff_hot | detector_added_ff | fF | 12.11 | none |  |
+| detector | ff_hot | detector_trip_v | V | 0.2372 | 0.1259 | +88.5% (over 10%) |
+| detector | ff_hot | detector_latency_ps | ps | 322.2 | 341.9 | -5.8% |
+| detector | ff_hot | detector_strobe_ps | ps | 480.5 | 612.5 | -21.6% (over 10%) |
+| detector | ff_hot | detector_energy_fj | fJ | 125 | 127.4 | -1.8% |
+| detector | ff_hot | detector_cells_ff | fF | 31.33 | none |  |
+| detector | ff_hot | detector_added_ff | fF | 12.15 | none |  |
 | detector | tt_0v9 | detector_trip_v | V | 0.284 | 0.102 | +178.4% (over 10%) |
 | detector | tt_0v9 | detector_latency_ps | ps | 928.5 | 942.3 | -1.5% |
 | detector | tt_0v9 | detector_strobe_ps | ps | 1316 | 1346 | -2.2% |
@@ -315,6 +361,38 @@ and design/line_caps.toml, against the prediction in design/prediction.toml.
 | detector_offset | ff_hot | detector_sigma_mv | mV | 2.768 | 3 | -7.7% |
 | detector_offset | ff_hot | detector_trip_worst_mv | mV | 15.87 | none |  |
 | detector_offset | ff_hot | detector_offset_samples |  | 40 | none |  |
+| detector_trip | tt | detector_level_mean_v | V | 0.2611 | none |  |
+| detector_trip | tt | detector_level_sigma_mv | mV | 7.939 | 3 | +164.6% (over 10%) |
+| detector_trip | tt | detector_level_high_v | V | 0.279 | none |  |
+| detector_trip | tt | detector_latency_mean_ps | ps | 473.9 | 477.2 | -0.7% |
+| detector_trip | tt | detector_latency_sigma_ps | ps | 21.35 | none |  |
+| detector_trip | tt | detector_latency_worst_ps | ps | 520.5 | none |  |
+| detector_trip | tt | detector_strobe_sigma_ps | ps | 21.86 | 22 | -0.7% |
+| detector_trip | tt | detector_trip_samples |  | 40 | none |  |
+| detector_trip | ss_hot | detector_level_mean_v | V | 0.2665 | none |  |
+| detector_trip | ss_hot | detector_level_sigma_mv | mV | 8.03 | 3 | +167.7% (over 10%) |
+| detector_trip | ss_hot | detector_level_high_v | V | 0.2853 | none |  |
+| detector_trip | ss_hot | detector_latency_mean_ps | ps | 605.6 | 619.5 | -2.2% |
+| detector_trip | ss_hot | detector_latency_sigma_ps | ps | 27.09 | none |  |
+| detector_trip | ss_hot | detector_latency_worst_ps | ps | 663 | none |  |
+| detector_trip | ss_hot | detector_strobe_sigma_ps | ps | 27.82 | 28.1 | -1.0% |
+| detector_trip | ss_hot | detector_trip_samples |  | 40 | none |  |
+| detector_trip | ff_cold | detector_level_mean_v | V | 0.234 | none |  |
+| detector_trip | ff_cold | detector_level_sigma_mv | mV | 6.319 | 3 | +110.6% (over 10%) |
+| detector_trip | ff_cold | detector_level_high_v | V | 0.2486 | none |  |
+| detector_trip | ff_cold | detector_latency_mean_ps | ps | 370.3 | 367.7 | +0.7% |
+| detector_trip | ff_cold | detector_latency_sigma_ps | ps | 15.21 | none |  |
+| detector_trip | ff_cold | detector_latency_worst_ps | ps | 404.2 | none |  |
+| detector_trip | ff_cold | detector_strobe_sigma_ps | ps | 15.6 | 15.7 | -0.7% |
+| detector_trip | ff_cold | detector_trip_samples |  | 40 | none |  |
+| detector_trip | ff_hot | detector_level_mean_v | V | 0.2372 | none |  |
+| detector_trip | ff_hot | detector_level_sigma_mv | mV | 4.849 | 3 | +61.6% (over 10%) |
+| detector_trip | ff_hot | detector_level_high_v | V | 0.2471 | none |  |
+| detector_trip | ff_hot | detector_latency_mean_ps | ps | 322.6 | 341.9 | -5.6% |
+| detector_trip | ff_hot | detector_latency_sigma_ps | ps | 10.77 | none |  |
+| detector_trip | ff_hot | detector_latency_worst_ps | ps | 344.3 | none |  |
+| detector_trip | ff_hot | detector_strobe_sigma_ps | ps | 11.79 | 12.6 | -6.4% |
+| detector_trip | ff_hot | detector_trip_samples |  | 40 | none |  |
 | clock | tt | clock_pin_buffer_ps | ps | 59.38 | 59.29 | +0.2% |
 | clock | tt | clock_release_ps | ps | 163 | 168 | -3.0% |
 | clock | tt | clock_pre_ps | ps | 148.7 | none |  |

@@ -5,6 +5,7 @@ Written by `tcam size` (src/tcam/sizing.py); do not edit. Every figure here come
 - Specification signoff/tcam.limits.toml, our own rows from signoff/tcam.toml.
 - Device table design/device_table.toml, measured lines design/line_caps.toml, start from design/sizes.toml.
 - The sizes of design/sizes.toml as they stand, without a search.
+- Comparator sizings design/comparator_sizings.toml, each with its cheapest strobe over 20 generations.
 
 Chosen variables
 
@@ -151,3 +152,14 @@ Stretch rows at 0.9 V (gate nothing)
 | sense_margin_0v9 | ss_hot_0v9 | 246 | met |
 | search_errors_0v9 | tt_0v9 | 0 | met |
 | search_errors_0v9 | ss_hot_0v9 | 0 | met |
+
+Comparator sizing and strobe: the cheapest strobe for each sizing, cheapest first
+
+| sizing | loop, V_ref and detector taps, mirror units | lead columns | V_ref at tt (V) | least sigma | delay, worst (ns) | comparators, match lines and detector, worst corner (fJ) | energy at tt (fJ/bit) | rows missed |
+|---|---|---|---|---|---|---|---|---|
+| today | 21, 20, 14, 11 | 3 | 0.182 | 4.42 | 1.891 | 522.2 | 4.035 | search_delay |
+| input_1p6 | 22, 20, 15, 12 | 0 | 0.173 | 4.40 | 1.777 | 582.1 | 4.243 | search_delay, search_errors_mc |
+| scaled_1p5 | 21, 20, 12, 14 | 1 | 0.182 | 4.49 | 1.692 | 586.9 | 4.355 | search_delay |
+| scaled_2 | 22, 21, 8, 17 | 7 | 0.183 | 4.40 | 1.647 | 668.6 | 4.756 | search_delay, search_errors_mc |
+| input_2p4_long | 21, 19, 11, 13 | 2 | 0.172 | 4.46 | 1.735 | 714.2 | 4.757 | search_delay |
+| input_3p2_long | 22, 21, 11, 17 | 1 | 0.183 | 4.38 | 1.682 | 912.4 | 5.451 | search_delay, search_errors_mc |

@@ -29,10 +29,31 @@ The block's CLK pin is `clk_in` of `tcam_clock`, and SEARCH[i] and MASK[i] are `
 - **Search-line driver.** Each column has one latch, transparent while `clk` is low and closed while it is high, clocked by `clk` alone. We read the column's two drive nodes with their two output inverters as that one latch, since together they hold the column's ternary code. Each line has a code stage, a NOR of its search polarity and MASK with a clocked pMOS in its pull-up, then a drive stage, an inverter with a clocked pMOS in its pull-up, then the output inverter (`p_w`, `n_w`). While `clk` is high a code node can only fall and a drive node cannot move, so the lines stay driven through the race. The clocked pMOS of the code stage sits next to the code node, so that no inner node of its stack shares charge onto a low code node. The state is dynamic and holds without a keeper at every corner of the bench, whose inputs toggle from 50 ps after `clk` rises. A line that floated instead would not hold: an off 0.6 um pMOS leaks about 7.7 nA at ff_hot, which lifts a floating low line past 10% of the supply in about 0.4 ns. The SEARCH pin drives one minimum inverter and the SLB code stage, and the MASK pin drives the two code stages. The four clocked pMOS devices are the only load on `clk`, and no device reads SL or SLB.
 - **Charge device.** An nMOS on `pre` holds ML at ground. A pMOS source (3.0/0.5 um, gate `vbias`) feeds ML through a pMOS switch on `chgb`. When a switch closes, the source's drain falls from near VDD and the source leaves triode, which pulls about 1.6 fC out of `vbias` for each line at tt. Nothing is switched to give that charge back. The bias cell holds a fixed MOS capacitance on `vbias` instead, sized on the charge bench so that the race current stays within 0.95 to 1.05 of its DC value whether 2 or 17 switches close. The kick charge grows with the source's gate area, so a larger charge device needs a proportionally larger capacitor.
 - **Comparator.** A StrongARM latch with pMOS inputs (0.8/0.2 um) evaluates while `strobeb` is low. Two NOR gates form the hold latch, followed by the output buffer. It has the same devices as the characterization deck, which includes this subcircuit.
-- **Bias cell.** A self-biased constant-gm loop uses a chain of 25 replica stacks (0.4/0.13 um, gates at VDD) as its resistor, so the level tracks the stack resistance. V_ref is tapped at stack 20 and buffered by a five-transistor OTA onto four pMOS capacitors (0.79 pF measured at tt). Twenty-eight pMOS capacitors of 10/1 um from `vbias` to VDD (280 um2 of gate, 3.6 pF on the node at tt) take the charge devices' kick. They are short so that their channels follow within the race, and their channels sit on VDD so that `vbias` follows the supply as the sources do. `vdet` is tapped at stack 15. The charge devices mirror from a copy of the loop's wide side, so the 17 gates do not load the loop. A weak pull-up and a kick device start the loop. The replica has its own sizes, so the planted fault does not reach it.
+- **Bias cell.** A self-biased constant-gm loop uses a chain of `loop_stacks` replica stacks (25, of 0.4/0.13 um, gates at VDD) as its resistor, so the level tracks the stack resistance. V_ref is tapped `vref_stacks` stacks above VSS (20) and buffered by a five-transistor OTA onto four pMOS capacitors (0.79 pF measured at tt). `vdet` is tapped `detector_stacks` stacks above VSS (15). The charge devices mirror from a copy of the loop's wide side, so the 17 gates do not load the loop. The diode of that copy is `mirror_units` devices of the charge source's own size (3.0/0.5 um) in series, 15 of them, so each charge source carries `mirror_units` times the loop's current whatever the charge device's size. Twenty-eight pMOS capacitors of 10/1 um from `vbias` to VDD (280 um2 of gate, 3.7 pF on the node at tt) take the charge devices' kick. They are short so that their channels follow within the race, and their channels sit on VDD so that `vbias` follows the supply as the sources do. A weak pull-up and a kick device start the loop. The replica has its own sizes, so the planted fault does not reach it.
 - **Dummy word.** Sixteen `tcam_dummy` cells sit on the real search lines. The `[sense] lead_columns` lead columns (none today) have SL at VDD and SLB at VSS.
-- **Detector.** An auto-zeroed inverter comparator. In precharge the first inverter is shorted at its switching point, while a MOS coupling capacitor holds `vdet` on its line plate. At the release the plate joins the dummy line, so the inverter trips when the line crosses `vdet`, and its own offset is stored. Next come a NOR held low in precharge, two inverters and the strobe buffer for 47 fF. The first inverter's supply opens once the detector has fired.
+- **Detector.** An auto-zeroed inverter comparator. In precharge the first inverter is shorted at its switching point, while a MOS coupling capacitor holds `vdet` on its line plate. At the release the plate joins the dummy line, so the inverter trips when the line crosses `vdet`, and its own offset is stored. Next come a NOR held low in precharge, two inverters and the strobe buffer for 47 fF. The first inverter's supply opens once the detector has fired, but it is on through the whole precharge, 3.6 uA at tt and 12.3 uA at ff_hot. On the dummy line's own slope (about 0.32 to 0.50 V/ns at the crossing) the strobe falls 340 to 610 ps after the crossing. Over mismatch that delay spreads by 12 to 27 ps, which is 4.5 to 7.9 mV of line at the strobe, about three times the 2.2 to 2.8 mV of the slow-ramp bench. Most of the spread therefore comes after the stored offset, in the delay of the stages.
 - **CLK pin buffer, release and clock buffers.** The CLK pin drives one inverter (0.70/0.50 um). A second inverter completes the pin buffer, and its output drives the release with one gate on each net: `pre` is the buffered CLK through one inverter onto the 17 precharge nMOS, and `chgb` is NAND(buffered CLK, `strobeb`) onto the 17 charge switches. `clk` for the 16 drivers is taken through one inverter from the pin buffer's first stage, so the drivers' 33 fF stays off the release path. Every gate is skewed towards the edges at CLK rising. The NAND's nMOS on `strobeb` sits next to the rail, so its inner node is already low when CLK rises. The edges after CLK falls are slower, and `pre` rises 473 ps after CLK falls at ss_hot.
+
+### Setting the reference
+
+The four integers of the bias cell are sizing variables. A tap only names the node that is read, so `vref_stacks` and `detector_stacks` move V_ref and `vdet` and leave the loop, the lines and every current as they are. `loop_stacks` sets the loop's current, and `mirror_units` sets the charge current and with it the settled single-mismatch level. The drop across a stack grows towards the top of the chain, where the stacks have less gate drive and more body bias, and the V_ref buffer adds a systematic offset of 3 to 7 mV. We fitted the following model to a sweep of each integer about its value at tt, ss_hot, ff_cold and ff_hot, with the others fixed (19 variants of the bias bench, 76 runs), where n is a tap, L is `loop_stacks` and M is `mirror_units`:
+
+- tap voltage: V(n) = A (L/25)^-alpha (n/L)^p, so `vdet` = V(`detector_stacks`)
+- V_ref = V(`vref_stacks`) + offset
+- settled single-mismatch level on one conducting cell stack: V_mm = B (M/15)^q (L/25)^-beta, and k = V_mm / V_ref
+- charge current into that stack: I = C (M/15)^r (L/25)^-s
+- static current of the cell: I_static = E (L/25)^-t, which does not follow M (within 0.9% from M = 14 to 22)
+
+| corner | A (mV) | alpha | p | offset (mV) | B (mV) | q | beta | C (uA) | r | s | E (uA) | t |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 186.2 | 0.000 | 1.156 | 6.4 | 100.7 | 0.856 | 0.886 | 19.93 | 0.712 | 0.731 | 6.60 | 0.905 |
+| ss_hot | 188.0 | -0.268 | 1.140 | 6.5 | 102.2 | 0.832 | 0.697 | 15.40 | 0.689 | 0.573 | 5.13 | 0.668 |
+| ff_cold | 177.0 | 0.477 | 1.139 | 6.4 | 98.9 | 0.978 | 1.335 | 23.25 | 0.825 | 1.118 | 7.54 | 1.298 |
+| ff_hot | 223.2 | -0.280 | 1.121 | 2.9 | 122.3 | 0.841 | 0.700 | 22.21 | 0.718 | 0.594 | 7.25 | 0.657 |
+
+Over the swept points the model is within 2.0% for V_ref, 2.0% for `vdet`, 1.9% for k, 2.2% for the charge current and 1.6% for the static current. Three points outside the fit were run as a check: the committed cell (M = 15, within 0.24% on V_ref, `vdet`, k and the current, 0.7% on the static current) and two with every integer changed at once (L, V, D, M of 29, 23, 17, 20 and 22, 16, 12, 13), within 2.1%. A tap model that is linear in n (V_ref = V_top (vref_stacks / loop_stacks) with one V_top per corner) is off by up to 8% at tt and 14% at ff_cold. The model holds for the committed cell (0.4/0.4 um), charge device and replica, and was not run at 0.9 V.
+
+The equations take this model at the four corners, so their V_ref, k and `vdet` follow the bias cell's integers at each corner. At 0.9 V, where the model was not fitted, they keep the `[sense]` values of the sizes file. The comparator and strobe study of `tcam size` moves the four integers as whole numbers.
 
 ## Benches
 
@@ -42,7 +63,9 @@ Each bench drives the circuit from ideal sources and loads it with its real neig
 - **Charge.** A race of all 17 switches and a race of 2 (the other 15 open) each give the race current over its DC value at the same level and the kick on `vbias`. The bench fails when either ratio is outside 0.95 to 1.05.
 - **Clock.** All 16 drivers and the 17 precharge and switch gates load the clock block. The bench gives the pin buffer's delay, the release from the CLK pin, `clk` at the drivers, the charge-off, the charge into each of `pre`, `chgb` and `clk` per cycle and the block's own switched capacitance.
 - **Pins.** At tt the bench measures each block input built so far: CLK into `tcam_clock`, and SEARCH and MASK into one `tcam_sl_driver` each, with the latch transparent. Each pin's capacitance is taken four ways: the small-signal capacitance at 100 MHz with the pin at either rail, the charge of a 100 ps rail-to-rail ramp over the supply, rising and falling, and the charge while that ramp crosses 0.4 to 0.6 of the supply over that step. A pin's figure is the largest of these, and the bench fails when a pin is above 5 fF. The small-signal figure at mid-supply is printed but not held to the limit. The first gate's gain multiplies its gate-drain capacitance there (8.2 fF on CLK), and a real edge crosses mid-supply far faster than that gain can act. As a check of the method, the CLK pin at each rail must lie within 0.75 to 1.33 of the pin inverter's gate capacitance from the device table. At tt the two agree within 3% (1.68 against 1.74 fF low, 1.89 against 1.93 fF high).
-- The comparator, comparator offset, bias, detector and detector offset benches are as in the first periphery.
+- **Kick.** Seventeen comparators share V_ref from the bias cell, and each sits on its own match line (the extracted line of `design/line_caps.toml` with its precharge nMOS, the comparator bringing its own input). CLK, the release (`pre`) and the strobe source are ideal, and `strobeb` passes the detector's strobe buffer onto its 10 fF wire, as on the comparator bench. The bench runs four searches at the cycle time (3.8 ns). In each, `pre` falls 150 ps after CLK rising, a current pulse takes every line to the predicted matching or single-mismatch level (scaled to the V_ref of the operating point), and the strobe source falls 1 ns after CLK rising. The dummy line matches every search, word 1 misses the third, and words 2 to 16 match the second only. V_ref and every line are read 10 ps before the strobe and again one comparator delay later (the device table's strobe to MATCH), which gives the kick into each line and into V_ref at the decision. The bench also gives V_ref's change from one strobe to the next and its drift over the run. It fails when a line sits on the wrong side of V_ref, a MATCH is off its rail or wrong at the end of a high phase, a MATCH has more edges than its decisions need, or any MATCH edge falls while CLK is low.
+- **Detector trip.** The dummy word, its charge device and the detector race as on the detector bench, with the line charged by its own current into its extracted capacitance, on 40 fixed mismatch seeds at each corner. Each sample gives the line's level when `strobeb` falls, the latency from the `vdet` crossing and the strobe time from the release. The bench fails when a strobe is low at the release, never falls in 2 ns, or falls with the line at or below `vdet`. It runs beside the slow-ramp offset bench, which still isolates the stored offset (10 mV/ns, tt and ff_hot). The equations take the strobe's sigma from this bench at the four corners.
+- The comparator, comparator offset, detector and detector offset benches are as in the first periphery. The bias bench is too, and it also prints the charge device's current into its conducting stack at the settled level.
 
 ## Results
 
