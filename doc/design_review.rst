@@ -123,7 +123,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - The device table gives 18.3 mV at 8.1 fJ and 13.0 mV at 16.1 fJ for the comparator scaled as a whole, so a 9 mV comparator costs about 34 fJ a decision, and a 6.2 fJ comparator holds only 2.9 sigma a side at ff 125 C.
      - Breaks the mismatch or the energy row.
      - The comparator is sized together with the strobe instant from one bench of several sizings, and the equations choose the cheapest pair that holds 4.41 sigma a side at every corner.
-     - Later: the strobe and decision issue (issue 19) brings the sizing bench with its Pelgrom comparison. The comparator is unchanged here, and design/prediction.md still predicts 2.8 to 3.2 sigma.
+     - Exists: ``make comparators`` runs six sizings through the 40-sample offset bench at tt and ff_hot (design/comparator_sizings.toml), and tests/test_comparator_sizing.py holds today's measured offset within 0.8 to 1.6 times the Pelgrom sum (1.25 found). The comparator and strobe study of ``make size`` pairs each sizing with its cheapest bias-cell integers and lead, and with today's comparator it holds 4.42 sigma a side at every corner (design/prediction.md). Pending: the committed sizes moved to that choice and the mc row on them (issue 22).
    * - R23
      - At ff 125 C the comparators, the auto-zeroed detector stage, the search lines, bias and match lines each draw more than at tt, and the 256 storage cells leak 10 to 13 fJ a cycle, so with every tt term on target the worst corner was 3.27 fJ per bit.
      - Breaks the energy row at ff 125 C.
@@ -143,7 +143,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - Each strobe kicks about 1.15 fC into V_ref. With only the dummy and one word racing, V_ref moves by about 23 mV net, and the vbias kick falls from 1.05 to about 1.01 of DC with two lines, while the equations count 17 kicks.
      - Breaks the mismatch row, unseen by CI.
      - Each comparator samples V_ref onto a local capacitor, the vbias capacitance is sized for 2 to 17 closing switches, and a one-word race goes into the equations, the structured run and the mc bench.
-     - Exists, in part: the charge bench runs a race with 2 and with 17 switches closing at the four corners and fails outside 0.95 to 1.05 of DC. With 28 MOS capacitors on vbias (3.6 pF at tt) it reads 1.003 to 1.006 with 2 and 1.038 to 1.050 with 17 (doc/periphery.md). Later: the local V_ref capacitors and the one-word race (issue 21).
+     - Exists, in part: the charge bench runs a race with 2 and with 17 switches closing at the four corners and fails outside 0.95 to 1.05 of DC, and reads 1.003 to 1.005 with 2 and 1.039 to 1.047 with 17 with 28 MOS capacitors on vbias. The kick bench strobes 17 comparators on the bias cell's V_ref at the four corners, and the equations take what it leaves on each side (doc/periphery.md). Later: the local V_ref capacitors and the one-word race (issue 21).
    * - R27
      - A stopped word saves less than the plan claimed, and on uniform ternary data one gate column stops about 5.0 words, so the mean is 3.10 fJ per bit.
      - Breaks the energy row at the worst corner.
@@ -173,7 +173,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - On the real line slope the starved stage decided 62 to 78 mV above its level with a spread of 17 to 26 mV, while the detector's committed trip sigma of 2.5 to 3.0 mV came from a 10 mV per ns ramp.
      - Breaks the mismatch row at ff 125 C.
      - The detector's trip point and spread are measured on the dummy line's own slope at every corner, and the strobe's sigma in the equations comes from that run.
-     - Later: the detector bench on the real slope (issue 19). Until then the equations' strobe sigma rests on the slow ramp's figure.
+     - Exists: the detector trip bench races the dummy word on its own current at the four corners over 40 samples. The strobe's sigma is 11.8 to 27.8 ps and the line's level at the strobe spreads 4.8 to 8.0 mV, about three times the slow ramp's, and the equations take the strobe sigma from it (doc/periphery.md).
    * - R33
      - The whole-block probe ran at 11.3 to 15.4 s per simulated ns with 211 to 480 s of operating point, above the CI table's 10 s per ns.
      - Breaks the 60-minute CI limit.
@@ -183,7 +183,7 @@ The figures in the failing-case column are quoted from the design review and fro
      - The probe's V_ref fell 0.45 mV a search under the strobe kicks and had not settled after five searches, while an mc window started from an operating point sees V_ref at DC.
      - CI can pass a design that fails the mismatch row.
      - The structured run prints V_ref's drift, which must stay under 1 mV before the mc windows may start from the operating point; otherwise each mc run carries one search ahead of its windows.
-     - Later: the structured search run (issue 11) and the mismatch bench (issue 22).
+     - Exists, in part: the kick bench prints V_ref's drift over four searches, -0.31 to +0.05 mV a search at the four corners. Later: the structured search run on the array (issue 11) and the mismatch bench (issue 22).
    * - S1
      - The mismatch row runs 40 fixed-seed samples, and the plan priced it at each of the four corners, 160 runs. The sign-off tool runs samples at the typical corner unless a row lists its own corners (``signoff help spec``, section on [[spec]]), and the locked row listed none, so it ran 40 samples at tt only, as our own row tile_truth_errors_mc (10 samples, no corners key) showed in ``signoff run signoff/tcam.toml``, where all ten runs were at tt. Our first reading of the tool was right, but it left the row unchecked at ss_hot, ff_cold and ff_hot, which the specification's table binds like every other row.
      - Breaks the errors row at three of the four corners.

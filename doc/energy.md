@@ -55,7 +55,7 @@ The detector, the comparator and the strobe instant are as in attempt 1. They be
 
 ### Predicted by term
 
-From `make size` on the sizes of this attempt (design/prediction.md), in fJ per mean search, with the budget beside:
+From `make size` at commit 76ddf5e (design/prediction.md of that commit), in fJ per mean search, with the budget beside:
 
 | term | tt | ss_hot | ff_cold | ff_hot | budget, tt | budget, worst corner |
 |---|---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Over the budget:
 
 ### Benched at the four corners
 
-From one `make periphery` run on the same sizes (design/periphery.md), in fJ:
+From one `make periphery` run on the same sizes (design/periphery.md of commit cd8545e), in fJ:
 
 | term | bench figure | tt | ss_hot | ff_cold | ff_hot | predicted, tt / worst |
 |---|---|---|---|---|---|---|
@@ -101,4 +101,32 @@ The strobe net itself (50 fF, about 59 fJ at tt) has no bench apart from the det
 - **Comparators.** The size that the mismatch row needs is chosen in the strobe and decision issue. By the architecture plan's probe, a 9.5 mV StrongARM would cost about 28 fJ a decision, so it is traded against the window at the strobe rather than bought outright.
 - **Storage leakage.** 13.6 fJ at ff_hot, and under 0.2 fJ at the other corners.
 
-Result: the predicted mean search is 3.93 fJ per bit at tt and 3.95 at the worst corner, down from 5.93 and 5.94. The row (3 fJ per bit) stays unmet. The remaining gap to the budget sits in the match lines, the detector and the strobe net, which the strobe and decision issue takes up, and in the clock's fixed loads.
+Result at commit 76ddf5e: the predicted mean search is 3.93 fJ per bit at tt and 3.95 at the worst corner, down from 5.93 and 5.94. The row (3 fJ per bit) stays unmet. The remaining gap to the budget sits in the match lines, the detector and the strobe net, which the strobe and decision issue takes up, and in the clock's fixed loads.
+
+### The reference, the kick and the strobe
+
+The second part of this attempt took the strobe's figures into the equations. The circuits are as above except the bias cell, whose charge mirror is now made of repeated charge-source devices. What changed in the prediction:
+
+- V_ref, `vdet`, the settled single-mismatch level and the bias cell's static current follow the bias cell's integers through a model fitted on the bias bench, within 2.2% at the four corners (doc/periphery.md, "Setting the reference"). V_ref is 0.177 V at ff_hot, where the equations held 0.150 V before.
+- The kick at the decision comes from the kick bench of 17 comparators on the bias cell's V_ref, and both decision sides lose 0.4 to 3.2 mV.
+- The strobe time's sigma comes from the detector trip bench on the dummy line's own slope, 12.6 to 28.1 ps against 8 to 10.5 ps from the slow-ramp offset.
+
+From `make size` at commit f4fda2f, in fJ per mean search:
+
+| term | tt | ss_hot | ff_cold | ff_hot | budget, tt | budget, worst corner |
+|---|---|---|---|---|---|---|
+| search lines | 281.6 | 278.2 | 286.1 | 285.6 | 265 | 270 |
+| search-line drivers | 49.6 | 49.6 | 49.6 | 49.6 | 55 | 60 |
+| match lines | 300.3 | 301.6 | 276.2 | 280.1 | 250 | 265 |
+| comparators | 145.3 | 147.2 | 149.1 | 170.3 | 140 | 165 |
+| clock, release and strobe | 160.8 | 159.9 | 161.7 | 161.1 | 110 | 115 |
+| detector | 49.0 | 46.2 | 56.3 | 72.6 | 15 | 20 |
+| bias and V_ref buffer | 26.4 | 20.5 | 30.1 | 29.0 | 20 | 23 |
+| storage leakage | 0.0 | 0.2 | 0.0 | 13.2 | 0 | 13 |
+| total | 1,013 | 1,003 | 1,009 | 1,062 | 855 | 931 |
+| per bit | 3.96 | 3.92 | 3.94 | 4.15 | 3.34 | 3.64 |
+
+The match-line floor is now 260, 266, 247 and 287 fJ at tt, ss_hot, ff_cold and ff_hot, since the strobe's wider spread raises the need of search_errors_mc. The match-line term at ff_hot grew by 47 fJ with V_ref.
+
+The comparator and strobe study in the same report pairs each of six comparator sizings (`make comparators`) with its cheapest bias-cell integers and lead. Today's comparator, with V_ref tapped at 20 of 21 stacks, 11 mirror units and 3 lead columns, holds 4.42 sigma on each side at every corner for 522 fJ of comparators, match lines and detector at the worst corner, and 4.04 fJ per bit at tt. Larger comparators came out dearer at the same sigma. A likely reason, not separated in the study, is that the strobe's spread and the charge current's spread take a share of each side that the comparator does not set. No pairing meets search_delay, which the detector's latency holds at 1.65 to 1.89 ns. The committed sizes are not moved to the study's choice yet.
+

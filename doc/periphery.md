@@ -69,7 +69,7 @@ Each bench drives the circuit from ideal sources and loads it with its real neig
 
 ## Results
 
-All figures come from one `make periphery` run on the sizes of the lean periphery (189 runs, 20 minutes on three workers), and the predictions come from `make size` on the same sizes. The whole table, every condition included, is `design/periphery.md`. The list below has the main figures at tt and at the worst condition of each circuit. Its "off" column is (bench minus prediction) over the prediction at that condition.
+All figures come from one `tcam periphery` run (`make periphery` on three workers) on the sizes of commit f4fda2f, 353 runs in 27 minutes, and the predictions come from `make size` on the same sizes. The whole table, every condition included, is `design/periphery.md`. The list below has the main figures at tt and at the worst condition of each circuit. Its "off" column is (bench minus prediction) over the prediction at that condition.
 
 | circuit | figure | tt | worst condition | prediction at tt / worst | off, worst |
 |---|---|---|---|---|---|
@@ -81,23 +81,33 @@ All figures come from one `make periphery` run on the sizes of the lean peripher
 | driver | energy of a column that keeps its bit (fJ) | 0.011 | 0.105 (ff_hot) | 0.012 | leakage, see below |
 | driver | mean search beyond the lines' C_SL VDD^2, 16 columns (fJ) | 49.6 | 54.0 (ff_hot) | 49.6 | +8.7% |
 | driver | `clk` input, charge on the rising edge over VDD (fF) | 0.93 | 0.99 (ff_hot) | 0.93 | +6.9% |
-| charge | I_ML at ML = 0.15 V (uA) | 20.0 | 21.6 (ff_hot) | 19.3 / 18.0 | +20% |
-| charge | race current over DC current, 17 switches closing | 1.043 | 1.050 (ff_cold) | 1 | |
-| charge | race current over DC current, 2 switches closing | 1.005 | 1.006 (ff_cold) | 1 | |
-| charge | kick on `vbias`, 17 / 2 switches closing (mV) | 7.5 / 0.88 | 9.0 / 1.06 (ff_hot) | none | |
+| charge | I_ML at ML = 0.15 V (uA) | 19.9 | 22.2 (ff_hot) | 19.8 / 22.0 | +0.6% |
+| charge | race current over DC current, 17 switches closing | 1.042 | 1.047 (ff_cold) | 1 | |
+| charge | race current over DC current, 2 switches closing | 1.005 | 1.005 (ff_cold) | 1 | |
+| charge | kick on `vbias`, 17 / 2 switches closing (mV) | 7.3 / 0.86 | 8.9 / 1.04 (ff_hot) | none | |
 | charge | `vbias` back within 1 mV after the switches close for good (ns) | 740 | 927 (ss_hot) | none | |
 | comparator | strobe to MATCH (ps) | 531 | 692 (ss_hot) | 496 / 644 | +7.3% |
 | comparator | 17 decisions and two toggles (fJ) | 143.5 | 144.5 (ss_hot) | 145.3 / 147.2 | -1.9% |
 | comparator | offset sigma, 40 samples (mV) | 18.8 | 22.5 (ff_hot) | 18.3 / 22.6 | -0.2% |
-| bias | V_ref (V) | 0.150 | 0.177 (ff_hot) | 0.150 | +18% |
-| bias | k, the settled single mismatch over V_ref | 0.673 | 0.716 (ss_hot) | 0.65 | +10% |
+| bias | V_ref (V) | 0.150 | 0.177 (ff_hot) | 0.150 / 0.177 | -0.1% |
+| bias | `vdet` (V) | 0.103 | 0.126 (ff_hot) | 0.103 / 0.126 | +0.0% |
+| bias | k, the settled single mismatch over V_ref | 0.669 | 0.692 (ff_hot) | 0.65 | +6.5% |
 | bias | V_ref within 1% after the end of a 1 us supply ramp (ns) | 177 | 255 (ss_hot) | none | |
-| bias | `vbias` within 1% after the end of a 1 us supply ramp (ns) | 1933 | 2429 (ss_hot) | none | |
-| bias | capacitance on `vbias` (pF) | 3.61 | 3.39 (ss_hot, least) | none | |
-| bias | static energy per cycle (fJ) | 27.2 | 30.0 (ff_hot) | 26.1 / 24.4 | +23% |
+| bias | `vbias` within 1% after the end of a 1 us supply ramp (ns) | 2019 | 2475 (ss_hot) | none | |
+| bias | capacitance on `vbias` (pF) | 3.68 | 3.45 (ss_hot, least) | none | |
+| bias | static energy per cycle (fJ) | 27.2 | 31.1 (ff_cold) | 26.4 / 30.1 | +3.1% |
+| kick | kick into a match line / into V_ref at the decision (mV) | 28.0 / 25.5 | 28.7 / 26.3 (ff_hot) | none | |
+| kick | matching line minus V_ref, change at the decision (mV) | -2.1 | -3.1 (ss_hot) | -2.0 / -3.1 | |
+| kick | mismatching line minus V_ref, change at the decision (mV) | +2.6 | +2.9 (ff_cold) | +2.7 / +3.2 | |
+| kick | V_ref's largest change from one strobe to the next (mV) | +1.6 | +1.6 (tt) | none | |
+| kick | MATCH edges while CLK is low | 0 | 0 at every corner | none | |
 | detector | latency from the dml crossing to the strobe (ps) | 477 | 610 (ss_hot) | 481 / 628 | -2.9% |
 | detector | energy per search, its 47 fF strobe net included (fJ) | 103 | 126 (ff_hot) | 104 / 127 | -1.3% |
 | detector | trip sigma, 40 samples on a 10 mV/ns ramp (mV) | 2.2 | 2.8 (ff_hot) | 3.0 | -7.7% |
+| detector trip | line level at the strobe on the line's own slope, mean of 40 samples (V) | 0.261 | 0.267 (ss_hot) | none | |
+| detector trip | line level at the strobe, sigma over 40 samples (mV) | 7.9 | 8.0 (ss_hot) | 3.0 | +168% |
+| detector trip | latency on the line's own slope, sigma / longest of 40 samples (ps) | 21.4 / 521 | 27.1 / 663 (ss_hot) | none | |
+| detector trip | strobe time from the release, sigma over 40 samples (ps) | 21.9 | 27.8 (ss_hot) | 22.0 / 28.1 | -1.0% |
 | clock | CLK pin to the pin buffer's output (ps) | 59 | 73 (ss_hot) | 59 / 75 | -2.3% |
 | clock | CLK pin to the release, the later of `pre` and `chgb` falling (ps) | 163 | 204 (ss_hot) | 168 / 212 | -3.7% |
 | clock | CLK pin to `clk` rising at the drivers (ps) | 165 | 206 (ss_hot) | none | |
@@ -118,30 +128,33 @@ The equations take these figures from the benches, and each constant names what 
 
 - The driver's switched capacitance for a kept and for a changing column, its `clk` input, its stages from the pin to the drive node (1.65 FO4) and the line's settling (2.1 time constants after the drive node).
 - The pin capacitances, the CLK pin buffer (0.6 FO4), the release stage (1.1 FO4), the clock block's own switched capacitance (20.7 fF), the charge-off NAND's input on the strobe net (3.3 fF) and the share of a switch gate's capacitance that `chgb` draws (0.56).
-- The bias cell's static current (0.33 of I_ML), and the detector's load on the dummy line (1.5 fF).
+- V_ref, `vdet`, the settled single-mismatch level and the bias cell's static current from the bias cell's integers (the model of "Setting the reference"), and the detector's load on the dummy line (1.5 fF).
+- What the strobe's kick leaves on each side at the decision, from the kick bench, and the strobe's spread, from the detector trip bench, at the four corners.
 - The comparator offset (the Pelgrom sum times 1.22, from the 40-sample bench) and the detector offset (3.0 mV).
 - The storage cells' off currents and the gate current of their conducting pair, from the device table, which a one-cell deck matches within 2.1% at tt.
 
 Figures still more than 10% off the prediction:
 
-- **V_ref, vdet and I_ML at ff_hot (+18%, +24%, +20%) and at 0.9 V (-20% to -27%).** The bias loop runs in moderate inversion, so its level follows the supply and, at ff_hot, the lower threshold. The equations hold V_ref at 0.15 V everywhere, and I_ML follows V_ref. k holds between 0.63 and 0.72.
-- **k at ss_hot (+10.1%).** The top stacks of the chain see less gate drive, the buffer has a few mV of offset, and the mirror ratio moves with its drain voltage. These effects were not separated.
-- **Static current and energy of the bias cell at ff_hot (+23%) and at 0.9 V (-14% to -20%).** It follows V_ref, where the equations scale it with I_ML.
+- **V_ref, I_ML and the bias cell's static current at 0.9 V (-13% to -26%).** The bias model was fitted at 1.08 V, so at 0.9 V the equations keep the `[sense]` values, while the loop's level follows the supply. At the four corners of 1.08 V the bench and the model agree within 0.6%.
+- **k (+6.5% at ff_hot).** The bias bench's prediction of k is still the `[sense]` value of 0.65, not the model's.
 - **dml at the strobe.** The prediction is the trip point, and the bench prints the line where the strobe falls. The two differ by the latency times the slope, so this is not a miss.
-- **The kick at the decision (+2.1 mV at tt against -2.6 mV).** The equations count 17 kicks onto 0.7 pF. The bench has the bias cell's buffer, which restores V_ref during the strobe.
-- **Release to strobe at ff_hot (-16.5%).** The dummy line crosses vdet sooner than the equations put it. The detector's latency itself is within 5%.
+- **The kick at the decision against the one-sided estimate (-2.6 mV).** The comparator and kick benches' `kick_mv` rows are held against the old estimate of 17 kicks onto the V_ref capacitor, which the equations keep only at 0.9 V. On the kick bench V_ref and every line each take about 25 mV at the decision, and what is left is -0.7 to -3.1 mV on a matching line and +1.5 to +2.9 mV on a mismatching line, which moves it towards V_ref. Both sides lose, and the equations now take the bench's figures at the four corners.
+- **Release to strobe at ff_hot (-21.6%).** The dummy line crosses vdet sooner than the equations put it. The detector's latency itself is within 5%.
 - **Energy of a kept driver column at ss_hot (+22%) and ff_hot (+802%).** It is leakage of a static circuit, 0.014 and 0.105 fJ a cycle, against a constant fitted at tt. Over 16 columns it is 1.7 fJ at ff_hot.
-- **The detector's trip sigma at tt (-26.5%).** The prediction is a round 3.0 mV. The trip sigma moved from 2.5 to 2.2 mV at tt when the offset bench's `clk` load took all 16 new drivers.
+- **The detector's trip sigma at tt (-26.5%) and on the line's own slope (+62% to +168%).** The device table carries a round 3.0 mV from the slow-ramp bench, which moved from 2.5 to 2.2 mV at tt when the offset bench's `clk` load took all 16 new drivers. On the dummy line's own slope the starved first stage's delay spread sets the level instead, 4.8 to 8.0 mV of line, three times the slow ramp's. The equations now take the strobe time's sigma from the trip bench, which it matches within 6.4%.
 
 ## What the benches show about the design
 
 - **One latch per column holds without a keeper.** The driver's dynamic drive nodes stay within 60 mV of their rails over a 15 ns high phase at ff_hot (a scratch run), and the lines within 2 mV on the bench. Against the first driver with charge sharing, a mean search takes 331 fJ of lines and drivers at tt instead of 741 fJ.
 - **The vbias capacitance is large.** 28 pMOS capacitors of 10/1 um (280 um2 of gate) hold the race current within 1.05 of DC, with ff_cold at 1.0498 and 17 switches closing. 27 capacitors gave 1.0515. The capacitance slows `vbias` at power-up to 1.6 to 2.4 us after the ramp at 1.08 V (3.1 to 3.8 us at 0.9 V), against about 0.2 us for V_ref.
 - **The clock term is held by its loads.** The strobe net (50 fF with the NAND input), `clk` to the drivers (33 fF), `pre` (18 fF) and `chgb` (16 fF) come to about 138 fJ at tt before the clock block's own 24 fJ. A size search of the clock block went from about 35 to 24 fJ of its own before the release ran out of delay.
-- **The detector is slow.** Every stage sits near threshold (about 0.45 V at 1.08 V, FO4 about 99 ps), so none of the variants tried came near the plan's 160 ps. The auto-zeroed circuit was the fastest of them: 477 ps at tt and 610 ps at ss_hot.
-- **The comparator is unchanged.** About 210 ps of its 530 ps goes in the NOR latch, because the StrongARM outputs first rise together to near the nMOS threshold.
-- **Energy.** With the measured terms the prediction is 3.93 fJ per bit at tt and 3.95 at the worst corner, against 3 fJ (design/prediction.md). Each term against the lean periphery's budget is in doc/energy.md.
-- **Search delay** is predicted at 1.81 ns at ss_hot against 1.5 ns. The detector's latency and the comparator are the largest parts, and the pin buffer added 75 ps.
+- **The detector is slow.** Every stage sits near threshold (about 0.45 V at 1.08 V, FO4 about 99 ps), so none of the variants tried came near the 150 ps that the delay row needs at ss_hot. The auto-zeroed circuit is the fastest of them: 477 ps at tt and 610 ps at ss_hot. Scratch probes of a wider last three stages (599 ps at ss_hot, 15 fJ more), a first stage fed from `vbias` (675 ps), and a windowed pMOS pair with its tail from `vbias` (about 640 ps for 140 to 150 fJ) did no better. No stage can be powered only before the release, because the detector sees no edge ahead of `clk`.
+- **The comparator is unchanged, and scaling it as a whole is the cheapest way to less offset.** `make comparators` ran six sizings (design/comparator_sizings.toml, 504 runs in 64 minutes on three workers). Scaling every width by 1.5 and 2 gave 14.9 and 13.1 mV at tt for 11.5 and 15.3 fJ a decision, keeping offset times the square root of energy at 51 mV fJ^0.5, while growing the input pair alone raised that product to 57 to 70. Beyond the Pelgrom sum of the input and latch pairs 10 to 13 mV remains that does not shrink with the pair, likely the reset devices and hold latch left at today's width (not separated). Both scaled sizings show decisions that alternate near the threshold in 3 to 5 of 40 samples, which must be understood before either is taken. At today's sizing the measured offset is 1.25 times the Pelgrom sum at tt, and a test holds it within 0.8 to 1.6 times.
+- **A mirror of unit devices holds its ratio.** With the `vbias` diode made of charge-source devices, the line current at its level is 0.964 to 0.993 of `mirror_units` times the loop's current at the four corners (the charge bench's `level_ratio`). The two narrow 0.33/0.5 um devices before gave 0.76 to 0.84 of their drawn ratio of 18.2. The 15 devices add about 0.07 pF on `vbias` and 90 ns to its settling at tt.
+- **The two kicks nearly cancel.** The kick into V_ref is 17 q / C_ref and the kick into a line q / C_ML, so they cancel when C_ref is 17 C_ML (0.75 pF at 44 fF). The committed 0.79 pF sits close to that, which is why what is left is only 2 to 3 mV of about 25. A larger V_ref capacitor would leave more, with matching lines gaining and mismatching lines losing margin.
+- **The reference, not the comparator, closes the mismatch row.** The comparator and strobe study of `make size` (design/prediction.md) pairs each sizing with its cheapest bias-cell integers and lead. With today's comparator, taps of 21, 20 and 14 stacks, 11 mirror units and 3 lead columns put V_ref at 0.182 V at tt and hold 4.42 sigma on each side at every corner, for 522 fJ of comparators, match lines and detector at the worst corner. No sizing meets the delay row, which the detector's latency holds.
+- **Energy.** With the measured terms the prediction on the committed sizes is 3.96 fJ per bit at tt and 4.15 at ff_hot, where the bias model's higher V_ref charges the lines further, against 3 fJ (design/prediction.md). Each term against the lean periphery's budget is in doc/energy.md.
+- **Search delay** is predicted at 1.80 ns at ss_hot against 1.5 ns. The detector's latency and the comparator are the largest parts, and the pin buffer added 75 ps.
 
 ## Not done
 
@@ -150,6 +163,10 @@ Figures still more than 10% off the prediction:
 - The charge bench runs one race after a long rest. In a train of searches the bias cell holds the mean of `vbias`, so a race then sees slightly less than the single race's kick. This was not run.
 - No power-up time is specified, so nothing yet holds the slow start of `vbias`. The power-up bench of the array will show how many searches it costs.
 - The `strobeb` edge after CLK falls is not counted in the equations' cycle. The NAND needs `strobeb` high again before the next CLK rising, which took 945 ps at ss_hot_0v9 in a scratch run of the clock block outside the benches.
-- The detector's trip sigma was run on a 10 mV/ns ramp only. At the dummy line's real slope, spread in the later stages' delay adds to the strobe time, and that is not measured.
+- The detector misses its latency of 150 ps at ss_hot (610 ps), and its first stage still draws its current through the whole precharge (3.6 uA at tt, 12.3 uA at ff_hot).
+- The committed sizes are not moved to the study's choice. The bias cell's integers, the lead and any new comparator need the benches and the device table run again on them.
+- The kick bench charges its lines with ideal current pulses and lets them float through the decision, as the comparator bench does. The charge devices, the detector and `tcam_clock` are not in it, and no mismatch samples are run on it.
+- The bias model was fitted at the four corners of 1.08 V only, on the committed cell, charge device and replica sizes. A change of the cell width moves the single-mismatch level through the stack's resistance, which the sweep did not cover.
+- The comparator sizings' offsets were sampled at tt and ff_hot only. At ss_hot and ff_cold the study scales tt's by the Pelgrom sums.
 - The wiring of the control and clk lines is estimated at about 0.2 fF/um until the array is drawn.
-- The sizing variables V_ref, k and the detector fraction are set in the bias cell by tap and mirror ratios, which the equations' search does not know. `make size` therefore predicts the committed sizes without a search, and `make search` runs the search and rewrites the sizes file.
+- `make search` still moves V_ref, k and the detector fraction as continuous variables, which the bias model overrides at the four corners. The comparator and strobe study is the search that knows the integers.
