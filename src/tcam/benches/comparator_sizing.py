@@ -303,8 +303,7 @@ def generate(limits, sizes, lines_table, device_table, out, runs=RUNS, workers=s
         "delay_ps strobe to MATCH, the slower decision; kickback charges are the larger of a match",
         "and a mismatch, into V_ref and into the match line.",
         f"pelgrom_mv is the Pelgrom sum of the kit's coefficients ([mismatch] of {device_table})",
-        "for the input pair and both latch pairs at the run's bias points, without any scale.",
-        f"Run folders under {runs}."]
+        "for the input pair and both latch pairs at the run's bias points, without any scale."]
     out = Path(out)
     out.write_text(table_text(sizings, found, header))
     load_table(out)
