@@ -56,3 +56,8 @@ def test_full_build(tmp_path, capsys):
 def test_size_refuses_negative_generations(capsys):
     assert main(["size", "--generations", "-1"]) == 2
     assert "give 0 or more" in capsys.readouterr().err
+
+
+def test_size_refuses_no_study_generations(capsys):
+    assert main(["size", "--generations", "0", "--study-generations", "0"]) == 2
+    assert "give 1 or more" in capsys.readouterr().err

@@ -316,3 +316,11 @@ def test_reference_refuses_taps_out_of_order(taps):
                                                          "mirror_units"), taps))})
     with pytest.raises(EquationsError, match="taps must rise"):
         equations.reference(design, "tt")
+
+
+def test_kick_loss_scales_with_a_study_comparator_kick():
+    device = {**DEVICE, "comparator_kickback_characterized_fc": 0.25}
+    figures = equations.predict(DESIGN, TT, device, LINES, PARTS, 2.0)
+    # twice the benched comparator's charge leaves twice the loss on each side
+    assert figures.lead_mv == pytest.approx(1000 * (V_MATCH - 0.25) - 4.0, rel=1e-6)
+    assert figures.mismatch_side_mv == pytest.approx(1000 * (0.25 - V_MISMATCH) - 5.4, rel=1e-6)

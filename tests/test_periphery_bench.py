@@ -192,3 +192,15 @@ def test_rows_refuse_a_prediction_of_a_figure_not_measured():
     deck = Bench("known", "known.sp", ("a",), ("tt",), predicted=lambda name, figures, sizes: {"b": 1.0})
     with pytest.raises(BenchError, match="predicts \\['b'\\]"):
         bench.rows([deck], {"known": {"tt": {"a": 1.0}}}, {"condition": {"tt": {}}, "design": {}}, None)
+
+
+def test_sample_sigma_against_hand():
+    # 1, 2 and 6: mean 3, squares 4 + 1 + 9 over two degrees of freedom
+    mean, sigma = bench.sample_sigma([1.0, 2.0, 6.0])
+    assert mean == 3.0 and sigma == pytest.approx(7 ** 0.5)
+    assert bench.sample_sigma([6.0, 2.0, 1.0]) == (mean, sigma)
+
+
+def test_sample_sigma_refuses_a_single_sample():
+    with pytest.raises(bench.BenchError, match="1 samples give no sigma"):
+        bench.sample_sigma([1.0])

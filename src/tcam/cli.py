@@ -22,6 +22,8 @@ def build_views(args):
 def size(args):
     if args.generations < 0:
         raise sizing.SizingError(f"--generations {args.generations}: give 0 or more")
+    if args.study_generations < 1:
+        raise sizing.SizingError(f"--study-generations {args.study_generations}: give 1 or more")
     limits = spec.load_limits(args.limits)
     sizes = spec.load_sizes(args.sizes)
     table = devices.load_table(args.devices)

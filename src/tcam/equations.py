@@ -466,6 +466,11 @@ def predict(design, condition, device, lines, parts, cycle_ns=None, mismatch=Non
         lead_loss, side_loss = 0.0, 0.0
     else:
         lead_loss, side_loss = KICK_LOSS_MV.get(condition.name, (-kick_mv, kick_mv))
+        # a comparator of the study kicks in proportion to its charge against the one benched
+        key = "comparator_kickback_characterized_fc"
+        if key in device and condition.name in KICK_LOSS_MV:
+            ratio = _row(device, "comparator_kickback_fc") * design.comparator_scale / _row(device, key)
+            lead_loss, side_loss = lead_loss * ratio, side_loss * ratio
 
     figures = Figures(
         condition.name, vdd, c_sl, c_ml, c_dummy, r_stack, r_replica, current, vref, v_detector,

@@ -662,6 +662,7 @@ class SizingTable:
         if missing:
             raise SizingError(f"comparator sizing {self.name} at {name} has no {', '.join(missing)}")
         device["comparator_strobe_cap_characterized_ff"] = device["comparator_strobe_cap_ff"]
+        device["comparator_kickback_characterized_fc"] = device["comparator_kickback_fc"]
         for key, row in self.FIGURES.items():
             device[row] = figures[key]
         return device

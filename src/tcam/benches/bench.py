@@ -24,6 +24,14 @@ class BenchError(Exception):
     pass
 
 
+def sample_sigma(values):
+    """(mean, sample standard deviation) of mismatch samples."""
+    if len(values) < 2:
+        raise BenchError(f"{len(values)} samples give no sigma; it needs two or more")
+    mean = sum(values) / len(values)
+    return mean, math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+
+
 @dataclass(frozen=True)
 class Bench:
     """One deck and what to make of its runs.

@@ -1,9 +1,7 @@
 """Comparator benches: decision, delay, energy, kickback and offset under mismatch."""
 
-import math
-
 from tcam import devices, equations
-from tcam.benches.bench import Bench, BenchError
+from tcam.benches.bench import Bench, BenchError, sample_sigma
 from tcam.comparator import DECIDED, STROBE_WIRE_FF, check_decisions, larger_magnitude
 
 PRINTS = tuple(DECIDED) + (
@@ -85,8 +83,7 @@ def offset_figures(condition, runs, sizes):
         if values["comparator_offset_step_mv"] <= 0:
             raise BenchError(f"{where}, sample {index + 1}: fine step {values['comparator_offset_step_mv']} mV")
     offsets = [values["comparator_offset_mv"] for values in runs]
-    mean = sum(offsets) / len(offsets)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
+    mean, sigma = sample_sigma(offsets)
     hysteresis = [values["comparator_offset_up_mv"] - values["comparator_offset_down_mv"] for values in runs]
     return {"comparator_offset_mean_mv": mean,
             "comparator_offset_sigma_mv": sigma,

@@ -145,8 +145,7 @@ def offset_figures(runs, where):
         if values["comparator_offset_faults"] < 0 or values["comparator_offset_undecided"] < 0:
             raise BenchError(f"{where}, sample {index + 1}: a negative count of faults or undecided reads")
     offsets = [values["comparator_offset_mv"] for values in runs]
-    mean = sum(offsets) / len(offsets)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in offsets) / (len(offsets) - 1))
+    mean, sigma = bench.sample_sigma(offsets)
     return {"offset_mv": sigma,
             "offset_mean_mv": mean,
             "offset_worst_mv": worst_offset(offsets),

@@ -3,7 +3,7 @@
 from tcam import devices, equations
 from tcam.comparator import STROBE_WIRE_FF
 from tcam.benches import clock
-from tcam.benches.bench import Bench, BenchError, load_prediction, predicted_at
+from tcam.benches.bench import Bench, BenchError, load_prediction, predicted_at, sample_sigma
 
 PRINTS = ("detector_trip_v", "detector_latency_ps", "detector_strobe_ps", "detector_energy_fj",
           "detector_cells_ff", "detector_added_ff")
@@ -95,8 +95,7 @@ def offset_figures(condition, runs, sizes, table_path="design/device_table.toml"
                              f"{values['detector_offset_trip_v']:.4g} V, below {floor:.4g} V "
                              f"({EARLY_SIGMAS:g} sigma of the first inverter under vdet)")
     trips = [values["detector_offset_trip_v"] for values in runs]
-    mean = sum(trips) / len(trips)
-    sigma = (sum((trip - mean) ** 2 for trip in trips) / (len(trips) - 1)) ** 0.5
+    mean, sigma = sample_sigma(trips)
     return {"detector_trip_mean_v": mean,
             "detector_sigma_mv": 1000 * sigma,
             "detector_trip_worst_mv": 1000 * max(abs(trip - level) for trip in trips),
@@ -115,11 +114,6 @@ TRIP_SPAN_NS = 2.0   # release to the end of the run, past the slowest strobe wi
 
 def trip_fields(condition, sizes, lines, prediction_path="design/prediction.toml"):
     return {**fields(condition, sizes, lines, prediction_path), "span_ns": TRIP_SPAN_NS}
-
-
-def sample_sigma(values):
-    mean = sum(values) / len(values)
-    return mean, (sum((value - mean) ** 2 for value in values) / (len(values) - 1)) ** 0.5
 
 
 def trip_figures(condition, runs, sizes):

@@ -158,8 +158,8 @@ Comparator sizing and strobe: the cheapest strobe for each sizing, cheapest firs
 | sizing | loop, V_ref and detector taps, mirror units | lead columns | V_ref at tt (V) | least sigma | delay, worst (ns) | comparators, match lines and detector, worst corner (fJ) | energy at tt (fJ/bit) | rows missed |
 |---|---|---|---|---|---|---|---|---|
 | today | 21, 20, 14, 11 | 3 | 0.182 | 4.42 | 1.891 | 522.2 | 4.035 | search_delay |
-| input_1p6 | 22, 20, 15, 12 | 0 | 0.173 | 4.40 | 1.777 | 582.1 | 4.243 | search_delay, search_errors_mc |
-| scaled_1p5 | 21, 20, 12, 14 | 1 | 0.182 | 4.49 | 1.692 | 586.9 | 4.355 | search_delay |
-| scaled_2 | 22, 21, 8, 17 | 7 | 0.183 | 4.40 | 1.647 | 668.6 | 4.756 | search_delay, search_errors_mc |
-| input_2p4_long | 21, 19, 11, 13 | 2 | 0.172 | 4.46 | 1.735 | 714.2 | 4.757 | search_delay |
-| input_3p2_long | 22, 21, 11, 17 | 1 | 0.183 | 4.38 | 1.682 | 912.4 | 5.451 | search_delay, search_errors_mc |
+| scaled_1p5 | 25, 24, 14, 16 | 2 | 0.184 | 4.38 | 1.731 | 595.5 | 4.340 | search_delay, search_errors_mc |
+| input_1p6 | 23, 22, 14, 14 | 2 | 0.183 | 4.34 | 1.744 | 595.8 | 4.298 | search_delay, search_errors_mc |
+| scaled_2 | 22, 21, 10, 16 | 3 | 0.183 | 4.46 | 1.642 | 662.2 | 4.707 | search_delay |
+| input_2p4_long | 21, 19, 13, 12 | 0 | 0.172 | 4.31 | 1.772 | 712.3 | 4.736 | search_delay, search_errors_mc |
+| input_3p2_long | 21, 20, 14, 12 | 0 | 0.182 | 4.37 | 1.869 | 904.0 | 5.418 | search_delay, search_errors_mc |

@@ -128,5 +128,5 @@ From `make size` at commit f4fda2f, in fJ per mean search:
 
 The match-line floor is now 260, 266, 247 and 287 fJ at tt, ss_hot, ff_cold and ff_hot, since the strobe's wider spread raises the need of search_errors_mc. The match-line term at ff_hot grew by 47 fJ with V_ref.
 
-The comparator and strobe study in the same report pairs each of six comparator sizings (`make comparators`) with its cheapest bias-cell integers and lead. Today's comparator, with V_ref tapped at 20 of 21 stacks, 11 mirror units and 3 lead columns, holds 4.42 sigma on each side at every corner for 522 fJ of comparators, match lines and detector at the worst corner, and 4.04 fJ per bit at tt. Larger comparators came out dearer at the same sigma. A likely reason, not separated in the study, is that the strobe's spread and the charge current's spread take a share of each side that the comparator does not set. No pairing meets search_delay, which the detector's latency holds at 1.65 to 1.89 ns. The committed sizes are not moved to the study's choice yet.
+The comparator and strobe study in the same report pairs each of six comparator sizings (`make comparators`) with its cheapest bias-cell integers and lead. Today's comparator, with V_ref tapped at 20 of 21 stacks, 11 mirror units and 3 lead columns, holds 4.42 sigma on each side at every corner for 522 fJ of comparators, match lines and detector at the worst corner, and 4.04 fJ per bit at tt. Larger comparators came out dearer at the same sigma. A likely reason, not separated in the study, is that the strobe's spread and the charge current's spread take a share of each side that the comparator does not set. No pairing meets search_delay, which the detector's latency holds at 1.64 to 1.89 ns. The committed sizes are not moved to the study's choice yet.
 

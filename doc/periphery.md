@@ -124,16 +124,16 @@ The detector and comparator predictions come from the device table. Its detector
 
 ## Comparator offset against energy
 
-From one `make comparators` run (504 runs, 64 minutes on three workers, design/comparator_sizings.toml). The offset is the sigma over 40 fixed seeds, the energy a decision with the line 100 mV from V_ref. The input sizings keep today's latch, reset, hold and buffer widths, and the scaled ones multiply every width. The marked row is the comparator and strobe study's choice in design/prediction.md, the cheapest that holds 4.41 sigma a side at every corner with its strobe.
+From one `make comparators` run (504 runs, 64 minutes on three workers, design/comparator_sizings.toml). The offset is the sigma over 40 fixed seeds, the energy a decision with the line 100 mV from V_ref. The input sizings keep today's latch, reset, hold and buffer widths, and the scaled ones multiply every width. The study column is the least sigma of a decision side over the four corners that the comparator and strobe study of design/prediction.md reached with each sizing's cheapest strobe, against 4.41 needed, and the chosen row is the cheapest that holds it. The study scales the kick that the kick bench left by each sizing's kickback charge.
 
 | sizing | input pair / tail (um) | offset tt (mV) | energy tt (fJ) | offset x sqrt(energy) tt | offset ff_hot (mV) | energy ff_hot (fJ) | offset x sqrt(energy) ff_hot | faulted samples tt / ff_hot | study |
 |---|---|---|---|---|---|---|---|---|---|
 | today | 0.80/0.20 / 0.60 | 18.8 | 7.68 | 52 | 22.5 | 8.60 | 66 | 0 / 0 | chosen, 4.42 sigma |
-| input_1p6 | 1.60/0.20 / 0.80 | 16.7 | 11.50 | 57 | 20.4 | 12.84 | 73 | 0 / 0 | 4.40 sigma |
-| input_2p4_long | 2.40/0.30 / 1.00 | 14.7 | 18.56 | 63 | 17.4 | 20.89 | 79 | 0 / 0 | 4.46 sigma |
-| input_3p2_long | 3.20/0.40 / 1.20 | 13.3 | 27.59 | 70 | 15.4 | 31.31 | 86 | 0 / 0 | 4.38 sigma |
-| scaled_1p5 | 1.20/0.20 / 0.90 | 14.9 | 11.49 | 51 | 18.4 | 12.80 | 66 | 4 / 5 | 4.49 sigma |
-| scaled_2 | 1.60/0.20 / 1.20 | 13.1 | 15.27 | 51 | 16.4 | 17.01 | 67 | 3 / 4 | 4.40 sigma |
+| input_1p6 | 1.60/0.20 / 0.80 | 16.7 | 11.50 | 57 | 20.4 | 12.84 | 73 | 0 / 0 | 4.34 sigma |
+| input_2p4_long | 2.40/0.30 / 1.00 | 14.7 | 18.56 | 63 | 17.4 | 20.89 | 79 | 0 / 0 | 4.31 sigma |
+| input_3p2_long | 3.20/0.40 / 1.20 | 13.3 | 27.59 | 70 | 15.4 | 31.31 | 86 | 0 / 0 | 4.37 sigma |
+| scaled_1p5 | 1.20/0.20 / 0.90 | 14.9 | 11.49 | 51 | 18.4 | 12.80 | 66 | 4 / 5 | 4.38 sigma |
+| scaled_2 | 1.60/0.20 / 1.20 | 13.1 | 15.27 | 51 | 16.4 | 17.01 | 67 | 3 / 4 | 4.46 sigma |
 
 ## Where the benches and the prediction part
 
