@@ -7,8 +7,11 @@ Ternary CAM core line capacitances, rising search line, matching match line and 
 .param ml_swing = 0.3
 
 * SUPPLIES AND STATIC LINES
+* The core's supply net is vcore, not vdd: ngspice 45 leaves an instance node
+* from the 100th on open when a parameter has its name, and signoff defines
+* the parameter vdd. VDD is the core's 114th port.
 * Bitlines are held high and wordlines low, so the storage stays as set below.
-Vvdd vdd 0 {supply}
+Vcore vcore 0 {supply}
 Vbl bl 0 {supply}
 Vwl wl 0 0
 Von on 0 {supply}
@@ -36,7 +39,7 @@ xdut
 + wl wl 0  wl wl 0  wl wl 0  wl wl 0
 + wl wl 0  wl wl 0  wl wl 0  wl wl 0
 + wl wl 0  wl wl 0  wl wl 0  wl wl 0
-+ dml vdd 0 tcam_core
++ dml vcore 0 tcam_core
 
 * STORED WORDS
 * Even words store the search word above and odd words its complement, so word

@@ -3,5 +3,5 @@ Deck preparation case, a core bench reduced to its header
 .lib cornerMOSlv.lib mos_tt
 
 .param supply = {vdd}
-Vvdd vdd 0 {supply}
+Vcore vcore 0 {supply}
 .end

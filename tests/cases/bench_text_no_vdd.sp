@@ -4,5 +4,5 @@ Deck preparation case, a core bench reduced to its header
 .include ../build/spice/tcam_core.spice
 
 .param supply = 1.08
-Vvdd vdd 0 {supply}
+Vcore vcore 0 {supply}
 .end

@@ -5,5 +5,5 @@ Deck preparation case, a core bench reduced to its header
 .include ../build/spice/tcam_core.spice
 
 .param supply = {vdd}
-Vvdd vdd 0 {supply}
+Vcore vcore 0 {supply}
 .end

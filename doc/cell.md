@@ -54,7 +54,7 @@ The same builder draws `tcam_dummy` for the dummy word: the compare column alone
 
 ## Tiles
 
-The tile `tcam_tile` (2 words by 2 bits from `[tile]` in the sizes file) carries the truth-table bench. The core `tcam_core` holds the array's 16 words by 16 bits (`[array]`) with a row of 16 dummy cells above the last word on the same search lines, whose match line is the port DML. Both add a tap column on the left with a substrate tie strip on the Metal3 VSS rails and an NWell tie strip joined to every column's VDD track by a Metal2 bar above the top row. The core is extracted with capacitance only, since its bench uses slow ramps.
+The tile `tcam_tile` (2 words by 2 bits from `[tile]` in the sizes file) carries the truth-table bench. The core `tcam_core` holds the array's 16 words by 16 bits (`[array]`) with a row of 16 dummy cells above the last word on the same search lines, whose match line is the port DML. Both add a tap column on the left with a substrate tie strip on the Metal3 VSS rails and an NWell tie strip joined to every column's VDD track by a Metal2 bar above the top row. The core is extracted with capacitance only, since its bench uses slow ramps. ngspice 45 leaves an instance node from the 100th on open, with no message, when a parameter has its name. VDD and VSS are the core's 114th and 115th ports and `signoff` defines the parameter `vdd` in every deck, so the core's supply nets must not be named `vdd` or after any other parameter. The line-capacitance deck names them `vcore` and `0`.
 
 ## Line capacitances
 

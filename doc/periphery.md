@@ -12,7 +12,7 @@ Each circuit is shown working alone on its own ngspice bench in `benches/periphe
 | tcam_ml_charge | ml pre chgb vbias vdd vss | word and dummy (17) |
 | tcam_comparator | ml vref strobeb match vdd vss | word and dummy (17) |
 | tcam_bias | vbias vref vdet vdd vss | block |
-| tcam_dummy_word | sl0 .. sl15 slb0 .. slb15 dml vdd vss | block |
+| tcam_dummy_word | sl0 .. sl15 slb0 .. slb15 dml vdd vss | none in the block: the core's dummy row of 16 `tcam_dummy` cells as a netlist for the periphery benches; the block takes DML from `tcam_core` and does not place it |
 | tcam_detector | dml vdet clk strobeb vdd vss | block |
 | tcam_clock | clk_in strobeb clk pre chgb vdd vss | block |
 
@@ -28,7 +28,7 @@ The block's CLK pin is `clk_in` of `tcam_clock`, and SEARCH[i] and MASK[i] are `
 
 - **Search-line driver.** Each column has one latch, transparent while `clk` is low and closed while it is high, clocked by `clk` alone. We read the column's two drive nodes with their two output inverters as that one latch, since together they hold the column's ternary code. Each line has a code stage, a NOR of its search polarity and MASK with a clocked pMOS in its pull-up, then a drive stage, an inverter with a clocked pMOS in its pull-up, then the output inverter (`p_w`, `n_w`). While `clk` is high a code node can only fall and a drive node cannot move, so the lines stay driven through the race. The clocked pMOS of the code stage sits next to the code node, so that no inner node of its stack shares charge onto a low code node. The state is dynamic and holds without a keeper at every corner of the bench, whose inputs toggle from 50 ps after `clk` rises. A line that floated instead would not hold: an off 0.6 um pMOS leaks about 7.7 nA at ff_hot, which lifts a floating low line past 10% of the supply in about 0.4 ns. The SEARCH pin drives one minimum inverter and the SLB code stage, and the MASK pin drives the two code stages. The four clocked pMOS devices are the only load on `clk`, and no device reads SL or SLB.
 - **Charge device.** An nMOS on `pre` holds ML at ground. A pMOS source (3.0/0.5 um, gate `vbias`) feeds ML through a pMOS switch on `chgb`. When a switch closes, the source's drain falls from near VDD and the source leaves triode, which pulls about 1.6 fC out of `vbias` for each line at tt. Nothing is switched to give that charge back. The bias cell holds a fixed MOS capacitance on `vbias` instead, sized on the charge bench so that the race current stays within 0.95 to 1.05 of its DC value whether 2 or 17 switches close. The kick charge grows with the source's gate area, so a larger charge device needs a proportionally larger capacitor.
-- **Comparator.** A StrongARM latch with pMOS inputs (0.8/0.2 um) evaluates while `strobeb` is low. Two NOR gates form the hold latch, followed by the output buffer. It has the same devices as the characterization deck, which includes this subcircuit.
+- **Comparator.** A StrongARM latch with pMOS inputs (0.8/0.2 um) evaluates while `strobeb` is low. Two NOR gates form the hold latch, followed by the output buffer. It has the same devices as the characterization deck, which includes this subcircuit. The output buffer is one inverter (nMOS 0.15 um and pMOS 0.30 um wide, 0.13 um long) that drives MATCH. Every delay figure, measured or predicted, is for 2 fF on MATCH, the load of the comparator benches and the characterization deck, so a larger load needs a buffer.
 - **Bias cell.** A self-biased constant-gm loop uses a chain of `loop_stacks` replica stacks (25, of 0.4/0.13 um, gates at VDD) as its resistor, so the level tracks the stack resistance. V_ref is tapped `vref_stacks` stacks above VSS (20) and buffered by a five-transistor OTA onto four pMOS capacitors (0.79 pF measured at tt). `vdet` is tapped `detector_stacks` stacks above VSS (15). The charge devices mirror from a copy of the loop's wide side, so the 17 gates do not load the loop. The diode of that copy is `mirror_units` devices of the charge source's own size (3.0/0.5 um) in series, 15 of them, so each charge source carries `mirror_units` times the loop's current whatever the charge device's size. Twenty-eight pMOS capacitors of 10/1 um from `vbias` to VDD (280 um2 of gate, 3.7 pF on the node at tt) take the charge devices' kick. They are short so that their channels follow within the race, and their channels sit on VDD so that `vbias` follows the supply as the sources do. A weak pull-up and a kick device start the loop. The replica has its own sizes, so the planted fault does not reach it.
 - **Dummy word.** Sixteen `tcam_dummy` cells sit on the real search lines. The `[sense] lead_columns` lead columns (none today) have SL at VDD and SLB at VSS.
 - **Detector.** An auto-zeroed inverter comparator. In precharge the first inverter is shorted at its switching point, while a MOS coupling capacitor holds `vdet` on its line plate. At the release the plate joins the dummy line, so the inverter trips when the line crosses `vdet`, and its own offset is stored. Next come a NOR held low in precharge, two inverters and the strobe buffer for 47 fF. The first inverter's supply opens once the detector has fired, but it is on through the whole precharge, 3.6 uA at tt and 12.3 uA at ff_hot. On the dummy line's own slope (about 0.32 to 0.50 V/ns at the crossing) the strobe falls 340 to 610 ps after the crossing. Over mismatch that delay spreads by 12 to 27 ps, which is 4.5 to 7.9 mV of line at the strobe, about three times the 2.2 to 2.8 mV of the slow-ramp bench. Most of the spread therefore comes after the stored offset, in the delay of the stages.
