@@ -1,7 +1,7 @@
 Design review
 =============
 
-The ternary CAM is a 16 by 16 NOR array whose match lines race on a current into clocked comparators, strobed when a storage-free dummy word crosses its detector (the architecture plan, section "Match-line sensing"). The table below is the project's review table. It holds the failing cases found by reading the plan, R1 to R10 in the design review, round 1, R11 to R14 in round 2 after the match line was reworked and R15 to R20 in round 3 after the first cell was drawn, R21 to R25 in round 4 on the lean periphery, R26 to R29 in round 5 on the selective race and R30 to R34 in round 6 on the auto-zeroed word sense and the block probe, together with three further cases S1 to S3 from a second reading of the plan and S4 from a run of the whole block. Each row gives the case, its severity, the fix now in the plan or the reason none is needed, and the test or run in this repository that covers it.
+The ternary CAM is a 16 by 16 NOR array whose match lines race on a current into clocked comparators, strobed when a storage-free dummy word crosses its detector (the architecture plan, section "Match-line sensing"). The table below is the project's review table. It holds the failing cases found by reading the plan, R1 to R10 in the design review, round 1, R11 to R14 in round 2 after the match line was reworked and R15 to R20 in round 3 after the first cell was drawn, R21 to R25 in round 4 on the lean periphery, R26 to R29 in round 5 on the selective race and R30 to R34 in round 6 on the auto-zeroed word sense and the block probe, together with three further cases S1 to S3 from a second reading of the plan and S4 from the supply current of the line-capacitance deck. Each row gives the case, its severity, the fix now in the plan or the reason none is needed, and the test or run in this repository that covers it.
 
 The figures in the failing-case column are quoted from the design review and from the plan's probe results. They came from decks outside this repository (schematic decks, and for R19 and R20 the extracted 16 by 16 tile of the plan's section "The drawn cell") and were not rerun here. Only S1, S2 and S4 were checked by runs of our own, named in their rows for S1 and S2 and in the commit that added S4. A cover marked pending is not built yet, and a cover marked later names the issue that brings it, and the named row of signoff/pending keeps the case open until it is.
 
