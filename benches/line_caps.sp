@@ -7,9 +7,8 @@ Ternary CAM core line capacitances, rising search line, matching match line and 
 .param ml_swing = 0.3
 
 * SUPPLIES AND STATIC LINES
-* The core's supply net is vcore, not vdd: ngspice 45 leaves an instance node
-* from the 100th on open when a parameter has its name, and signoff defines
-* the parameter vdd. VDD is the core's 114th port.
+* The core's supply net is vcore and never vdd; the cell notes, section Tiles,
+* say why.
 * Bitlines are held high and wordlines low, so the storage stays as set below.
 Vcore vcore 0 {supply}
 Vbl bl 0 {supply}

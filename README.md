@@ -47,7 +47,7 @@ The Makefile picks the first Python 3.11 or newer that can create a virtual envi
 
 `make size` predicts every figure before any simulation of the array. It reads the specification, the device table (`design/device_table.toml`, written by `make devices` through spicelib, one ngspice run per folder) and the line capacitances of the extracted core at three compare widths (`design/line_caps.toml`). Then it prints, at every corner, each binding row against its limit, every energy term, the mismatch sigmas with the predicted yield over 40 and 1,000 samples, and the margin of the planted fault (compare widths halved). It evaluates the committed sizes as they stand, once for each sense input (clocked comparator or ML-gated nMOS) and each release (stated setup time or replica search line), and the summary says which is better and why. `make search` also moves the sizing variables: SciPy's differential evolution (fixed seed, fixed number of generations) chooses those with the largest least slack over the rows and rewrites `design/sizes.toml`. SciPy is used here because the equations take milliseconds, and the count of generations fixes the work. `make size` also pairs each comparator sizing of `design/comparator_sizings.toml` with its cheapest strobe: the bias cell's integers (which set V_ref, k and the detector's trip point through a model fitted on the bias bench, doc/periphery.md) and the lead, chosen by the same differential evolution over whole numbers. The sizes file is left alone.
 
-The equations take the periphery's capacitances, energies and timing from the benches of `make periphery` (doc/periphery.md). On the committed sizes the prediction misses search_energy at every corner (3.96 fJ per bit at tt against 3), search_delay at ss_hot (1.80 ns against 1.5) and search_errors_mc at every corner. search_delay and search_energy also fail at ss, 1.08 V, -40 C, outside the four corners of the prediction, where the search is slower than at ss_hot: a run of the whole block on transistors showed it, ahead of the search bench, which is not built yet. The comparator and strobe study finds integers that hold search_errors_mc, but none that meets search_delay. Each attempt at the energy row, with its terms predicted and benched at the four corners, is recorded in doc/energy.md. The whole prediction of the committed sizes is in `design/prediction.md`.
+The equations take the periphery's capacitances, energies and timing from the benches of `make periphery` (doc/periphery.md). On the committed sizes the prediction misses search_energy at every corner (3.96 fJ per bit at tt against 3), search_delay at ss_hot (1.80 ns against 1.5) and search_errors_mc at every corner. search_delay and search_energy also fail at ss, 1.08 V, -40 C, outside the four corners of the prediction, where the search is slower than at ss_hot: issue 28's runs of the whole block on transistors showed it, ahead of the search bench, which is not built yet. The comparator and strobe study finds integers that hold search_errors_mc, but none that meets search_delay. Each attempt at the energy row, with its terms predicted and benched at the four corners, is recorded in doc/energy.md. The whole prediction of the committed sizes is in `design/prediction.md`.
 
 ## Repository
 
